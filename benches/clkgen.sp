@@ -1,0 +1,145 @@
+korq_clkgen non-overlap, delay, window and supply current with the switch load
+.param tper = {1/fclk}
+
+* supplies: clock generator alone on vddc
+vddc vddc 0 {vdd}
+vddl vddl 0 {vdd}
+vlo vlo 0 0.5
+vhi vhi 0 1.4
+vcmi vcmi 0 0.25
+
+* bench clock, 1 ns edges through 200 ohm
+vclk clks 0 pulse(0 {vdd} 0 1n 1n {tper/2-1n} {tper})
+rclk clks clk 200
+
+xdut clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vddc 0 korq_clkgen
+
+* bottom-plate gates, both sides of the filter (Cin, Ca, Cq, Cb), one side at each end of the signal range
+xl1a vlo vlo phi1d phi1db vddl 0 korq_tg wn=122 wp=122
+xl1b vhi vhi phi1d phi1db vddl 0 korq_tg wn=122 wp=122
+xl1c vlo vlo phi1d phi1db vddl 0 korq_tg wn=343 wp=343
+xl1d vhi vhi phi1d phi1db vddl 0 korq_tg wn=343 wp=343
+xl1e vlo vlo phi1d phi1db vddl 0 korq_tg wn=47 wp=47
+xl1f vhi vhi phi1d phi1db vddl 0 korq_tg wn=47 wp=47
+xl1g vlo vlo phi1d phi1db vddl 0 korq_tg wn=99 wp=99
+xl1h vhi vhi phi1d phi1db vddl 0 korq_tg wn=99 wp=99
+xl2a vlo vlo phi2d phi2db vddl 0 korq_tg wn=122 wp=122
+xl2b vhi vhi phi2d phi2db vddl 0 korq_tg wn=122 wp=122
+xl2c vlo vlo phi2d phi2db vddl 0 korq_tg wn=343 wp=343
+xl2d vhi vhi phi2d phi2db vddl 0 korq_tg wn=343 wp=343
+xl2e vlo vlo phi2d phi2db vddl 0 korq_tg wn=47 wp=47
+xl2f vhi vhi phi2d phi2db vddl 0 korq_tg wn=47 wp=47
+xl2g vlo vlo phi2d phi2db vddl 0 korq_tg wn=99 wp=99
+xl2h vhi vhi phi2d phi2db vddl 0 korq_tg wn=99 wp=99
+
+* top-plate NMOS switches at vcmi, 40 um a phase
+xs1 vcmi phi1 vcmi 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xs2 vcmi phi2 vcmi 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* wire estimate, 100 fF a clock line, 10 fF on the unused complements
+cw1 phi1 0 100f
+cw1d phi1d 0 100f
+cw1db phi1db 0 100f
+cw2 phi2 0 100f
+cw2d phi2d 0 100f
+cw2db phi2db 0 100f
+cw1b phi1b 0 10f
+cw2b phi2b 0 10f
+
+.tran 20p {6*tper}
+
+.control
+run
+let half = 0.5 * v(vddc)[0]
+let lo = 0.1 * v(vddc)[0]
+let hi = 0.9 * v(vddc)[0]
+
+* reference: third rising clock edge, after start-up
+meas tran t0 when v(clk)=$&half rise=3
+
+* phase edges at 50 %
+meas tran t1f when v(phi1)=$&half fall=1 td=$&t0
+meas tran t2r when v(phi2)=$&half rise=1 td=$&t1f
+meas tran t2f when v(phi2)=$&half fall=1 td=$&t2r
+meas tran t1r when v(phi1)=$&half rise=1 td=$&t2f
+meas tran t1f2 when v(phi1)=$&half fall=1 td=$&t1r
+
+* delayed phases, searched from 5 ns before the top-plate edge so a lead shows as negative
+let s1 = t1f - 5e-9
+let s2 = t2f - 5e-9
+meas tran t1df when v(phi1d)=$&half fall=1 td=$&s1
+meas tran t2df when v(phi2d)=$&half fall=1 td=$&s2
+meas tran t1dbr when v(phi1db)=$&half rise=1 td=$&s1
+meas tran t2dbr when v(phi2db)=$&half rise=1 td=$&s2
+let s3 = t1r - 5e-9
+let s4 = t2r - 5e-9
+meas tran t1dr when v(phi1d)=$&half rise=1 td=$&s3
+meas tran t2dr when v(phi2d)=$&half rise=1 td=$&s4
+meas tran t1dbf when v(phi1db)=$&half fall=1 td=$&s3
+meas tran t2dbf when v(phi2db)=$&half fall=1 td=$&s4
+meas tran t1br when v(phi1b)=$&half rise=1 td=$&s1
+meas tran t1bf when v(phi1b)=$&half fall=1 td=$&s3
+
+* 10-90 % edges at the heavy loads
+meas tran e1dr trig v(phi1d) val=$&lo rise=1 td=$&s3 targ v(phi1d) val=$&hi rise=1 td=$&s3
+meas tran e1df trig v(phi1d) val=$&hi fall=1 td=$&s1 targ v(phi1d) val=$&lo fall=1 td=$&s1
+meas tran e1dbr trig v(phi1db) val=$&lo rise=1 td=$&s1 targ v(phi1db) val=$&hi rise=1 td=$&s1
+meas tran e1dbf trig v(phi1db) val=$&hi fall=1 td=$&s3 targ v(phi1db) val=$&lo fall=1 td=$&s3
+meas tran e2dr trig v(phi2d) val=$&lo rise=1 td=$&s4 targ v(phi2d) val=$&hi rise=1 td=$&s4
+meas tran e2df trig v(phi2d) val=$&hi fall=1 td=$&s2 targ v(phi2d) val=$&lo fall=1 td=$&s2
+meas tran e2dbr trig v(phi2db) val=$&lo rise=1 td=$&s2 targ v(phi2db) val=$&hi rise=1 td=$&s2
+meas tran e2dbf trig v(phi2db) val=$&hi fall=1 td=$&s4 targ v(phi2db) val=$&lo fall=1 td=$&s4
+
+* supply current over two periods
+meas tran t0b when v(clk)=$&half rise=5
+meas tran iavg avg i(vddc) from=$&t0 to=$&t0b
+
+let gap12 = (t2r - t1f) * 1e9
+let gap21 = (t1r - t2f) * 1e9
+let gv = vector(2)
+let gv[0] = gap12
+let gv[1] = gap21
+let gap = vecmin(gv)
+let gapd12 = (t2r - t1df) * 1e9
+let gapd21 = (t1r - t2df) * 1e9
+let gdv = vector(2)
+let gdv[0] = gapd12
+let gdv[1] = gapd21
+let gapd = vecmin(gdv)
+let delay1 = (t1df - t1f) * 1e9
+let delay2 = (t2df - t2f) * 1e9
+let win1 = (t1f2 - t1r) * 1e9
+let win2 = (t2f - t2r) * 1e9
+let sk = vector(6)
+let sk[0] = abs(t1dbr - t1df)
+let sk[1] = abs(t1dbf - t1dr)
+let sk[2] = abs(t2dbr - t2df)
+let sk[3] = abs(t2dbf - t2dr)
+let sk[4] = abs(t1br - t1f)
+let sk[5] = abs(t1bf - t1r)
+let skew = vecmax(sk) * 1e9
+let ed = vector(8)
+let ed[0] = e1dr
+let ed[1] = e1df
+let ed[2] = e1dbr
+let ed[3] = e1dbf
+let ed[4] = e2dr
+let ed[5] = e2df
+let ed[6] = e2dbr
+let ed[7] = e2dbf
+let edge = vecmax(ed) * 1e9
+let idd = -iavg * 1e6
+
+echo "gap_ns = $&gap"
+echo "gap_phi1_phi2_ns = $&gap12"
+echo "gap_phi2_phi1_ns = $&gap21"
+echo "gap_bottom_ns = $&gapd"
+echo "delay_phi1_ns = $&delay1"
+echo "delay_phi2_ns = $&delay2"
+echo "window_phi1_ns = $&win1"
+echo "window_phi2_ns = $&win2"
+echo "skew_max_ns = $&skew"
+echo "edge_max_ns = $&edge"
+echo "idd_clk_ua = $&idd"
+.endc
+.end

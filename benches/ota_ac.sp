@@ -1,0 +1,212 @@
+korq_ota open-loop gain, differential loop margin and output common mode
+
+* OTA1 integrating (phi2): CI1 + Cq feedback, Cin, Ca and the top switch on the summing node, Cb and the next stage on the output
+.subckt load_int1 out sum vcm vcmi vdd vss
+XCI sum out sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+XTOP sum vdd t1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRST t1 vss vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCIN t1 bin sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+XTIN1 bin vcm vdd vss vdd vss korq_tg wn=122 wp=122
+XTIN2 bin vcm vss vdd vdd vss korq_tg wn=122 wp=122
+XCA t1 ba sky130_fd_pr__cap_mim_m3_1 w=33.39 l=33.39
+XTA1 ba vcm vdd vss vdd vss korq_tg wn=343 wp=343
+XTA2 ba vcm vss vdd vdd vss korq_tg wn=343 wp=343
+XCQ t1 bq sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
+XTQ1 bq out vdd vss vdd vss korq_tg wn=47 wp=47
+XTQ2 bq vcm vss vdd vdd vss korq_tg wn=47 wp=47
+XCB t2 bb sky130_fd_pr__cap_mim_m3_1 w=17.88 l=17.88
+XTB1 bb out vdd vss vdd vss korq_tg wn=99 wp=99
+XTB2 bb vcm vss vdd vdd vss korq_tg wn=99 wp=99
+XT2R t2 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT2S t2 vss vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XTN1 out nx vss vdd vdd vss korq_tg wn=122 wp=122
+XTN2 nx vcm vdd vss vdd vss korq_tg wn=122 wp=122
+XCN tn nx sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+XTNR tn vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.ends load_int1
+
+* OTA1 holding (phi1): CI1 only, the next stage's input branch on the output
+.subckt load_hold1 out sum vcm vcmi vdd vss
+XCI sum out sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+XTOP sum vss t1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRST t1 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCIN t1 bin sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+XTIN1 bin vcm vss vdd vdd vss korq_tg wn=122 wp=122
+XTIN2 bin vcm vdd vss vdd vss korq_tg wn=122 wp=122
+XCA t1 ba sky130_fd_pr__cap_mim_m3_1 w=33.39 l=33.39
+XTA1 ba vcm vss vdd vdd vss korq_tg wn=343 wp=343
+XTA2 ba vcm vdd vss vdd vss korq_tg wn=343 wp=343
+XCQ t1 bq sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
+XTQ1 bq out vss vdd vdd vss korq_tg wn=47 wp=47
+XTQ2 bq vcm vdd vss vdd vss korq_tg wn=47 wp=47
+XCB t2 bb sky130_fd_pr__cap_mim_m3_1 w=17.88 l=17.88
+XTB1 bb out vss vdd vdd vss korq_tg wn=99 wp=99
+XTB2 bb vcm vdd vss vdd vss korq_tg wn=99 wp=99
+XT2R t2 vss vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT2S t2 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XTN1 out nx vdd vss vdd vss korq_tg wn=122 wp=122
+XTN2 nx vcm vss vdd vdd vss korq_tg wn=122 wp=122
+XCN tn nx sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+XTNR tn vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.ends load_hold1
+
+* OTA2 integrating (phi1): CI2 feedback, Cb on the summing node, Ca sampling the output
+.subckt load_int2 out sum vcm vcmi vdd vss
+XCI sum out sky130_fd_pr__cap_mim_m3_1 w=34.49 l=34.49
+XTOP sum vdd t2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRST t2 vss vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCB t2 bb sky130_fd_pr__cap_mim_m3_1 w=17.88 l=17.88
+XTB1 bb vcm vdd vss vdd vss korq_tg wn=99 wp=99
+XTB2 bb vcm vss vdd vdd vss korq_tg wn=99 wp=99
+XTA1 out ba vdd vss vdd vss korq_tg wn=343 wp=343
+XTA2 ba vcm vss vdd vdd vss korq_tg wn=343 wp=343
+XCA t1 ba sky130_fd_pr__cap_mim_m3_1 w=33.39 l=33.39
+XT1R t1 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT1S t1 vss vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.ends load_int2
+
+* OTA2 holding (phi2): CI2 only, junctions only on the output
+.subckt load_hold2 out sum vcm vcmi vdd vss
+XCI sum out sky130_fd_pr__cap_mim_m3_1 w=34.49 l=34.49
+XTOP sum vss t2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRST t2 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCB t2 bb sky130_fd_pr__cap_mim_m3_1 w=17.88 l=17.88
+XTB1 bb vcm vss vdd vdd vss korq_tg wn=99 wp=99
+XTB2 bb vcm vdd vss vdd vss korq_tg wn=99 wp=99
+XTA1 out ba vss vdd vdd vss korq_tg wn=343 wp=343
+XTA2 ba vcm vdd vss vdd vss korq_tg wn=343 wp=343
+XCA t1 ba sky130_fd_pr__cap_mim_m3_1 w=33.39 l=33.39
+XT1S t1 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.ends load_hold2
+
+* supply and bias
+vdd vdd 0 {vdd}
+ib vdd ibias 10u
+rib vdd ibias 10meg
+xbias ibias vbp vbpc vbnc vbn vcm vcmi vdd 0 korq_bias
+
+* one OTA per load case, case 5 is case 1 held at 0.5 V differential output
+.param voff1=0 voff2=0 voff3=0 voff4=0 voff5=0.5
+.subckt dut vcm vcmi vbp vbpc vbnc vbn vdd gp gn sp sn op on voff=0
+xota gp gn op on vbp vbpc vbnc vbn vcm vdd 0 korq_ota
+* loop broken at the gates by series injection, DC closed by a servo through 1e12 H
+vip gp sp dc 0 ac 0.5
+vin gn sn dc 0 ac 0.5 180
+bsp dsp 0 v = v(vcmi) - 0.5*(v(op) - v(on) - voff)
+bsn dsn 0 v = v(vcmi) + 0.5*(v(op) - v(on) - voff)
+lsp dsp sp 1e12
+lsn dsn sn 1e12
+.ends dut
+
+xd1 vcm vcmi vbp vbpc vbnc vbn vdd gp1 gn1 sp1 sn1 op1 on1 dut voff={voff1}
+xl1p op1 sn1 vcm vcmi vdd 0 load_int1
+xl1n on1 sp1 vcm vcmi vdd 0 load_int1
+xd2 vcm vcmi vbp vbpc vbnc vbn vdd gp2 gn2 sp2 sn2 op2 on2 dut voff={voff2}
+xl2p op2 sn2 vcm vcmi vdd 0 load_hold1
+xl2n on2 sp2 vcm vcmi vdd 0 load_hold1
+xd3 vcm vcmi vbp vbpc vbnc vbn vdd gp3 gn3 sp3 sn3 op3 on3 dut voff={voff3}
+xl3p op3 sn3 vcm vcmi vdd 0 load_int2
+xl3n on3 sp3 vcm vcmi vdd 0 load_int2
+xd4 vcm vcmi vbp vbpc vbnc vbn vdd gp4 gn4 sp4 sn4 op4 on4 dut voff={voff4}
+xl4p op4 sn4 vcm vcmi vdd 0 load_hold2
+xl4n on4 sp4 vcm vcmi vdd 0 load_hold2
+xd5 vcm vcmi vbp vbpc vbnc vbn vdd gp5 gn5 sp5 sn5 op5 on5 dut voff={voff5}
+xl5p op5 sn5 vcm vcmi vdd 0 load_int1
+xl5n on5 sp5 vcm vcmi vdd 0 load_int1
+
+.control
+save v(vdd) v(op1) v(on1) v(gp1) v(gn1) v(sp1) v(sn1) v(xd1.xota.x) v(xd1.xota.tail) v(op2) v(on2) v(gp2) v(gn2) v(sp2) v(sn2) v(xd2.xota.x) v(xd2.xota.tail) v(op3) v(on3) v(gp3) v(gn3) v(sp3) v(sn3) v(xd3.xota.x) v(xd3.xota.tail) v(op4) v(on4) v(gp4) v(gn4) v(sp4) v(sn4) v(xd4.xota.x) v(xd4.xota.tail) v(op5) v(on5) v(gp5) v(gn5) v(sp5) v(sn5) v(xd5.xota.x) v(xd5.xota.tail) v(xd1.xota.fp) v(xd1.xota.fn) v(xd1.xota.cp) v(xd1.xota.cn) v(xd1.xota.g) v(xd1.xota.xr) v(xd1.xota.avg) v(xd1.xota.ct) v(vbn) v(vbp) v(vbnc) v(vbpc) v(vcm) v(vcmi)
+op
+echo "dbg bias: vbn $&v(vbn) vbp $&v(vbp) vbnc $&v(vbnc) vbpc $&v(vbpc) vcm $&v(vcm) vcmi $&v(vcmi)"
+echo "dbg ota1: fp $&v(xd1.xota.fp) fn $&v(xd1.xota.fn) cp $&v(xd1.xota.cp) cn $&v(xd1.xota.cn) g $&v(xd1.xota.g) xr $&v(xd1.xota.xr) avg $&v(xd1.xota.avg) ct $&v(xd1.xota.ct)"
+let vocm1 = (v(op1) + v(on1))/2
+echo "vocm_v = $&vocm1"
+let x1 = v(xd1.xota.x)
+echo "x_v = $&x1"
+let tvsd1 = v(vdd) - v(xd1.xota.tail)
+echo "tail_vsd_v = $&tvsd1"
+let vocm2 = (v(op2) + v(on2))/2
+echo "vocm_v = $&vocm2"
+let x2 = v(xd2.xota.x)
+echo "x_v = $&x2"
+let tvsd2 = v(vdd) - v(xd2.xota.tail)
+echo "tail_vsd_v = $&tvsd2"
+let vocm3 = (v(op3) + v(on3))/2
+echo "vocm_v = $&vocm3"
+let x3 = v(xd3.xota.x)
+echo "x_v = $&x3"
+let tvsd3 = v(vdd) - v(xd3.xota.tail)
+echo "tail_vsd_v = $&tvsd3"
+let vocm4 = (v(op4) + v(on4))/2
+echo "vocm_v = $&vocm4"
+let x4 = v(xd4.xota.x)
+echo "x_v = $&x4"
+let tvsd4 = v(vdd) - v(xd4.xota.tail)
+echo "tail_vsd_v = $&tvsd4"
+let vocm5 = (v(op5) + v(on5))/2
+echo "vocm_v = $&vocm5"
+echo "dbgdev mt id $&@m.xd1.xota.xmt.msky130_fd_pr__pfet_01v8[id] gm $&@m.xd1.xota.xmt.msky130_fd_pr__pfet_01v8[gm] gds $&@m.xd1.xota.xmt.msky130_fd_pr__pfet_01v8[gds] vdsat $&@m.xd1.xota.xmt.msky130_fd_pr__pfet_01v8[vdsat] vds $&@m.xd1.xota.xmt.msky130_fd_pr__pfet_01v8[vds] vgs $&@m.xd1.xota.xmt.msky130_fd_pr__pfet_01v8[vgs]"
+echo "dbgdev mp1 id $&@m.xd1.xota.xmp1.msky130_fd_pr__pfet_01v8[id] gm $&@m.xd1.xota.xmp1.msky130_fd_pr__pfet_01v8[gm] gds $&@m.xd1.xota.xmp1.msky130_fd_pr__pfet_01v8[gds] vdsat $&@m.xd1.xota.xmp1.msky130_fd_pr__pfet_01v8[vdsat] vds $&@m.xd1.xota.xmp1.msky130_fd_pr__pfet_01v8[vds] vgs $&@m.xd1.xota.xmp1.msky130_fd_pr__pfet_01v8[vgs]"
+echo "dbgdev msp id $&@m.xd1.xota.xmsp.msky130_fd_pr__pfet_01v8[id] gm $&@m.xd1.xota.xmsp.msky130_fd_pr__pfet_01v8[gm] gds $&@m.xd1.xota.xmsp.msky130_fd_pr__pfet_01v8[gds] vdsat $&@m.xd1.xota.xmsp.msky130_fd_pr__pfet_01v8[vdsat] vds $&@m.xd1.xota.xmsp.msky130_fd_pr__pfet_01v8[vds] vgs $&@m.xd1.xota.xmsp.msky130_fd_pr__pfet_01v8[vgs]"
+echo "dbgdev mcp id $&@m.xd1.xota.xmcp.msky130_fd_pr__pfet_01v8[id] gm $&@m.xd1.xota.xmcp.msky130_fd_pr__pfet_01v8[gm] gds $&@m.xd1.xota.xmcp.msky130_fd_pr__pfet_01v8[gds] vdsat $&@m.xd1.xota.xmcp.msky130_fd_pr__pfet_01v8[vdsat] vds $&@m.xd1.xota.xmcp.msky130_fd_pr__pfet_01v8[vds] vgs $&@m.xd1.xota.xmcp.msky130_fd_pr__pfet_01v8[vgs]"
+echo "dbgdev mkp id $&@m.xd1.xota.xmkp.msky130_fd_pr__nfet_01v8[id] gm $&@m.xd1.xota.xmkp.msky130_fd_pr__nfet_01v8[gm] gds $&@m.xd1.xota.xmkp.msky130_fd_pr__nfet_01v8[gds] vdsat $&@m.xd1.xota.xmkp.msky130_fd_pr__nfet_01v8[vdsat] vds $&@m.xd1.xota.xmkp.msky130_fd_pr__nfet_01v8[vds] vgs $&@m.xd1.xota.xmkp.msky130_fd_pr__nfet_01v8[vgs]"
+echo "dbgdev mbp id $&@m.xd1.xota.xmbp.msky130_fd_pr__nfet_01v8[id] gm $&@m.xd1.xota.xmbp.msky130_fd_pr__nfet_01v8[gm] gds $&@m.xd1.xota.xmbp.msky130_fd_pr__nfet_01v8[gds] vdsat $&@m.xd1.xota.xmbp.msky130_fd_pr__nfet_01v8[vdsat] vds $&@m.xd1.xota.xmbp.msky130_fd_pr__nfet_01v8[vds] vgs $&@m.xd1.xota.xmbp.msky130_fd_pr__nfet_01v8[vgs]"
+echo "dbgdev mgp id $&@m.xd1.xota.xmgp.msky130_fd_pr__nfet_01v8[id] gm $&@m.xd1.xota.xmgp.msky130_fd_pr__nfet_01v8[gm] gds $&@m.xd1.xota.xmgp.msky130_fd_pr__nfet_01v8[gds] vdsat $&@m.xd1.xota.xmgp.msky130_fd_pr__nfet_01v8[vdsat] vds $&@m.xd1.xota.xmgp.msky130_fd_pr__nfet_01v8[vds] vgs $&@m.xd1.xota.xmgp.msky130_fd_pr__nfet_01v8[vgs]"
+echo "dbgdev md id $&@m.xd1.xota.xmd.msky130_fd_pr__nfet_01v8[id] gm $&@m.xd1.xota.xmd.msky130_fd_pr__nfet_01v8[gm] gds $&@m.xd1.xota.xmd.msky130_fd_pr__nfet_01v8[gds] vdsat $&@m.xd1.xota.xmd.msky130_fd_pr__nfet_01v8[vdsat] vds $&@m.xd1.xota.xmd.msky130_fd_pr__nfet_01v8[vds] vgs $&@m.xd1.xota.xmd.msky130_fd_pr__nfet_01v8[vgs]"
+echo "dbgdev mc1 id $&@m.xd1.xota.xmc1.msky130_fd_pr__pfet_01v8[id] gm $&@m.xd1.xota.xmc1.msky130_fd_pr__pfet_01v8[gm] gds $&@m.xd1.xota.xmc1.msky130_fd_pr__pfet_01v8[gds] vdsat $&@m.xd1.xota.xmc1.msky130_fd_pr__pfet_01v8[vdsat] vds $&@m.xd1.xota.xmc1.msky130_fd_pr__pfet_01v8[vds] vgs $&@m.xd1.xota.xmc1.msky130_fd_pr__pfet_01v8[vgs]"
+echo "dbgdev mc2 id $&@m.xd1.xota.xmc2.msky130_fd_pr__pfet_01v8[id] gm $&@m.xd1.xota.xmc2.msky130_fd_pr__pfet_01v8[gm] gds $&@m.xd1.xota.xmc2.msky130_fd_pr__pfet_01v8[gds] vdsat $&@m.xd1.xota.xmc2.msky130_fd_pr__pfet_01v8[vdsat] vds $&@m.xd1.xota.xmc2.msky130_fd_pr__pfet_01v8[vds] vgs $&@m.xd1.xota.xmc2.msky130_fd_pr__pfet_01v8[vgs]"
+echo "dbgdev mf id $&@m.xd1.xota.xmf.msky130_fd_pr__nfet_01v8[id] gm $&@m.xd1.xota.xmf.msky130_fd_pr__nfet_01v8[gm] gds $&@m.xd1.xota.xmf.msky130_fd_pr__nfet_01v8[gds] vdsat $&@m.xd1.xota.xmf.msky130_fd_pr__nfet_01v8[vdsat] vds $&@m.xd1.xota.xmf.msky130_fd_pr__nfet_01v8[vds] vgs $&@m.xd1.xota.xmf.msky130_fd_pr__nfet_01v8[vgs]"
+echo "dbgdev mr id $&@m.xd1.xota.xmr.msky130_fd_pr__nfet_01v8[id] gm $&@m.xd1.xota.xmr.msky130_fd_pr__nfet_01v8[gm] gds $&@m.xd1.xota.xmr.msky130_fd_pr__nfet_01v8[gds] vdsat $&@m.xd1.xota.xmr.msky130_fd_pr__nfet_01v8[vdsat] vds $&@m.xd1.xota.xmr.msky130_fd_pr__nfet_01v8[vds] vgs $&@m.xd1.xota.xmr.msky130_fd_pr__nfet_01v8[vgs]"
+echo "dbgdev mfs id $&@m.xd1.xota.xmfs.msky130_fd_pr__nfet_01v8[id] gm $&@m.xd1.xota.xmfs.msky130_fd_pr__nfet_01v8[gm] gds $&@m.xd1.xota.xmfs.msky130_fd_pr__nfet_01v8[gds] vdsat $&@m.xd1.xota.xmfs.msky130_fd_pr__nfet_01v8[vdsat] vds $&@m.xd1.xota.xmfs.msky130_fd_pr__nfet_01v8[vds] vgs $&@m.xd1.xota.xmfs.msky130_fd_pr__nfet_01v8[vgs]"
+echo "dbg op5 $&v(op5) on5 $&v(on5)"
+ac dec 20 10 10g
+let a1 = (v(op1) - v(on1))/(v(gp1) - v(gn1))
+let t1 = -(v(sp1) - v(sn1))/(v(gp1) - v(gn1))
+let gdb1 = db(a1)
+let gain1 = gdb1[0]
+echo "dc_gain_db = $&gain1"
+let tdb1 = db(t1)
+let tph1 = 180/pi*cph(t1)
+meas ac fc1 when tdb1=0
+meas ac ph1 find tph1 when tdb1=0
+let pm1 = 180 + ph1
+echo "dm_pm_deg = $&pm1"
+echo "dbg fc1 $&fc1"
+let a2 = (v(op2) - v(on2))/(v(gp2) - v(gn2))
+let t2 = -(v(sp2) - v(sn2))/(v(gp2) - v(gn2))
+let gdb2 = db(a2)
+let gain2 = gdb2[0]
+echo "dc_gain_db = $&gain2"
+let tdb2 = db(t2)
+let tph2 = 180/pi*cph(t2)
+meas ac fc2 when tdb2=0
+meas ac ph2 find tph2 when tdb2=0
+let pm2 = 180 + ph2
+echo "dm_pm_deg = $&pm2"
+echo "dbg fc2 $&fc2"
+let a3 = (v(op3) - v(on3))/(v(gp3) - v(gn3))
+let t3 = -(v(sp3) - v(sn3))/(v(gp3) - v(gn3))
+let gdb3 = db(a3)
+let gain3 = gdb3[0]
+echo "dc_gain_db = $&gain3"
+let tdb3 = db(t3)
+let tph3 = 180/pi*cph(t3)
+meas ac fc3 when tdb3=0
+meas ac ph3 find tph3 when tdb3=0
+let pm3 = 180 + ph3
+echo "dm_pm_deg = $&pm3"
+echo "dbg fc3 $&fc3"
+let a4 = (v(op4) - v(on4))/(v(gp4) - v(gn4))
+let t4 = -(v(sp4) - v(sn4))/(v(gp4) - v(gn4))
+let gdb4 = db(a4)
+let gain4 = gdb4[0]
+echo "dc_gain_db = $&gain4"
+let tdb4 = db(t4)
+let tph4 = 180/pi*cph(t4)
+meas ac fc4 when tdb4=0
+meas ac ph4 find tph4 when tdb4=0
+let pm4 = 180 + ph4
+echo "dm_pm_deg = $&pm4"
+echo "dbg fc4 $&fc4"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Korq resonator model: ring-down fit and trim pick."""

@@ -1,0 +1,145 @@
+"""Trim pick from a measured pole, with the nominal capacitor steps."""
+
+import argparse
+import cmath
+import math
+import sys
+
+# Q trim: Cq = Lq (25 + k), k = 0..15; f0 trim: CI = Li (76 + j), j = 0..7
+Q_CODES = range(16)
+F_CODES = range(8)
+Q_BASE = 25
+F_BASE = 76
+MID_CODES = (8, 4)
+
+# pick tolerances: the weights of the f0 and Q errors
+F0_TOLERANCE = 0.01
+Q_TOLERANCE = 0.03
+
+
+class TrimRangeError(ValueError):
+    """The target lies outside what the trim codes can reach."""
+
+
+def coefficients(pole):
+    """Return (q, ab) of (1+q) z^2 - (2+q-ab) z + 1 = 0 from a pole or a (q, ab) pair."""
+    if isinstance(pole, (tuple, list)):
+        q, ab = (float(x) for x in pole)
+    else:
+        z = complex(getattr(pole, "z", pole))
+        if abs(z) >= 1:
+            raise ValueError(f"pole |z| = {abs(z):.6f} >= 1: not a damped resonator")
+        q = 1 / abs(z)**2 - 1
+        ab = 2 + q - 2 * z.real * (1 + q)
+    if not (q > 0 and ab > 0):
+        raise ValueError(f"q = {q:.4g} and ab = {ab:.4g} must both be positive")
+    return q, ab
+
+
+def pole_of(q, ab):
+    """Upper root of (1+q) z^2 - (2+q-ab) z + 1 = 0."""
+    b = 2 + q - ab
+    discriminant = b * b - 4 * (1 + q)
+    if discriminant >= 0:
+        raise ValueError(f"q = {q:.4g}, ab = {ab:.4g} give real poles: no resonance")
+    return complex(b, math.sqrt(-discriminant)) / (2 * (1 + q))
+
+
+def f0_and_q(z, fclk):
+    """f0 and Q of the s-plane pole s = ln(z) fclk."""
+    s = cmath.log(z) * fclk
+    return abs(s) / (2 * math.pi), abs(s) / (2 * -s.real)
+
+
+def scaled_coefficients(q_meas, ab_meas, codes_meas, codes_new):
+    """q and ab at new codes (k, j) from those measured at codes (k0, j0)."""
+    (k0, j0), (k, j) = codes_meas, codes_new
+    integrating_ratio = (F_BASE + j0) / (F_BASE + j)
+    q = q_meas * (Q_BASE + k) / (Q_BASE + k0) * integrating_ratio
+    ab = ab_meas * integrating_ratio**2
+    return q, ab
+
+
+def _check_codes(codes):
+    k, j = codes
+    if k not in Q_CODES or j not in F_CODES:
+        raise ValueError(f"codes ({k}, {j}) outside 0..{Q_CODES[-1]} and 0..{F_CODES[-1]}")
+
+
+def predict(pole, codes_meas, codes_new, fclk):
+    """(f0, Q) at codes_new from a pole (or q, ab) measured at codes_meas."""
+    _check_codes(codes_meas)
+    _check_codes(codes_new)
+    q, ab = scaled_coefficients(*coefficients(pole), codes_meas, codes_new)
+    return f0_and_q(pole_of(q, ab), fclk)
+
+
+def continuous_codes(pole, codes_meas, fclk, f0_target, q_target):
+    """Unrounded codes (k, j) that put the pole exactly on the target."""
+    if not (0 < f0_target < fclk / 2 and q_target > 0.5):
+        raise ValueError(f"target f0 {f0_target:.6g} Hz, Q {q_target:.4g} is not a "
+                         f"resonance below fclk/2")
+    q_meas, ab_meas = coefficients(pole)
+    k0, j0 = codes_meas
+    w = 2 * math.pi * f0_target
+    s = complex(-w / (2 * q_target), w * math.sqrt(1 - 1 / (4 * q_target**2)))
+    q_target_coefficient, ab_target = coefficients(cmath.exp(s / fclk))
+    # ab scales as (76 + j)^-2, q as (25 + k) / (76 + j)
+    j = (F_BASE + j0) * math.sqrt(ab_meas / ab_target) - F_BASE
+    k = (q_target_coefficient / q_meas * (Q_BASE + k0) * (F_BASE + j) / (F_BASE + j0)
+         - Q_BASE)
+    return k, j
+
+
+def pick_codes(fit_or_pole, codes_meas=MID_CODES, fclk=None, f0_target=None, q_target=5.0):
+    """Codes (k, j) nearest the target; TrimRangeError if it is out of reach."""
+    if fclk is None:
+        raise ValueError("fclk is required")
+    if f0_target is None:
+        f0_target = fclk / 16
+    _check_codes(codes_meas)
+    k_needed, j_needed = continuous_codes(fit_or_pole, codes_meas, fclk, f0_target, q_target)
+    if not (F_CODES[0] - 0.5 <= j_needed <= F_CODES[-1] + 0.5):
+        raise TrimRangeError(f"f0 {f0_target:.6g} Hz needs f code {j_needed:.2f}, "
+                             f"outside 0..{F_CODES[-1]}")
+    if not (Q_CODES[0] - 0.5 <= k_needed <= Q_CODES[-1] + 0.5):
+        raise TrimRangeError(f"Q {q_target:.4g} needs q code {k_needed:.2f}, "
+                             f"outside 0..{Q_CODES[-1]}")
+
+    def cost(codes):
+        f0, q = predict(fit_or_pole, codes_meas, codes, fclk)
+        return (abs(f0 / f0_target - 1) / F0_TOLERANCE
+                + abs(q / q_target - 1) / Q_TOLERANCE)
+
+    return min(((k, j) for k in Q_CODES for j in F_CODES), key=cost)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m korq.trim",
+                                     description="Pick trim codes from a measured pole.")
+    parser.add_argument("--z-re", type=float, required=True, help="real part of the pole")
+    parser.add_argument("--z-im", type=float, required=True, help="imaginary part of the pole")
+    parser.add_argument("--codes", type=int, nargs=2, default=MID_CODES, metavar=("K", "J"),
+                        help="q code and f code of the measurement")
+    parser.add_argument("--fclk", type=float, required=True, help="clock frequency in Hz")
+    parser.add_argument("--f0-target", type=float, help="target f0 in Hz (default fclk/16)")
+    parser.add_argument("--q-target", type=float, default=5.0, help="target Q")
+    arguments = parser.parse_args(argv)
+    pole = complex(arguments.z_re, arguments.z_im)
+    codes_meas = tuple(arguments.codes)
+    try:
+        k, j = pick_codes(pole, codes_meas, fclk=arguments.fclk,
+                          f0_target=arguments.f0_target, q_target=arguments.q_target)
+        f0, q = predict(pole, codes_meas, (k, j), arguments.fclk)
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"q_code = {k}")
+    print(f"f_code = {j}")
+    print(f"f0_predicted_hz = {f0:.9g}")
+    print(f"q_predicted = {q:.9g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

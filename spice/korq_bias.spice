@@ -1,0 +1,53 @@
+* korq_bias wide-swing cascode bias and references
+.subckt korq_bias ibias vbp vbpc vbnc vbn vcm vcmi vdd vss
+
+* input diode, one NMOS sink unit
+MN0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* PMOS reference sink, mirrors the input
+MN2 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* PMOS reference cascode, one OTA cascode unit
+MP2C vbp vbpc pr vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* PMOS reference, one OTA source unit, gate from the cascode drain
+MP2 pr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* NMOS reference source
+MP5 p5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* NMOS reference source cascode
+MP5C vbn vbpc p5 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* NMOS reference cascode, one OTA cascode unit
+MN5C vbn vbnc nr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NMOS reference, one OTA sink unit, gate from the cascode drain
+MN5 nr vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* vbnc source
+MP3 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* vbnc diode, long to hold the sinks 0.15 V above saturation
+MN3 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* vbpc sink
+MN4 vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* vbpc diode, long to hold the top sources 0.15 V above saturation
+MP4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vcm divider, matched diodes in isolated p-wells tied to their sources
+MV1 vdd vdd vcm vcm sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vcm divider, matched to MV1
+MV2 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* vcmi follower in an isolated p-well, 1 uA/um
+MI1 vdd vcm vcmi vcmi sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* vcmi follower sink, one NMOS sink unit
+MI2 vcmi vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* decoupling
+XCM1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCM2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCM3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCM4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCM5 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCM6 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCI1 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCI2 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCI3 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends korq_bias

@@ -1,0 +1,130 @@
+* korq_clkgen two-phase non-overlapping clock generator
+.subckt korq_clkgen clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss
+* logic gates
+.param wnl=1 wpl=2
+* padding and delay-line stages, long L for delay at low current
+.param lpad=1.0 wnpad=0.5 wppad=1
+.param ldel=0.58 wndel=0.5 wpdel=1
+* driver taper for 2.5 pF of gate load
+.param wn1=1.5 wp1=3 wn2=6 wp2=12 wn3=24 wp3=48 nf3n=4 nf3p=8
+* top-plate phase driver
+.param wnt=4 wpt=8
+
+* clock inverter for phase 2
+MI0N clkb clk vss vss sky130_fd_pr__nfet_01v8 w={wnl} l=0.15 ad={0.29*wnl} as={0.29*wnl} pd={2*(wnl+0.29)} ps={2*(wnl+0.29)}
+MI0P clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w={wpl} l=0.15 ad={0.29*wpl} as={0.29*wpl} pd={2*(wpl+0.29)} ps={2*(wpl+0.29)}
+
+**** phase 1 ****
+* NAND of clk and phase 2 fully off
+MA1N1 n1 clk sa1 vss sky130_fd_pr__nfet_01v8 w={2*wnl} l=0.15 ad={0.58*wnl} as={0.58*wnl} pd={2*(2*wnl+0.29)} ps={2*(2*wnl+0.29)}
+MA1N2 sa1 phi2db vss vss sky130_fd_pr__nfet_01v8 w={2*wnl} l=0.15 ad={0.58*wnl} as={0.58*wnl} pd={2*(2*wnl+0.29)} ps={2*(2*wnl+0.29)}
+MA1P1 n1 clk vdd vdd sky130_fd_pr__pfet_01v8 w={wpl} l=0.15 ad={0.29*wpl} as={0.29*wpl} pd={2*(wpl+0.29)} ps={2*(wpl+0.29)}
+MA1P2 n1 phi2db vdd vdd sky130_fd_pr__pfet_01v8 w={wpl} l=0.15 ad={0.29*wpl} as={0.29*wpl} pd={2*(wpl+0.29)} ps={2*(wpl+0.29)}
+
+* non-overlap padding, three stages
+MB1N1 r11 n1 vss vss sky130_fd_pr__nfet_01v8 w={wnpad} l={lpad} ad={0.29*wnpad} as={0.29*wnpad} pd={2*(wnpad+0.29)} ps={2*(wnpad+0.29)}
+MB1P1 r11 n1 vdd vdd sky130_fd_pr__pfet_01v8 w={wppad} l={lpad} ad={0.29*wppad} as={0.29*wppad} pd={2*(wppad+0.29)} ps={2*(wppad+0.29)}
+MB1N2 r12 r11 vss vss sky130_fd_pr__nfet_01v8 w={wnpad} l={lpad} ad={0.29*wnpad} as={0.29*wnpad} pd={2*(wnpad+0.29)} ps={2*(wnpad+0.29)}
+MB1P2 r12 r11 vdd vdd sky130_fd_pr__pfet_01v8 w={wppad} l={lpad} ad={0.29*wppad} as={0.29*wppad} pd={2*(wppad+0.29)} ps={2*(wppad+0.29)}
+MB1N3 p1 r12 vss vss sky130_fd_pr__nfet_01v8 w={wnl} l=0.15 ad={0.29*wnl} as={0.29*wnl} pd={2*(wnl+0.29)} ps={2*(wnl+0.29)}
+MB1P3 p1 r12 vdd vdd sky130_fd_pr__pfet_01v8 w={wpl} l=0.15 ad={0.29*wpl} as={0.29*wpl} pd={2*(wpl+0.29)} ps={2*(wpl+0.29)}
+
+* top-plate phase and its complement
+MT1N1 t1b p1 vss vss sky130_fd_pr__nfet_01v8 w={wnl} l=0.15 ad={0.29*wnl} as={0.29*wnl} pd={2*(wnl+0.29)} ps={2*(wnl+0.29)}
+MT1P1 t1b p1 vdd vdd sky130_fd_pr__pfet_01v8 w={wpl} l=0.15 ad={0.29*wpl} as={0.29*wpl} pd={2*(wpl+0.29)} ps={2*(wpl+0.29)}
+MT1N2 phi1 t1b vss vss sky130_fd_pr__nfet_01v8 w={wnt} l=0.15 ad={0.29*wnt} as={0.29*wnt} pd={2*(wnt+0.29)} ps={2*(wnt+0.29)}
+MT1P2 phi1 t1b vdd vdd sky130_fd_pr__pfet_01v8 w={wpt} l=0.15 ad={0.29*wpt} as={0.29*wpt} pd={2*(wpt+0.29)} ps={2*(wpt+0.29)}
+MT1N3 phi1b p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+MT1P3 phi1b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* bottom-plate delay line, four stages
+MD1N1 q11 p1 vss vss sky130_fd_pr__nfet_01v8 w={wndel} l={ldel} ad={0.29*wndel} as={0.29*wndel} pd={2*(wndel+0.29)} ps={2*(wndel+0.29)}
+MD1P1 q11 p1 vdd vdd sky130_fd_pr__pfet_01v8 w={wpdel} l={ldel} ad={0.29*wpdel} as={0.29*wpdel} pd={2*(wpdel+0.29)} ps={2*(wpdel+0.29)}
+MD1N2 q12 q11 vss vss sky130_fd_pr__nfet_01v8 w={wndel} l={ldel} ad={0.29*wndel} as={0.29*wndel} pd={2*(wndel+0.29)} ps={2*(wndel+0.29)}
+MD1P2 q12 q11 vdd vdd sky130_fd_pr__pfet_01v8 w={wpdel} l={ldel} ad={0.29*wpdel} as={0.29*wpdel} pd={2*(wpdel+0.29)} ps={2*(wpdel+0.29)}
+MD1N3 q13 q12 vss vss sky130_fd_pr__nfet_01v8 w={wndel} l={ldel} ad={0.29*wndel} as={0.29*wndel} pd={2*(wndel+0.29)} ps={2*(wndel+0.29)}
+MD1P3 q13 q12 vdd vdd sky130_fd_pr__pfet_01v8 w={wpdel} l={ldel} ad={0.29*wpdel} as={0.29*wpdel} pd={2*(wpdel+0.29)} ps={2*(wpdel+0.29)}
+MD1N4 p1del q13 vss vss sky130_fd_pr__nfet_01v8 w={wndel} l={ldel} ad={0.29*wndel} as={0.29*wndel} pd={2*(wndel+0.29)} ps={2*(wndel+0.29)}
+MD1P4 p1del q13 vdd vdd sky130_fd_pr__pfet_01v8 w={wpdel} l={ldel} ad={0.29*wpdel} as={0.29*wpdel} pd={2*(wpdel+0.29)} ps={2*(wpdel+0.29)}
+
+* NOR stretches the falling edge only
+ME1N1 e1 p1 vss vss sky130_fd_pr__nfet_01v8 w={wnl} l=0.15 ad={0.29*wnl} as={0.29*wnl} pd={2*(wnl+0.29)} ps={2*(wnl+0.29)}
+ME1N2 e1 p1del vss vss sky130_fd_pr__nfet_01v8 w={wnl} l=0.15 ad={0.29*wnl} as={0.29*wnl} pd={2*(wnl+0.29)} ps={2*(wnl+0.29)}
+ME1P1 se1 p1del vdd vdd sky130_fd_pr__pfet_01v8 w={2*wpl} l=0.15 ad={0.58*wpl} as={0.58*wpl} pd={2*(2*wpl+0.29)} ps={2*(2*wpl+0.29)}
+ME1P2 e1 p1 se1 vdd sky130_fd_pr__pfet_01v8 w={2*wpl} l=0.15 ad={0.58*wpl} as={0.58*wpl} pd={2*(2*wpl+0.29)} ps={2*(2*wpl+0.29)}
+ME1N3 e1b e1 vss vss sky130_fd_pr__nfet_01v8 w={wnl} l=0.15 ad={0.29*wnl} as={0.29*wnl} pd={2*(wnl+0.29)} ps={2*(wnl+0.29)}
+ME1P3 e1b e1 vdd vdd sky130_fd_pr__pfet_01v8 w={wpl} l=0.15 ad={0.29*wpl} as={0.29*wpl} pd={2*(wpl+0.29)} ps={2*(wpl+0.29)}
+
+* phi1d driver
+MF1N1 f11 e1 vss vss sky130_fd_pr__nfet_01v8 w={wn1} l=0.15 ad={0.29*wn1} as={0.29*wn1} pd={2*(wn1+0.29)} ps={2*(wn1+0.29)}
+MF1P1 f11 e1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp1} l=0.15 ad={0.29*wp1} as={0.29*wp1} pd={2*(wp1+0.29)} ps={2*(wp1+0.29)}
+MF1N2 f12 f11 vss vss sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={0.29*wn2} as={0.29*wn2} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+MF1P2 f12 f11 vdd vdd sky130_fd_pr__pfet_01v8 w={wp2} l=0.15 nf=2 ad={0.145*wp2} as={0.29*wp2} pd={wp2+0.58} ps={2*wp2+1.16}
+MF1N3 phi1d f12 vss vss sky130_fd_pr__nfet_01v8 w={wn3} l=0.15 nf={nf3n} ad={0.145*wn3} as={0.29*wn3*(nf3n/2+1)/nf3n} pd={wn3+nf3n*0.29} ps={2*(nf3n/2+1)*(wn3/nf3n+0.29)}
+MF1P3 phi1d f12 vdd vdd sky130_fd_pr__pfet_01v8 w={wp3} l=0.15 nf={nf3p} ad={0.145*wp3} as={0.29*wp3*(nf3p/2+1)/nf3p} pd={wp3+nf3p*0.29} ps={2*(nf3p/2+1)*(wp3/nf3p+0.29)}
+
+* phi1db driver, same taper from the complement
+MG1N1 g11 e1b vss vss sky130_fd_pr__nfet_01v8 w={wn1} l=0.15 ad={0.29*wn1} as={0.29*wn1} pd={2*(wn1+0.29)} ps={2*(wn1+0.29)}
+MG1P1 g11 e1b vdd vdd sky130_fd_pr__pfet_01v8 w={wp1} l=0.15 ad={0.29*wp1} as={0.29*wp1} pd={2*(wp1+0.29)} ps={2*(wp1+0.29)}
+MG1N2 g12 g11 vss vss sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={0.29*wn2} as={0.29*wn2} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+MG1P2 g12 g11 vdd vdd sky130_fd_pr__pfet_01v8 w={wp2} l=0.15 nf=2 ad={0.145*wp2} as={0.29*wp2} pd={wp2+0.58} ps={2*wp2+1.16}
+MG1N3 phi1db g12 vss vss sky130_fd_pr__nfet_01v8 w={wn3} l=0.15 nf={nf3n} ad={0.145*wn3} as={0.29*wn3*(nf3n/2+1)/nf3n} pd={wn3+nf3n*0.29} ps={2*(nf3n/2+1)*(wn3/nf3n+0.29)}
+MG1P3 phi1db g12 vdd vdd sky130_fd_pr__pfet_01v8 w={wp3} l=0.15 nf={nf3p} ad={0.145*wp3} as={0.29*wp3*(nf3p/2+1)/nf3p} pd={wp3+nf3p*0.29} ps={2*(nf3p/2+1)*(wp3/nf3p+0.29)}
+
+**** phase 2 ****
+* NAND of clkb and phase 1 fully off
+MA2N1 n2 clkb sa2 vss sky130_fd_pr__nfet_01v8 w={2*wnl} l=0.15 ad={0.58*wnl} as={0.58*wnl} pd={2*(2*wnl+0.29)} ps={2*(2*wnl+0.29)}
+MA2N2 sa2 phi1db vss vss sky130_fd_pr__nfet_01v8 w={2*wnl} l=0.15 ad={0.58*wnl} as={0.58*wnl} pd={2*(2*wnl+0.29)} ps={2*(2*wnl+0.29)}
+MA2P1 n2 clkb vdd vdd sky130_fd_pr__pfet_01v8 w={wpl} l=0.15 ad={0.29*wpl} as={0.29*wpl} pd={2*(wpl+0.29)} ps={2*(wpl+0.29)}
+MA2P2 n2 phi1db vdd vdd sky130_fd_pr__pfet_01v8 w={wpl} l=0.15 ad={0.29*wpl} as={0.29*wpl} pd={2*(wpl+0.29)} ps={2*(wpl+0.29)}
+
+* non-overlap padding, three stages
+MB2N1 r21 n2 vss vss sky130_fd_pr__nfet_01v8 w={wnpad} l={lpad} ad={0.29*wnpad} as={0.29*wnpad} pd={2*(wnpad+0.29)} ps={2*(wnpad+0.29)}
+MB2P1 r21 n2 vdd vdd sky130_fd_pr__pfet_01v8 w={wppad} l={lpad} ad={0.29*wppad} as={0.29*wppad} pd={2*(wppad+0.29)} ps={2*(wppad+0.29)}
+MB2N2 r22 r21 vss vss sky130_fd_pr__nfet_01v8 w={wnpad} l={lpad} ad={0.29*wnpad} as={0.29*wnpad} pd={2*(wnpad+0.29)} ps={2*(wnpad+0.29)}
+MB2P2 r22 r21 vdd vdd sky130_fd_pr__pfet_01v8 w={wppad} l={lpad} ad={0.29*wppad} as={0.29*wppad} pd={2*(wppad+0.29)} ps={2*(wppad+0.29)}
+MB2N3 p2 r22 vss vss sky130_fd_pr__nfet_01v8 w={wnl} l=0.15 ad={0.29*wnl} as={0.29*wnl} pd={2*(wnl+0.29)} ps={2*(wnl+0.29)}
+MB2P3 p2 r22 vdd vdd sky130_fd_pr__pfet_01v8 w={wpl} l=0.15 ad={0.29*wpl} as={0.29*wpl} pd={2*(wpl+0.29)} ps={2*(wpl+0.29)}
+
+* top-plate phase and its complement
+MT2N1 t2b p2 vss vss sky130_fd_pr__nfet_01v8 w={wnl} l=0.15 ad={0.29*wnl} as={0.29*wnl} pd={2*(wnl+0.29)} ps={2*(wnl+0.29)}
+MT2P1 t2b p2 vdd vdd sky130_fd_pr__pfet_01v8 w={wpl} l=0.15 ad={0.29*wpl} as={0.29*wpl} pd={2*(wpl+0.29)} ps={2*(wpl+0.29)}
+MT2N2 phi2 t2b vss vss sky130_fd_pr__nfet_01v8 w={wnt} l=0.15 ad={0.29*wnt} as={0.29*wnt} pd={2*(wnt+0.29)} ps={2*(wnt+0.29)}
+MT2P2 phi2 t2b vdd vdd sky130_fd_pr__pfet_01v8 w={wpt} l=0.15 ad={0.29*wpt} as={0.29*wpt} pd={2*(wpt+0.29)} ps={2*(wpt+0.29)}
+MT2N3 phi2b p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+MT2P3 phi2b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* bottom-plate delay line, four stages
+MD2N1 q21 p2 vss vss sky130_fd_pr__nfet_01v8 w={wndel} l={ldel} ad={0.29*wndel} as={0.29*wndel} pd={2*(wndel+0.29)} ps={2*(wndel+0.29)}
+MD2P1 q21 p2 vdd vdd sky130_fd_pr__pfet_01v8 w={wpdel} l={ldel} ad={0.29*wpdel} as={0.29*wpdel} pd={2*(wpdel+0.29)} ps={2*(wpdel+0.29)}
+MD2N2 q22 q21 vss vss sky130_fd_pr__nfet_01v8 w={wndel} l={ldel} ad={0.29*wndel} as={0.29*wndel} pd={2*(wndel+0.29)} ps={2*(wndel+0.29)}
+MD2P2 q22 q21 vdd vdd sky130_fd_pr__pfet_01v8 w={wpdel} l={ldel} ad={0.29*wpdel} as={0.29*wpdel} pd={2*(wpdel+0.29)} ps={2*(wpdel+0.29)}
+MD2N3 q23 q22 vss vss sky130_fd_pr__nfet_01v8 w={wndel} l={ldel} ad={0.29*wndel} as={0.29*wndel} pd={2*(wndel+0.29)} ps={2*(wndel+0.29)}
+MD2P3 q23 q22 vdd vdd sky130_fd_pr__pfet_01v8 w={wpdel} l={ldel} ad={0.29*wpdel} as={0.29*wpdel} pd={2*(wpdel+0.29)} ps={2*(wpdel+0.29)}
+MD2N4 p2del q23 vss vss sky130_fd_pr__nfet_01v8 w={wndel} l={ldel} ad={0.29*wndel} as={0.29*wndel} pd={2*(wndel+0.29)} ps={2*(wndel+0.29)}
+MD2P4 p2del q23 vdd vdd sky130_fd_pr__pfet_01v8 w={wpdel} l={ldel} ad={0.29*wpdel} as={0.29*wpdel} pd={2*(wpdel+0.29)} ps={2*(wpdel+0.29)}
+
+* NOR stretches the falling edge only
+ME2N1 e2 p2 vss vss sky130_fd_pr__nfet_01v8 w={wnl} l=0.15 ad={0.29*wnl} as={0.29*wnl} pd={2*(wnl+0.29)} ps={2*(wnl+0.29)}
+ME2N2 e2 p2del vss vss sky130_fd_pr__nfet_01v8 w={wnl} l=0.15 ad={0.29*wnl} as={0.29*wnl} pd={2*(wnl+0.29)} ps={2*(wnl+0.29)}
+ME2P1 se2 p2del vdd vdd sky130_fd_pr__pfet_01v8 w={2*wpl} l=0.15 ad={0.58*wpl} as={0.58*wpl} pd={2*(2*wpl+0.29)} ps={2*(2*wpl+0.29)}
+ME2P2 e2 p2 se2 vdd sky130_fd_pr__pfet_01v8 w={2*wpl} l=0.15 ad={0.58*wpl} as={0.58*wpl} pd={2*(2*wpl+0.29)} ps={2*(2*wpl+0.29)}
+ME2N3 e2b e2 vss vss sky130_fd_pr__nfet_01v8 w={wnl} l=0.15 ad={0.29*wnl} as={0.29*wnl} pd={2*(wnl+0.29)} ps={2*(wnl+0.29)}
+ME2P3 e2b e2 vdd vdd sky130_fd_pr__pfet_01v8 w={wpl} l=0.15 ad={0.29*wpl} as={0.29*wpl} pd={2*(wpl+0.29)} ps={2*(wpl+0.29)}
+
+* phi2d driver
+MF2N1 f21 e2 vss vss sky130_fd_pr__nfet_01v8 w={wn1} l=0.15 ad={0.29*wn1} as={0.29*wn1} pd={2*(wn1+0.29)} ps={2*(wn1+0.29)}
+MF2P1 f21 e2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp1} l=0.15 ad={0.29*wp1} as={0.29*wp1} pd={2*(wp1+0.29)} ps={2*(wp1+0.29)}
+MF2N2 f22 f21 vss vss sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={0.29*wn2} as={0.29*wn2} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+MF2P2 f22 f21 vdd vdd sky130_fd_pr__pfet_01v8 w={wp2} l=0.15 nf=2 ad={0.145*wp2} as={0.29*wp2} pd={wp2+0.58} ps={2*wp2+1.16}
+MF2N3 phi2d f22 vss vss sky130_fd_pr__nfet_01v8 w={wn3} l=0.15 nf={nf3n} ad={0.145*wn3} as={0.29*wn3*(nf3n/2+1)/nf3n} pd={wn3+nf3n*0.29} ps={2*(nf3n/2+1)*(wn3/nf3n+0.29)}
+MF2P3 phi2d f22 vdd vdd sky130_fd_pr__pfet_01v8 w={wp3} l=0.15 nf={nf3p} ad={0.145*wp3} as={0.29*wp3*(nf3p/2+1)/nf3p} pd={wp3+nf3p*0.29} ps={2*(nf3p/2+1)*(wp3/nf3p+0.29)}
+
+* phi2db driver, same taper from the complement
+MG2N1 g21 e2b vss vss sky130_fd_pr__nfet_01v8 w={wn1} l=0.15 ad={0.29*wn1} as={0.29*wn1} pd={2*(wn1+0.29)} ps={2*(wn1+0.29)}
+MG2P1 g21 e2b vdd vdd sky130_fd_pr__pfet_01v8 w={wp1} l=0.15 ad={0.29*wp1} as={0.29*wp1} pd={2*(wp1+0.29)} ps={2*(wp1+0.29)}
+MG2N2 g22 g21 vss vss sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={0.29*wn2} as={0.29*wn2} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+MG2P2 g22 g21 vdd vdd sky130_fd_pr__pfet_01v8 w={wp2} l=0.15 nf=2 ad={0.145*wp2} as={0.29*wp2} pd={wp2+0.58} ps={2*wp2+1.16}
+MG2N3 phi2db g22 vss vss sky130_fd_pr__nfet_01v8 w={wn3} l=0.15 nf={nf3n} ad={0.145*wn3} as={0.29*wn3*(nf3n/2+1)/nf3n} pd={wn3+nf3n*0.29} ps={2*(nf3n/2+1)*(wn3/nf3n+0.29)}
+MG2P3 phi2db g22 vdd vdd sky130_fd_pr__pfet_01v8 w={wp3} l=0.15 nf={nf3p} ad={0.145*wp3} as={0.29*wp3*(nf3p/2+1)/nf3p} pd={wp3+nf3p*0.29} ps={2*(nf3p/2+1)*(wp3/nf3p+0.29)}
+.ends korq_clkgen

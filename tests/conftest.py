@@ -1,0 +1,7 @@
+"""Put model/ on the import path so that tests import korq."""
+
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))

@@ -1,0 +1,143 @@
+"""Tests of the trim prediction and pick."""
+
+import cmath
+import math
+
+import numpy as np
+import pytest
+
+from korq import fit, trim
+from korq.trim import TrimRangeError
+
+MID = (8, 4)
+
+
+def pole(f0, q, fclk):
+    """z = exp(s T) of the s-plane pair with this f0 and Q."""
+    w = 2 * math.pi * f0
+    s = complex(-w / (2 * q), w * math.sqrt(1 - 1 / (4 * q * q)))
+    return cmath.exp(s / fclk)
+
+
+@pytest.mark.parametrize("fclk", [8e6, 12e6])
+def test_nominal_pole_picks_mid_codes(fclk):
+    assert trim.pick_codes(pole(fclk / 16, 5.0, fclk), MID, fclk) == MID
+
+
+def test_nominal_coefficients_match_the_equation():
+    # (1+q) z^2 - (2+q-ab) z + 1 = 0 has the measured pole as a root
+    z = pole(500e3, 5.0, 8e6)
+    q, ab = trim.coefficients(z)
+    assert (1 + q) * z * z - (2 + q - ab) * z + 1 == pytest.approx(0, abs=1e-12)
+    assert trim.pole_of(q, ab) == pytest.approx(z, abs=1e-12)
+    # near the first-order plan: ab ~ (2 sin(pi/16))^2, q ~ 2 pi/(Q 16)
+    assert ab == pytest.approx((2 * math.sin(math.pi / 16))**2, rel=0.05)
+    assert q == pytest.approx(2 * math.pi / 80, rel=0.05)
+
+
+@pytest.mark.parametrize("codes", [(8, 4), (0, 0), (15, 7), (3, 6)])
+def test_predict_at_measurement_codes_returns_measurement(codes):
+    f0, q = trim.predict(pole(510e3, 4.7, 8e6), codes, codes, 8e6)
+    assert f0 == pytest.approx(510e3, rel=1e-9)
+    assert q == pytest.approx(4.7, rel=1e-9)
+
+
+def test_predict_takes_coefficients_or_pole():
+    z = pole(490e3, 5.3, 8e6)
+    from_pole = trim.predict(z, MID, (11, 2), 8e6)
+    from_pair = trim.predict(trim.coefficients(z), MID, (11, 2), 8e6)
+    assert from_pair == pytest.approx(from_pole, rel=1e-12)
+
+
+def test_codes_move_f0_and_q_the_right_way():
+    z = pole(500e3, 5.0, 8e6)
+    f0_mid, q_mid = trim.predict(z, MID, MID, 8e6)
+    f0_high_j, q_high_j = trim.predict(z, MID, (8, 7), 8e6)
+    f0_high_k, q_high_k = trim.predict(z, MID, (15, 4), 8e6)
+    # larger integrating capacitors lower f0 and leave Q nearly alone
+    assert f0_high_j < f0_mid * 0.97
+    assert q_high_j == pytest.approx(q_mid, rel=0.01)
+    # a larger damping capacitor lowers Q and leaves f0 nearly alone
+    assert q_high_k < q_mid * 0.85
+    assert f0_high_k == pytest.approx(f0_mid, rel=0.005)
+
+
+def test_f0_high_picks_larger_f_code():
+    z = pole(1.03 * 500e3, 5.0, 8e6)
+    k, j = trim.pick_codes(z, MID, 8e6)
+    assert j > 4
+    f0, q = trim.predict(z, MID, (k, j), 8e6)
+    assert abs(f0 / 500e3 - 1) < 0.01
+    assert abs(q / 5.0 - 1) < 0.03
+
+
+def test_q_low_picks_smaller_q_code():
+    z = pole(500e3, 0.9 * 5.0, 8e6)
+    k, j = trim.pick_codes(z, MID, 8e6)
+    assert k < 8
+    f0, q = trim.predict(z, MID, (k, j), 8e6)
+    assert abs(f0 / 500e3 - 1) < 0.01
+    assert abs(q / 5.0 - 1) < 0.03
+
+
+def test_pick_from_other_measurement_codes():
+    # measured at (12, 1); the same capacitors as a nominal part at mid codes
+    q_mid, ab_mid = trim.coefficients(pole(500e3, 5.0, 8e6))
+    measured = trim.scaled_coefficients(q_mid, ab_mid, MID, (12, 1))
+    assert trim.pick_codes(measured, (12, 1), 8e6) == MID
+
+
+@pytest.mark.parametrize("f0_factor", [1.2, 0.8])
+def test_f0_out_of_range_fails(f0_factor):
+    with pytest.raises(TrimRangeError, match="f code"):
+        trim.pick_codes(pole(f0_factor * 500e3, 5.0, 8e6), MID, 8e6)
+
+
+@pytest.mark.parametrize("q_measured", [3.0, 8.0])
+def test_q_out_of_range_fails(q_measured):
+    with pytest.raises(TrimRangeError, match="q code"):
+        trim.pick_codes(pole(500e3, q_measured, 8e6), MID, 8e6)
+
+
+def test_fixed_500k_target_at_12_mhz_fails():
+    # a part at 12 MHz rings at fclk/16 = 750 kHz; 500 kHz would need f code ~44
+    z = pole(750e3, 5.0, 12e6)
+    _, j_needed = trim.continuous_codes(z, MID, 12e6, 500e3, 5.0)
+    assert j_needed == pytest.approx(44, abs=1)
+    with pytest.raises(TrimRangeError, match="outside 0..7"):
+        trim.pick_codes(z, MID, 12e6, f0_target=500e3)
+
+
+def test_growing_pole_is_rejected():
+    with pytest.raises(ValueError):
+        trim.pick_codes(pole(500e3, -20.0, 8e6), MID, 8e6)
+    with pytest.raises(ValueError):
+        trim.predict(pole(500e3, 5.0, 8e6), MID, (16, 4), 8e6)
+
+
+def test_fit_then_pick_reaches_target():
+    # a part 2.5% low in f0 with Q 8% high, trimmed by its own equation
+    fclk = 8e6
+    measured = pole(0.975 * 500e3, 1.08 * 5.0, fclk)
+    k = np.arange(96)
+    ringdown = 0.4 * abs(measured)**k * np.cos(cmath.phase(measured) * k + 1.0) + 0.009
+    result = fit.fit_ringdown(ringdown, fclk)
+    codes = trim.pick_codes(result, MID, fclk)
+    q, ab = trim.scaled_coefficients(*trim.coefficients(measured), MID, codes)
+    f0, q_trimmed = trim.f0_and_q(trim.pole_of(q, ab), fclk)
+    assert abs(f0 / 500e3 - 1) < 0.01
+    assert abs(q_trimmed / 5.0 - 1) < 0.03
+
+
+def test_command_line(capsys):
+    z = pole(1.03 * 500e3, 5.0, 8e6)
+    argv = ["--z-re", repr(z.real), "--z-im", repr(z.imag), "--codes", "8", "4", "--fclk", "8e6"]
+    assert trim.main(argv) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert (int(figures["q_code"]), int(figures["f_code"])) == trim.pick_codes(z, MID, 8e6)
+
+    argv[-1] = "12e6"
+    z = pole(750e3, 5.0, 12e6)
+    argv[1], argv[3] = repr(z.real), repr(z.imag)
+    assert trim.main(argv + ["--f0-target", "500e3"]) == 1
+    assert "outside 0..7" in capsys.readouterr().err
