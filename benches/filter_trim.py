@@ -68,7 +68,7 @@ class Ringdown:
             vdd=self.vdd, reset_clocks=RESET_CLOCKS,
             t_release=self.t_release, t_release_end=self.t_release + 1e-9,
             t_step=t_step, t_step_end=t_step + 1e-9, step_half=STEP_V / 2, step_half_neg=-STEP_V / 2,
-            t_stop=self.t_release + (SAMPLES + 1.5) * period,
+            t_stop=self.t_release + (SAMPLES + 1.5) * self.period,
             waves=self.name + ".txt",
         )
 

@@ -67,7 +67,7 @@ xncn14 ntn nbn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xncn15 ntn nbn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xncn16 ntn nbn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 * its summing node, a virtual ground at vcmi, stands in for the next OTA on phi2
-mntp1 ntp xtop.phi1 xtop.vcmi 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-mntp2 ntp xtop.phi2 xtop.vcmi 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-mntn1 ntn xtop.phi1 xtop.vcmi 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-mntn2 ntn xtop.phi2 xtop.vcmi 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmntp1 ntp xtop.phi1 xtop.vcmi 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmntp2 ntp xtop.phi2 xtop.vcmi 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmntn1 ntn xtop.phi1 xtop.vcmi 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmntn2 ntn xtop.phi2 xtop.vcmi 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -117,8 +117,6 @@ xl5n on5 sp5 vcm vcmi vdd 0 load_int1
 .control
 save v(vdd) v(op1) v(on1) v(gp1) v(gn1) v(sp1) v(sn1) v(xd1.xota.x) v(xd1.xota.tail) v(op2) v(on2) v(gp2) v(gn2) v(sp2) v(sn2) v(xd2.xota.x) v(xd2.xota.tail) v(op3) v(on3) v(gp3) v(gn3) v(sp3) v(sn3) v(xd3.xota.x) v(xd3.xota.tail) v(op4) v(on4) v(gp4) v(gn4) v(sp4) v(sn4) v(xd4.xota.x) v(xd4.xota.tail) v(op5) v(on5) v(gp5) v(gn5) v(sp5) v(sn5) v(xd5.xota.x) v(xd5.xota.tail) v(xd1.xota.fp) v(xd1.xota.fn) v(xd1.xota.cp) v(xd1.xota.cn) v(xd1.xota.g) v(xd1.xota.xr) v(xd1.xota.avg) v(xd1.xota.ct) v(vbn) v(vbp) v(vbnc) v(vbpc) v(vcm) v(vcmi)
 op
-echo "dbg bias: vbn $&v(vbn) vbp $&v(vbp) vbnc $&v(vbnc) vbpc $&v(vbpc) vcm $&v(vcm) vcmi $&v(vcmi)"
-echo "dbg ota1: fp $&v(xd1.xota.fp) fn $&v(xd1.xota.fn) cp $&v(xd1.xota.cp) cn $&v(xd1.xota.cn) g $&v(xd1.xota.g) xr $&v(xd1.xota.xr) avg $&v(xd1.xota.avg) ct $&v(xd1.xota.ct)"
 let vocm1 = (v(op1) + v(on1))/2
 echo "vocm_v = $&vocm1"
 let x1 = v(xd1.xota.x)
@@ -145,20 +143,6 @@ let tvsd4 = v(vdd) - v(xd4.xota.tail)
 echo "tail_vsd_v = $&tvsd4"
 let vocm5 = (v(op5) + v(on5))/2
 echo "vocm_v = $&vocm5"
-echo "dbgdev mt id $&@m.xd1.xota.xmt.msky130_fd_pr__pfet_01v8[id] gm $&@m.xd1.xota.xmt.msky130_fd_pr__pfet_01v8[gm] gds $&@m.xd1.xota.xmt.msky130_fd_pr__pfet_01v8[gds] vdsat $&@m.xd1.xota.xmt.msky130_fd_pr__pfet_01v8[vdsat] vds $&@m.xd1.xota.xmt.msky130_fd_pr__pfet_01v8[vds] vgs $&@m.xd1.xota.xmt.msky130_fd_pr__pfet_01v8[vgs]"
-echo "dbgdev mp1 id $&@m.xd1.xota.xmp1.msky130_fd_pr__pfet_01v8[id] gm $&@m.xd1.xota.xmp1.msky130_fd_pr__pfet_01v8[gm] gds $&@m.xd1.xota.xmp1.msky130_fd_pr__pfet_01v8[gds] vdsat $&@m.xd1.xota.xmp1.msky130_fd_pr__pfet_01v8[vdsat] vds $&@m.xd1.xota.xmp1.msky130_fd_pr__pfet_01v8[vds] vgs $&@m.xd1.xota.xmp1.msky130_fd_pr__pfet_01v8[vgs]"
-echo "dbgdev msp id $&@m.xd1.xota.xmsp.msky130_fd_pr__pfet_01v8[id] gm $&@m.xd1.xota.xmsp.msky130_fd_pr__pfet_01v8[gm] gds $&@m.xd1.xota.xmsp.msky130_fd_pr__pfet_01v8[gds] vdsat $&@m.xd1.xota.xmsp.msky130_fd_pr__pfet_01v8[vdsat] vds $&@m.xd1.xota.xmsp.msky130_fd_pr__pfet_01v8[vds] vgs $&@m.xd1.xota.xmsp.msky130_fd_pr__pfet_01v8[vgs]"
-echo "dbgdev mcp id $&@m.xd1.xota.xmcp.msky130_fd_pr__pfet_01v8[id] gm $&@m.xd1.xota.xmcp.msky130_fd_pr__pfet_01v8[gm] gds $&@m.xd1.xota.xmcp.msky130_fd_pr__pfet_01v8[gds] vdsat $&@m.xd1.xota.xmcp.msky130_fd_pr__pfet_01v8[vdsat] vds $&@m.xd1.xota.xmcp.msky130_fd_pr__pfet_01v8[vds] vgs $&@m.xd1.xota.xmcp.msky130_fd_pr__pfet_01v8[vgs]"
-echo "dbgdev mkp id $&@m.xd1.xota.xmkp.msky130_fd_pr__nfet_01v8[id] gm $&@m.xd1.xota.xmkp.msky130_fd_pr__nfet_01v8[gm] gds $&@m.xd1.xota.xmkp.msky130_fd_pr__nfet_01v8[gds] vdsat $&@m.xd1.xota.xmkp.msky130_fd_pr__nfet_01v8[vdsat] vds $&@m.xd1.xota.xmkp.msky130_fd_pr__nfet_01v8[vds] vgs $&@m.xd1.xota.xmkp.msky130_fd_pr__nfet_01v8[vgs]"
-echo "dbgdev mbp id $&@m.xd1.xota.xmbp.msky130_fd_pr__nfet_01v8[id] gm $&@m.xd1.xota.xmbp.msky130_fd_pr__nfet_01v8[gm] gds $&@m.xd1.xota.xmbp.msky130_fd_pr__nfet_01v8[gds] vdsat $&@m.xd1.xota.xmbp.msky130_fd_pr__nfet_01v8[vdsat] vds $&@m.xd1.xota.xmbp.msky130_fd_pr__nfet_01v8[vds] vgs $&@m.xd1.xota.xmbp.msky130_fd_pr__nfet_01v8[vgs]"
-echo "dbgdev mgp id $&@m.xd1.xota.xmgp.msky130_fd_pr__nfet_01v8[id] gm $&@m.xd1.xota.xmgp.msky130_fd_pr__nfet_01v8[gm] gds $&@m.xd1.xota.xmgp.msky130_fd_pr__nfet_01v8[gds] vdsat $&@m.xd1.xota.xmgp.msky130_fd_pr__nfet_01v8[vdsat] vds $&@m.xd1.xota.xmgp.msky130_fd_pr__nfet_01v8[vds] vgs $&@m.xd1.xota.xmgp.msky130_fd_pr__nfet_01v8[vgs]"
-echo "dbgdev md id $&@m.xd1.xota.xmd.msky130_fd_pr__nfet_01v8[id] gm $&@m.xd1.xota.xmd.msky130_fd_pr__nfet_01v8[gm] gds $&@m.xd1.xota.xmd.msky130_fd_pr__nfet_01v8[gds] vdsat $&@m.xd1.xota.xmd.msky130_fd_pr__nfet_01v8[vdsat] vds $&@m.xd1.xota.xmd.msky130_fd_pr__nfet_01v8[vds] vgs $&@m.xd1.xota.xmd.msky130_fd_pr__nfet_01v8[vgs]"
-echo "dbgdev mc1 id $&@m.xd1.xota.xmc1.msky130_fd_pr__pfet_01v8[id] gm $&@m.xd1.xota.xmc1.msky130_fd_pr__pfet_01v8[gm] gds $&@m.xd1.xota.xmc1.msky130_fd_pr__pfet_01v8[gds] vdsat $&@m.xd1.xota.xmc1.msky130_fd_pr__pfet_01v8[vdsat] vds $&@m.xd1.xota.xmc1.msky130_fd_pr__pfet_01v8[vds] vgs $&@m.xd1.xota.xmc1.msky130_fd_pr__pfet_01v8[vgs]"
-echo "dbgdev mc2 id $&@m.xd1.xota.xmc2.msky130_fd_pr__pfet_01v8[id] gm $&@m.xd1.xota.xmc2.msky130_fd_pr__pfet_01v8[gm] gds $&@m.xd1.xota.xmc2.msky130_fd_pr__pfet_01v8[gds] vdsat $&@m.xd1.xota.xmc2.msky130_fd_pr__pfet_01v8[vdsat] vds $&@m.xd1.xota.xmc2.msky130_fd_pr__pfet_01v8[vds] vgs $&@m.xd1.xota.xmc2.msky130_fd_pr__pfet_01v8[vgs]"
-echo "dbgdev mf id $&@m.xd1.xota.xmf.msky130_fd_pr__nfet_01v8[id] gm $&@m.xd1.xota.xmf.msky130_fd_pr__nfet_01v8[gm] gds $&@m.xd1.xota.xmf.msky130_fd_pr__nfet_01v8[gds] vdsat $&@m.xd1.xota.xmf.msky130_fd_pr__nfet_01v8[vdsat] vds $&@m.xd1.xota.xmf.msky130_fd_pr__nfet_01v8[vds] vgs $&@m.xd1.xota.xmf.msky130_fd_pr__nfet_01v8[vgs]"
-echo "dbgdev mr id $&@m.xd1.xota.xmr.msky130_fd_pr__nfet_01v8[id] gm $&@m.xd1.xota.xmr.msky130_fd_pr__nfet_01v8[gm] gds $&@m.xd1.xota.xmr.msky130_fd_pr__nfet_01v8[gds] vdsat $&@m.xd1.xota.xmr.msky130_fd_pr__nfet_01v8[vdsat] vds $&@m.xd1.xota.xmr.msky130_fd_pr__nfet_01v8[vds] vgs $&@m.xd1.xota.xmr.msky130_fd_pr__nfet_01v8[vgs]"
-echo "dbgdev mfs id $&@m.xd1.xota.xmfs.msky130_fd_pr__nfet_01v8[id] gm $&@m.xd1.xota.xmfs.msky130_fd_pr__nfet_01v8[gm] gds $&@m.xd1.xota.xmfs.msky130_fd_pr__nfet_01v8[gds] vdsat $&@m.xd1.xota.xmfs.msky130_fd_pr__nfet_01v8[vdsat] vds $&@m.xd1.xota.xmfs.msky130_fd_pr__nfet_01v8[vds] vgs $&@m.xd1.xota.xmfs.msky130_fd_pr__nfet_01v8[vgs]"
-echo "dbg op5 $&v(op5) on5 $&v(on5)"
 ac dec 20 10 10g
 let a1 = (v(op1) - v(on1))/(v(gp1) - v(gn1))
 let t1 = -(v(sp1) - v(sn1))/(v(gp1) - v(gn1))
@@ -171,7 +155,6 @@ meas ac fc1 when tdb1=0
 meas ac ph1 find tph1 when tdb1=0
 let pm1 = 180 + ph1
 echo "dm_pm_deg = $&pm1"
-echo "dbg fc1 $&fc1"
 let a2 = (v(op2) - v(on2))/(v(gp2) - v(gn2))
 let t2 = -(v(sp2) - v(sn2))/(v(gp2) - v(gn2))
 let gdb2 = db(a2)
@@ -183,7 +166,6 @@ meas ac fc2 when tdb2=0
 meas ac ph2 find tph2 when tdb2=0
 let pm2 = 180 + ph2
 echo "dm_pm_deg = $&pm2"
-echo "dbg fc2 $&fc2"
 let a3 = (v(op3) - v(on3))/(v(gp3) - v(gn3))
 let t3 = -(v(sp3) - v(sn3))/(v(gp3) - v(gn3))
 let gdb3 = db(a3)
@@ -195,7 +177,6 @@ meas ac fc3 when tdb3=0
 meas ac ph3 find tph3 when tdb3=0
 let pm3 = 180 + ph3
 echo "dm_pm_deg = $&pm3"
-echo "dbg fc3 $&fc3"
 let a4 = (v(op4) - v(on4))/(v(gp4) - v(gn4))
 let t4 = -(v(sp4) - v(sn4))/(v(gp4) - v(gn4))
 let gdb4 = db(a4)
@@ -207,6 +188,5 @@ meas ac fc4 when tdb4=0
 meas ac ph4 find tph4 when tdb4=0
 let pm4 = 180 + ph4
 echo "dm_pm_deg = $&pm4"
-echo "dbg fc4 $&fc4"
 .endc
 .end

@@ -7,8 +7,8 @@ xclk clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss korq_clkgen
 
 * reset complement
 * minimum inverter, it drives only the two output-short gates
-Mrstn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Mrstp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrstn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrstp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INT1, integrates on phi2; its output V1 is the resonator output, valid at the end of phi2
 * x1p is the summing node whose feedback goes to voutp
@@ -18,10 +18,10 @@ xci1n x1n voutn f0 f1 f2 vcmi vdd vss korq_capi wu=4.85
 
 * INT1 input branches share one top plate a side
 * top-plate switches carry Cin + Ca + Cq (3.4 pF): 10 um gives 0.2 ns at ss_cold, vcmi 0.25 V
-Ms1p_rst t1p phi1 vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Ms1p_sum t1p phi2 x1p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Ms1n_rst t1n phi1 vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Ms1n_sum t1n phi2 x1n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMs1p_rst t1p phi1 vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMs1p_sum t1p phi2 x1p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMs1n_rst t1n phi1 vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMs1n_sum t1n phi2 x1n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Cin, 16 units of 50 fF a side; peak gain Cin/Cq ~2.5
 xcinp1 t1p bip sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -172,10 +172,10 @@ xci2n x2n v2n f0 f1 f2 vcmi vdd vss korq_capi wu=3.72
 
 * Cb, 13 units a side, samples V1 on phi2
 * top-plate switches carry Cb (0.65 pF)
-Ms2p_rst t2p phi2 vcmi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Ms2p_sum t2p phi1 x2p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Ms2n_rst t2n phi2 vcmi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Ms2n_sum t2n phi1 x2n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMs2p_rst t2p phi2 vcmi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMs2p_sum t2p phi1 x2p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMs2n_rst t2n phi2 vcmi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMs2n_sum t2n phi1 x2n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcbp1 t2p bbp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcbp2 t2p bbp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcbp3 t2p bbp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -212,10 +212,10 @@ xsbn2 bbn vcm phi1d phi1db vdd vss korq_tg wn=99 wp=99
 xr1o voutp voutn rst rstb vdd vss korq_tg wn=20 wp=20
 xr2o v2p v2n rst rstb vdd vss korq_tg wn=20 wp=20
 * summing-node clamps at vcmi 0.25 V, strong NMOS
-Mr1p x1p rst vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Mr1n x1n rst vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Mr2p x2p rst vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Mr2n x2n rst vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMr1p x1p rst vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMr1n x1n rst vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMr2p x2p rst vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMr2n x2n rst vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire estimates
 * summing nodes, 20 um of met1 each
