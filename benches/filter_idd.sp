@@ -1,7 +1,7 @@
 korq supply current with the 8 MHz clock running
-.include spice/korq_top.spice
+.include $ROOT/spice/korq_top.spice
 .param q_code=8 f_code=4
-.include benches/korq_fixture.inc
+.include $ROOT/benches/korq_fixture.inc
 
 * supply and bias current
 vdd vdd 0 {vdd}

@@ -4,6 +4,8 @@ import os
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
@@ -13,8 +15,9 @@ MID_CODES = (8, 4)
 SAMPLES = 96
 RESET_CLOCKS = 8
 
-# differential input step for about 0.4 V peak at V1 (peak gain Cin/Cq ~2.5, Q 5)
-STEP_V = 0.8
+# differential input step for about 0.4 V peak at V1: 0.8 V gave 0.353 V at tt,
+# mid codes (ring-down of the first landing)
+STEP_V = 0.9
 
 DECK = """korq ring-down q={q_code} f={f_code}
 .include {header}
@@ -36,13 +39,13 @@ rrst rst_src rst 1k
 vinp_src vip vcm_in pwl(0 0 {t_step} 0 {t_step_end} {step_half})
 vinn_src vin vcm_in pwl(0 0 {t_step} 0 {t_step_end} {step_half_neg})
 
-.save v(voutp) v(voutn) v(xtop.v2p) v(xtop.v2n) v(xtop.phi2) v(xtop.vcm) v(xtop.vcmi) v(xtop.x1p) v(xtop.x1n)
+.save v(voutp) v(voutn) v(xtop.v2p) v(xtop.v2n) v(xtop.phi1) v(xtop.phi2) v(xtop.vcm) v(xtop.vcmi) v(xtop.x1p) v(xtop.x1n)
 .tran 0.5n {t_stop}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {waves} v(voutp) v(voutn) v(xtop.v2p) v(xtop.v2n) v(xtop.phi2) v(xtop.vcm) v(xtop.vcmi) v(xtop.x1p) v(xtop.x1n)
+wrdata {waves} v(voutp) v(voutn) v(xtop.v2p) v(xtop.v2n) v(xtop.phi1) v(xtop.phi2) v(xtop.vcm) v(xtop.vcmi) v(xtop.x1p) v(xtop.x1n)
 .endc
 .end
 """
@@ -99,14 +102,23 @@ class Ringdown:
         self.sample_times = instants
         self.fit = fit.fit_ringdown(self.samples, self.fclk)
 
-        # peak swing of each OTA output about vcm after release
+        # peak swing of each OTA output about vcm after release, settled: both
+        # outputs taken 1 ns before every phase end (phi1 and phi2 falling),
+        # where the next branch samples them
+        ends1 = waves.phase_ends(t, data["v(xtop.phi1)"], self.vdd, self.t_release, SAMPLES)
+        settled = np.sort(np.concatenate([ends, ends1])) - 1e-9
+        vcm_settled = waves.sample(t, data["v(xtop.vcm)"], settled)
+        self.swing1, self.swing2 = [
+            max(abs(waves.sample(t, data[f"v({node})"], settled) - vcm_settled).max() for node in pair)
+            for pair in (("voutp", "voutn"), ("xtop.v2p", "xtop.v2n"))
+        ]
+        # the whole waveform, switching glitches included
         after = t > self.t_release
         vcm = data["v(xtop.vcm)"][after]
-        swings = [
+        self.glitch1, self.glitch2 = [
             max(abs(data[f"v({node})"][after] - vcm).max() for node in pair)
             for pair in (("voutp", "voutn"), ("xtop.v2p", "xtop.v2n"))
         ]
-        self.swing1, self.swing2 = swings
 
         # reset: summing nodes at vcmi just before release, output CM one clock after
         before = self.t_release - self.period / 4
@@ -165,6 +177,8 @@ def main():
     print(f"ringdowns = {len(runs)}")
     print(f"swing1_v = {max(run.swing1 for run in runs):.4g}")
     print(f"swing2_v = {max(run.swing2 for run in runs):.4g}")
+    print(f"glitch1_v = {max(run.glitch1 for run in runs):.4g}")
+    print(f"glitch2_v = {max(run.glitch2 for run in runs):.4g}")
     print(f"reset_sum_err_mv = {1e3 * max(run.reset_sum_error for run in runs):.4g}")
     print(f"release_cm_err_mv = {1e3 * max(run.release_cm_error for run in runs):.4g}")
 

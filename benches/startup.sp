@@ -1,11 +1,14 @@
-korq power-up with a 1 us supply ramp
-.include spice/korq_top.spice
+korq power-up with a 1 us supply ramp, against the settled operating state
+.include $ROOT/spice/korq_top.spice
 .param q_code=8 f_code=4
-.include benches/korq_fixture.inc
+.include $ROOT/benches/korq_fixture.inc
 
-* supply and bias current ramp together from zero
-vdd vdd 0 pwl(0 0 1u {vdd})
-iib vdd ibias pwl(0 0 1u 10u)
+* supply and bias current ramp together from zero in the power-up run
+* (ramp_from = 0); the reference run starts from the operating point with
+* both already at their final values (ramp_from = 1)
+.param ramp_from=0
+vdd vdd 0 pwl(0 {ramp_from*vdd} 1u {vdd})
+iib vdd ibias pwl(0 {ramp_from*10u} 1u 10u)
 rib vdd ibias 10meg
 
 * no reset, input held at the common mode
@@ -13,12 +16,17 @@ vrst rst 0 0
 vinp_src vip vcm_in 0
 vinn_src vin vcm_in 0
 
-.save v(voutp) v(voutn) v(xtop.v2p) v(xtop.v2n) v(xtop.phi2)
-.tran 0.5n 8u uic
 .control
-run
+save v(voutp) v(voutn) v(xtop.v2p) v(xtop.v2n) v(xtop.phi2)
 set wr_singlescale
 set wr_vecnames
+* power-up from nothing: every node at zero
+tran 0.5n 8u uic
 wrdata startup.txt v(voutp) v(voutn) v(xtop.v2p) v(xtop.v2n) v(xtop.phi2)
+* reference: the same circuit settled from its operating point, clock running
+alterparam ramp_from=1
+reset
+tran 0.5n 3u
+wrdata reference.txt v(voutp) v(voutn) v(xtop.v2p) v(xtop.v2n) v(xtop.phi2)
 .endc
 .end

@@ -86,3 +86,14 @@ def test_settle_time_rejects_unsettled_record():
     values = np.linspace(0.8, 1.0, 20)
     with pytest.raises(waves.WaveError, match="settled"):
         waves.settle_time(np.arange(20.0), values, 0.001, 0.75, 1.05)
+
+
+def test_settle_time_against_a_given_final():
+    # a record that is flat at its end but 30 mV from the true final value
+    instants = np.arange(20) * 1e-7
+    values = np.full(20, 0.93)
+    with pytest.raises(waves.WaveError, match="not settled"):
+        waves.settle_time(instants, values, 0.010, 0.75, 1.05, final=0.90)
+    values[:10] = 0.93
+    values[10:] = 0.905
+    assert waves.settle_time(instants, values, 0.010, 0.75, 1.05, final=0.90) == pytest.approx(1e-6)

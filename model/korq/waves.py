@@ -77,20 +77,24 @@ def phase_ends(time, phase, vdd, start, count):
     return edges[:count]
 
 
-def settle_time(instants, values, tolerance, low, high):
+def settle_time(instants, values, tolerance, low, high, final=None):
     """First instant from which every later value lies within tolerance of the
-    last one and inside [low, high].
+    final one and inside [low, high].
 
-    The last value stands for the final one, so the record must run well past
-    settling. A record that never settles raises WaveError.
+    Without final, the last value stands for the final one, so the record must
+    run well past settling. A record that never settles raises WaveError.
     """
     values = np.asarray(values, dtype=float)
     if values.size < 2:
         raise WaveError("fewer than two samples to judge settling")
-    final = values[-1]
+    if final is None:
+        final = values[-1]
+    if not low <= final <= high:
+        raise WaveError(f"the final value {final:.4g} lies outside {low} to {high}")
     good = (np.abs(values - final) <= tolerance) & (values >= low) & (values <= high)
     if not good[-1]:
-        raise WaveError(f"the final value {final:.4g} lies outside {low} to {high}")
+        raise WaveError(f"the record ends {abs(values[-1] - final):.4g} from the final value {final:.4g}, "
+                        f"more than {tolerance}: not settled")
     bad = np.nonzero(~good)[0]
     if bad.size == 0:
         return float(instants[0])
