@@ -79,14 +79,11 @@ XCA t1 ba sky130_fd_pr__cap_mim_m3_1 w=33.39 l=33.39
 XT1S t1 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends load_hold2
 
-* supply and bias
+* supply; each load case has its own bias and references, so that the
+* charge one case pushes through its loads into vcm and vcmi reaches no other case
 vdd vdd 0 {vdd}
-ib vdd ibias 10u
-rib vdd ibias 10meg
-xbias ibias vbp vbpc vbnc vbn vcm vcmi vdd 0 korq_bias
 
 * one OTA per load case; case 5 is case 1 held at 0.5 V differential output (full swing)
-* the reference input vcmd carries the AC stimulus of the loop-gain run only
 .subckt dut vcm vcmi vbp vbpc vbnc vbn vdd gp gn op on voff=0
 xota gp gn op on vbp vbpc vbnc vbn vcm vdd 0 korq_ota
 * differential DC closed by a servo through 1e6 H: it holds v(op) - v(on) at voff for the
@@ -99,33 +96,63 @@ lsp dsp gp 1e6
 lsn dsn gn 1e6
 .ends dut
 
-xd1 vcmd vcmi vbp vbpc vbnc vbn vdd gp1 gn1 op1 on1 dut voff=0
-xl1p op1 gn1 vcm vcmi vdd 0 load_int1
-xl1n on1 gp1 vcm vcmi vdd 0 load_int1
-xd2 vcmd vcmi vbp vbpc vbnc vbn vdd gp2 gn2 op2 on2 dut voff=0
-xl2p op2 gn2 vcm vcmi vdd 0 load_hold1
-xl2n on2 gp2 vcm vcmi vdd 0 load_hold1
-xd3 vcmd vcmi vbp vbpc vbnc vbn vdd gp3 gn3 op3 on3 dut voff=0
-xl3p op3 gn3 vcm vcmi vdd 0 load_int2
-xl3n on3 gp3 vcm vcmi vdd 0 load_int2
-xd4 vcmd vcmi vbp vbpc vbnc vbn vdd gp4 gn4 op4 on4 dut voff=0
-xl4p op4 gn4 vcm vcmi vdd 0 load_hold2
-xl4n on4 gp4 vcm vcmi vdd 0 load_hold2
-xd5 vcmd vcmi vbp vbpc vbnc vbn vdd gp5 gn5 op5 on5 dut voff=0.5
-xl5p op5 gn5 vcm vcmi vdd 0 load_int1
-xl5n on5 gp5 vcm vcmi vdd 0 load_int1
+* the OTA reference pin takes vcm through vcmdK, which carries the AC stimulus of the
+* loop-gain run only and is a plain DC reference in the transient; cibK is the wiring of
+* the bias input pin, without which the first time steps can stall on that node
+ib1 vdd ibias1 10u
+rib1 vdd ibias1 10meg
+cib1 ibias1 0 100f
+xb1 ibias1 vbp1 vbpc1 vbnc1 vbn1 vcm1 vcmi1 vdd 0 korq_bias
+vst1 vcmd1 vcm1 dc 0 ac 1
+xd1 vcmd1 vcmi1 vbp1 vbpc1 vbnc1 vbn1 vdd gp1 gn1 op1 on1 dut voff=0
+xl1p op1 gn1 vcm1 vcmi1 vdd 0 load_int1
+xl1n on1 gp1 vcm1 vcmi1 vdd 0 load_int1
 
-* AC stimulus on the OTA reference pin for the loop gain; a DC reference in the transient
-vstep vcmd vcm dc 0 ac 1
+ib2 vdd ibias2 10u
+rib2 vdd ibias2 10meg
+cib2 ibias2 0 100f
+xb2 ibias2 vbp2 vbpc2 vbnc2 vbn2 vcm2 vcmi2 vdd 0 korq_bias
+vst2 vcmd2 vcm2 dc 0 ac 1
+xd2 vcmd2 vcmi2 vbp2 vbpc2 vbnc2 vbn2 vdd gp2 gn2 op2 on2 dut voff=0
+xl2p op2 gn2 vcm2 vcmi2 vdd 0 load_hold1
+xl2n on2 gp2 vcm2 vcmi2 vdd 0 load_hold1
+
+ib3 vdd ibias3 10u
+rib3 vdd ibias3 10meg
+cib3 ibias3 0 100f
+xb3 ibias3 vbp3 vbpc3 vbnc3 vbn3 vcm3 vcmi3 vdd 0 korq_bias
+vst3 vcmd3 vcm3 dc 0 ac 1
+xd3 vcmd3 vcmi3 vbp3 vbpc3 vbnc3 vbn3 vdd gp3 gn3 op3 on3 dut voff=0
+xl3p op3 gn3 vcm3 vcmi3 vdd 0 load_int2
+xl3n on3 gp3 vcm3 vcmi3 vdd 0 load_int2
+
+ib4 vdd ibias4 10u
+rib4 vdd ibias4 10meg
+cib4 ibias4 0 100f
+xb4 ibias4 vbp4 vbpc4 vbnc4 vbn4 vcm4 vcmi4 vdd 0 korq_bias
+vst4 vcmd4 vcm4 dc 0 ac 1
+xd4 vcmd4 vcmi4 vbp4 vbpc4 vbnc4 vbn4 vdd gp4 gn4 op4 on4 dut voff=0
+xl4p op4 gn4 vcm4 vcmi4 vdd 0 load_hold2
+xl4n on4 gp4 vcm4 vcmi4 vdd 0 load_hold2
+
+ib5 vdd ibias5 10u
+rib5 vdd ibias5 10meg
+cib5 ibias5 0 100f
+xb5 ibias5 vbp5 vbpc5 vbnc5 vbn5 vcm5 vcmi5 vdd 0 korq_bias
+vst5 vcmd5 vcm5 dc 0 ac 1
+xd5 vcmd5 vcmi5 vbp5 vbpc5 vbnc5 vbn5 vdd gp5 gn5 op5 on5 dut voff=0.5
+xl5p op5 gn5 vcm5 vcmi5 vdd 0 load_int1
+xl5n on5 gp5 vcm5 vcmi5 vdd 0 load_int1
 
 * common-mode disturbance: equal charge into both outputs, 1 ns pulses (0.1 ns edges),
 * positive at 20 ns, negative at 220 ns; the current is sized per load case so that the
-* output common mode moves at least 100 mV (cm_peak_mv prints the smaller of both signs)
-.param iq1 = 0.29m
-.param iq2 = 0.16m
-.param iq3 = 0.345m
-.param iq4 = 0.05m
-.param iq5 = 0.29m
+* output common mode moves at least 100 mV at tt and ss_hot (cm_peak_mv prints the smaller
+* of both signs; the sizes hold for the present OTA and must follow its output load)
+.param iq1 = 0.325m
+.param iq2 = 0.175m
+.param iq3 = 0.38m
+.param iq4 = 0.054m
+.param iq5 = 0.33m
 iqp1 0 op1 pwl(0 0 20n 0 20.1n {iq1} 20.9n {iq1} 21n 0 220n 0 220.1n {-iq1} 220.9n {-iq1} 221n 0)
 iqn1 0 on1 pwl(0 0 20n 0 20.1n {iq1} 20.9n {iq1} 21n 0 220n 0 220.1n {-iq1} 220.9n {-iq1} 221n 0)
 iqp2 0 op2 pwl(0 0 20n 0 20.1n {iq2} 20.9n {iq2} 21n 0 220n 0 220.1n {-iq2} 220.9n {-iq2} 221n 0)
@@ -138,7 +165,7 @@ iqp5 0 op5 pwl(0 0 20n 0 20.1n {iq5} 20.9n {iq5} 21n 0 220n 0 220.1n {-iq5} 220.
 iqn5 0 on5 pwl(0 0 20n 0 20.1n {iq5} 20.9n {iq5} 21n 0 220n 0 220.1n {-iq5} 220.9n {-iq5} 221n 0)
 
 .control
-save v(op1) v(on1) v(xd1.xota.x) v(xd1.xota.xr) v(op2) v(on2) v(xd2.xota.x) v(xd2.xota.xr) v(op3) v(on3) v(xd3.xota.x) v(xd3.xota.xr) v(op4) v(on4) v(xd4.xota.x) v(xd4.xota.xr) v(op5) v(on5) v(xd5.xota.x) v(xd5.xota.xr)
+save v(vcm1) v(vcm3) v(op1) v(on1) v(xd1.xota.x) v(xd1.xota.xr) v(op2) v(on2) v(xd2.xota.x) v(xd2.xota.xr) v(op3) v(on3) v(xd3.xota.x) v(xd3.xota.xr) v(op4) v(on4) v(xd4.xota.x) v(xd4.xota.xr) v(op5) v(on5) v(xd5.xota.x) v(xd5.xota.xr)
 * loop gain with the stimulus at the reference: the comparison pair sees xr - x and the
 * loop returns x = T (xr - x), so T = x/(xr - x), the same as H/(1 - H) with H = x/xr
 ac dec 20 1k 10g

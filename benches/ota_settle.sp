@@ -46,6 +46,8 @@ XT1S t1 vss vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 
 vdd vdd 0 {vdd}
 ib vdd ibias 10u
 rib vdd ibias 10meg
+* wiring of the bias input pin; without it the first time steps can stall on that node
+cib ibias 0 100f
 xbias ibias vbp vbpc vbnc vbn vcm vcmi vdd 0 korq_bias
 
 * one OTA per integrating configuration; the output starts at -0.25 V differential

@@ -1,0 +1,97 @@
+# Korq design notes
+
+Each design failure met while building Korq, with its cause and its fix (or
+why it is still open). A figure names the run that made it; "tt run" means
+`signoff sim signoff/korq.toml BENCH --corner tt --samples 0` on 2026-12-23.
+
+## First landing: the resonator on transistors
+
+### Mid-rail transmission gates, PMOS fingers (R2)
+Failure: a transmission gate drawn with wide PMOS fingers hardly conducts near
+0.95 V at ss_cold (1.7 V, -40 C): its Ron*C for Ca exceeded the plan's 3 ns.
+Cause: at mid-rail the PMOS has about 0.1 V of overdrive; in the kit's model a
+narrow pfet_01v8 finger has a lower |Vt| than a wide one.
+Fix: korq_tg draws its PMOS as 1 um fingers (about twice the conductance at
+mid-rail, ss_cold) and its NMOS as 8 to 16 um fingers. tg_ron, ss_cold:
+worst Ron*C 1.80 ns over 0.5 to 1.4 V; tt 0.096 ns.
+
+### Trim switches in series with the integrating capacitors
+Failure: a mid-rail transmission gate in series with each CI trim unit on the
+output side added a slow RC in the integrator's feedback at ss_cold.
+Cause: the output side sits at vcm, where both devices barely conduct.
+Fix: the trim switch is an NMOS on the summing-node side, at vcmi (about
+0.26 V), where it has 1.5 V of overdrive; an off unit's top plate is tied to
+vcmi by a second NMOS, never left floating. The arrays therefore take vcmi
+where the plan named vcm (ports `top bot f0 f1 f2 vcmi vdd vss` and
+`top bot q0 q1 q2 q3 vcmi vdd vss`). cap_check, tt run: CI 3.80 to 4.15 pF,
+1.25% a step; Cq 0.238 to 0.380 pF, 3.03% a step.
+
+### Joined source followers sense the peak, not the common mode (S1)
+Failure: the plan's two followers with joined sources act as a maximum
+detector: with 0.25 V a side the higher output takes the follower current and
+the loop pulls the output common mode down by about 0.2 V.
+Fix: outp and outn are averaged by two equal MIM capacitors (8.5 x 8.5 um),
+with back-to-back PMOS pseudo-resistors for the DC level, ahead of a single
+follower. ota_ac, tt run: vocm_v 0.910 V at zero signal and 0.910 V at 0.5 V
+differential swing.
+
+### Common-mode step on the reference shows a slow tail
+Failure: ota_cm stepping the OTA's vcm pin by 100 mV read a common-mode
+settling of 175 ns (tt run).
+Cause: the parasitic capacitance of the average node (mostly the follower's
+gate) forms a divider with the averaging capacitors (about 14%); only the
+GOhm pseudo-resistors restore the DC level, over milliseconds. A step of the
+reference is not a disturbance the filter meets: vcm is a decoupled DC level.
+Fix: ota_cm disturbs the outputs as the filter does, with a common-mode charge
+on both outputs sized for 100 mV; see the bench for the figures.
+
+### Power-up leaves the common-mode average charged wrongly
+Failure: startup, tt run: 8 us after a 1 us supply ramp the output common mode
+is 31 mV above its settled value (0.917 V, from a reference run started at the
+operating point), and flat: t_ready_us is not reached.
+Cause: the same slow DC path. During the ramp the outputs swing to 1.4 V and
+back; the pseudo-resistors conduct only while large voltages stand across
+them, and leave the averaging capacitors holding about 30 mV of error, which
+then decays over milliseconds.
+Fix: see below (rst equalizes the average).
+
+### The resonator's own devices were written as MOSFET primitives
+Failure: the first ring-down stopped with "can't find model
+sky130_fd_pr__nfet_01v8".
+Cause: the kit's devices are subcircuits; signoff rewrites the listed cells'
+M lines, but korq_top is not a listed cell.
+Fix: every device in korq_top and in the bench fixture is an X instance.
+
+### Command bench without the model's packages
+Failure: filter_trim stopped with "No module named scipy".
+Cause: the command ran the system python3, outside the project's venv.
+Fix: the command runs .venv/bin/python; `make venv` (CI) builds it.
+
+### Ring-down step size
+Failure: the first ring-down peaked at 0.353 V differential for a 0.8 V step,
+short of the 0.4 V the specification names.
+Fix: a 0.9 V step: 0.398 V peak (filter_trim, tt run).
+
+### Common-mode glitch when phi1d falls (open)
+Seen: filter_trim, tt run: about 1 ns before phi2 rises, V2's common mode dips
+by about 170 mV (V1's by 70 mV) and recovers within 5 ns, before any branch
+samples it. The whole waveform therefore reaches 0.50 V from vcm on V2
+(glitch2_v) although the settled swing is 0.29 V (swing2_v).
+Cause: the Ca bottom-plate gates (343 um NMOS and PMOS) open at mid-rail,
+where the NMOS carries most of the channel charge; the clkgen bench shows
+phi1d and phi1db within 50 ps of each other, so the edges are not skewed.
+Fix: none yet. Candidates: smaller Ca gates (Ron*C is 1.8 ns at ss_cold
+against 3 ns allowed), or dummy half-size devices.
+
+### vcm follows the supply
+Seen: korq_bias makes vcm from two matched NMOS diodes, so vcm = vdd/2: 0.90 V
+at 1.8 V and 0.85 V at 1.7 V, under the plan's 0.95 V +- 50 mV budget at the
+low supply (bias, tt run: 0.900 V). No locked row judges vcm itself; the
+output common mode (0.75 to 1.05 V) and the swings are judged.
+Fix: none yet.
+
+## CI time (R9)
+One 12 us whole-resonator ring-down at tt takes 104.5 s of CPU
+(filter_trim, tt run: ringdown_cpu_s), 1.7 core-minutes, inside the 2
+core-minute aim. filter_trim makes two ring-downs (mid codes, then the picked
+codes) and a third only after a miss.
