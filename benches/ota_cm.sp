@@ -81,6 +81,10 @@ XT1S t1 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 
 
 * supply; each load case has its own bias and references, so that the
 * charge one case pushes through its loads into vcm and vcmi reaches no other case
+* Gear integration: with trapezoidal steps the first transient step of this
+* deck stalls on a bias node ("timestep too small" at 1 ps)
+.option method=gear
+
 vdd vdd 0 {vdd}
 
 * one OTA per load case; case 5 is case 1 held at 0.5 V differential output (full swing)
@@ -148,11 +152,11 @@ xl5n on5 gp5 vcm5 vcmi5 vdd 0 load_int1
 * positive at 20 ns, negative at 220 ns; the current is sized per load case so that the
 * output common mode moves at least 100 mV at tt and ss_hot (cm_peak_mv prints the smaller
 * of both signs; the sizes hold for the present OTA and must follow its output load)
-.param iq1 = 0.325m
-.param iq2 = 0.175m
-.param iq3 = 0.38m
-.param iq4 = 0.054m
-.param iq5 = 0.33m
+.param iq1 = 0.345m
+.param iq2 = 0.185m
+.param iq3 = 0.40m
+.param iq4 = 0.060m
+.param iq5 = 0.35m
 iqp1 0 op1 pwl(0 0 20n 0 20.1n {iq1} 20.9n {iq1} 21n 0 220n 0 220.1n {-iq1} 220.9n {-iq1} 221n 0)
 iqn1 0 on1 pwl(0 0 20n 0 20.1n {iq1} 20.9n {iq1} 21n 0 220n 0 220.1n {-iq1} 220.9n {-iq1} 221n 0)
 iqp2 0 op2 pwl(0 0 20n 0 20.1n {iq2} 20.9n {iq2} 21n 0 220n 0 220.1n {-iq2} 220.9n {-iq2} 221n 0)

@@ -30,23 +30,32 @@ MN4 vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.5
 * vbpc diode, long to hold the top sources 0.15 V above saturation
 MP4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vcm divider, matched diodes in isolated p-wells tied to their sources
-MV1 vdd vdd vcm vcm sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vcm divider, matched diodes in isolated p-wells tied to their sources;
+* 4 x 4 um fingers: 1/(2 gm) of a few kOhm, so that the common-mode charge the
+* branches return through their bottom plates leaves vcm within ~15 ns
+MV1 vdd vdd vcm vcm sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
 * vcm divider, matched to MV1
-MV2 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+MV2 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
 
 * vcmi follower in an isolated p-well, 1 uA/um
 MI1 vdd vcm vcmi vcmi sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * vcmi follower sink, one NMOS sink unit
 MI2 vcmi vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* decoupling
+* decoupling: vcm takes every bottom plate's common-mode charge, 12 x 1.8 pF
+* keeps a 100 mV output common-mode upset under ~8 mV on vcm; vcmi 3 x 1.8 pF
 XCM1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCM2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCM3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCM4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCM5 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCM6 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCM7 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCM8 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCM9 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCM10 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCM11 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCM12 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCI1 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCI2 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCI3 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
