@@ -81,9 +81,10 @@ XT1S t1 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 
 
 * supply; each load case has its own bias and references, so that the
 * charge one case pushes through its loads into vcm and vcmi reaches no other case
-* Gear integration: with trapezoidal steps the first transient step of this
-* deck stalls on a bias node ("timestep too small" at 1 ps)
-.option method=gear
+* Gear integration and a tight reltol: with the defaults the first transient
+* step of this deck stalls on a bias node at ss_hot ("timestep too small" at
+* 1e-16 s) after an operating point reached by gmin stepping
+.option method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
 
