@@ -81,10 +81,12 @@ XT1S t1 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 
 
 * supply; each load case has its own bias and references, so that the
 * charge one case pushes through its loads into vcm and vcmi reaches no other case
-* Gear integration and a tight reltol: with the defaults the first transient
-* step of this deck stalls on a bias node at ss_hot ("timestep too small" at
-* 1e-16 s) after an operating point reached by gmin stepping
-.option method=gear reltol=1e-4
+* Gear integration, a tight reltol and a junction gmin of 1e-13 S: with the
+* defaults the first transient step of this deck (five OTAs, each with its own
+* bias and GOhm common-mode average nodes) stalls on a bias node at ss_hot and
+* ff_hot ("timestep too small" at 1e-16 s) after an operating point reached by
+* gmin stepping
+.option method=gear reltol=1e-4 gmin=1e-13
 
 vdd vdd 0 {vdd}
 
@@ -156,7 +158,7 @@ xl5n on5 gp5 vcm5 vcmi5 vdd 0 load_int1
 .param iq1 = 0.345m
 .param iq2 = 0.185m
 .param iq3 = 0.40m
-.param iq4 = 0.060m
+.param iq4 = 0.066m
 .param iq5 = 0.35m
 iqp1 0 op1 pwl(0 0 20n 0 20.1n {iq1} 20.9n {iq1} 21n 0 220n 0 220.1n {-iq1} 220.9n {-iq1} 221n 0)
 iqn1 0 on1 pwl(0 0 20n 0 20.1n {iq1} 20.9n {iq1} 21n 0 220n 0 220.1n {-iq1} 220.9n {-iq1} 221n 0)

@@ -31,11 +31,13 @@ MN4 vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.5
 MP4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vcm divider, matched diodes in isolated p-wells tied to their sources;
-* 4 x 4 um fingers: 1/(2 gm) of a few kOhm, so that the common-mode charge the
-* branches return through their bottom plates leaves vcm within ~15 ns
-MV1 vdd vdd vcm vcm sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
+* 8 x 4 um fingers: 1/(2 gm) of about 1 kOhm, so that the common-mode charge
+* the branches return through their bottom plates leaves vcm within ~10 ns
+* (4 fingers left a 1.4 mV tail that held 1% common-mode settling to 40 ns
+* at ff_hot)
+MV1 vdd vdd vcm vcm sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
 * vcm divider, matched to MV1
-MV2 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
+MV2 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
 
 * vcmi follower in an isolated p-well, 1 uA/um
 MI1 vdd vcm vcmi vcmi sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58

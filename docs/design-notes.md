@@ -43,17 +43,72 @@ gate) forms a divider with the averaging capacitors (about 14%); only the
 GOhm pseudo-resistors restore the DC level, over milliseconds. A step of the
 reference is not a disturbance the filter meets: vcm is a decoupled DC level.
 Fix: ota_cm disturbs the outputs as the filter does, with a common-mode charge
-on both outputs sized for 100 mV; see the bench for the figures.
+(1 ns current pulses, both signs) on both outputs, sized for at least 100 mV
+(cm_peak_mv prints the smaller peak of both signs).
 
-### Power-up leaves the common-mode average charged wrongly
+### Common-mode loop too slow for 40 ns
+Failure: with the charge disturbance, ota_cm read 86 ns (OTA1 integrating) at
+tt.
+Cause: two parts. The common-mode loop crossed over at 14 to 16 MHz with a
+60 uA common-mode share of the sinks; and the common-mode charge that flows
+through CI, Cin and Ca into vcm moved vcm by about 15 mV and came back about
+1.5 mV low, recovering over more than 100 ns through the vcm divider, and the
+OTA's reference followed it.
+Fix: the common-mode share is 120 uA a side (MGP, MGN at L 0.5, fed from a
+60 uA diode), the fixed sinks drop to 180 uA so the total is unchanged, the
+comparison tail is 120 uA; the comparison pair is 20 um, which keeps 64 deg
+with OTA2 holding (30 um gave 59.6 deg, 15 um settled too slowly). In
+korq_bias the vcm divider is 8 fingers of 4/2 um (was one 4/2 um device) and
+vcm's decoupling is 12 x 1.8 pF (was 6). With four divider fingers, ota_cm
+read 7.8 to 24.9 ns at tt but 40.1 ns at ff_hot, from a 1.4 mV tail on vcm;
+eight fingers gave 21.3 ns at ff_hot (the ff_hot deck run by hand).
+
+### First transient step of ota_cm
+Failure: ota_cm at ss_hot and ff_hot stopped with "timestep too small" at
+1e-16 s, on a bias node, while the same deck passed when run outside signoff.
+Cause: an operating point reached by gmin stepping in a deck of five OTAs,
+each with its own bias and its GOhm common-mode average nodes; the first
+Newton step of the transient is marginal, and signoff's spice settings tipped
+it.
+Fix: the deck sets method=gear, reltol=1e-4 and gmin=1e-13 S; the circuit is
+unchanged.
+
+### Power-up leaves the common-mode average charged wrongly (open)
 Failure: startup, tt run: 8 us after a 1 us supply ramp the output common mode
-is 31 mV above its settled value (0.917 V, from a reference run started at the
-operating point), and flat: t_ready_us is not reached.
-Cause: the same slow DC path. During the ramp the outputs swing to 1.4 V and
-back; the pseudo-resistors conduct only while large voltages stand across
-them, and leave the averaging capacitors holding about 30 mV of error, which
-then decays over milliseconds.
-Fix: see below (rst equalizes the average).
+is 27 mV above its settled value (0.916 V, from a reference run started at the
+operating point), and flat: t_ready_us is never reached in the record, and the
+row is not met.
+Cause: the average node's DC level hangs on GOhm pseudo-resistors. During the
+ramp it is coupled to vdd and to x through the follower's gate, and to the
+pseudo-resistors' wells; the charge it picks up leaves about 30 mV of error,
+which decays over milliseconds.
+Attempts, each run at tt:
+1. The bench first took the record's last sample as final and read 2.06 us;
+   judged against a reference run from the operating point it shows the
+   27 mV tail. Kept: the bench is right, the circuit misses.
+2. A reset equalizer: rst added to korq_ota, two 2/0.15 um NMOS from avg to
+   outp and outn, body at vss. ota_ac's operating point then put the outputs
+   at 1.71 V (gain 7.8 dB): the NMOS drain junction and its gmin at avg draw
+   about 1 pA, more than the pseudo-resistors carry, so avg is no longer set
+   by the outputs. Replacing the pseudo-resistors by NMOS ones did not help
+   (outputs at 1.55 V).
+3. The same equalizers with their p-well tied to avg: at 0.5 V differential
+   swing the p-well forward-biases by 0.25 V toward the lower output, and
+   vocm_v rose to 0.998 V. Reverted; korq_ota keeps the plan's ports.
+Next: a DC path for the average that dominates junction leakage and stays
+linear (odd) at full swing, e.g. a clocked refresh of the averaging
+capacitors, or an equalizer whose junctions are balanced against the outputs.
+The same weakness means that in silicon the average's DC level is set by
+leakage at hot corners; the schematic models do not show well leakage.
+
+### Planted fault that voided its own run
+Failure: the first planted fault swapped the comparison pair's drains (a sign
+error in the common-mode loop). With it the outputs go to a rail, the OTA's
+gain collapses, ota_ac's crossover measures find nothing and ngspice voids
+the whole run, so vocm_v is never judged: a crash, not a catch.
+Fix: the planted slip is a miswired pseudo-resistor (outn's wired to outp),
+which leaves the loop working and is caught by the full-swing vocm_v case
+(0.665 V at tt, on a copy with the patch applied).
 
 ### The resonator's own devices were written as MOSFET primitives
 Failure: the first ring-down stopped with "can't find model
