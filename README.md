@@ -52,6 +52,12 @@ landing's run is not.
 (not generated yet: run `make test`, then `make table`)
 <!-- results:end -->
 
+![Ring-down at the mid trim codes, tt](docs/ringdown_tt.png)
+
+The ring-down above (V1 sampled at the end of each phi2, with the product's
+fit) is from `make ringdown` at tt; scripts/plot_ringdown.py draws it from the
+run's samples.
+
 ## Use
 
     make ringdown   # the main job: typical ring-down at the mid trim codes, its fitted

@@ -146,7 +146,9 @@ output common mode (0.75 to 1.05 V) and the swings are judged.
 Fix: none yet.
 
 ## CI time (R9)
-One 12 us whole-resonator ring-down at tt takes 104.5 s of CPU
-(filter_trim, tt run: ringdown_cpu_s), 1.7 core-minutes, inside the 2
-core-minute aim. filter_trim makes two ring-downs (mid codes, then the picked
-codes) and a third only after a miss.
+One 12 us whole-resonator ring-down at tt takes 114 s of CPU (filter_trim,
+tt run with its mismatch samples: ringdown_cpu_s 113.6 s nominal, 110.9 to
+117.4 s over six samples), 1.9 core-minutes, inside the 2 core-minute aim
+but close to it: the stiffer common-mode loop and vcm of this landing added
+about 9 s. filter_trim makes two ring-downs (mid codes, then the picked codes)
+and a third only after a miss. The whole CI time is printed by .ci/run.
