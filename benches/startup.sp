@@ -11,8 +11,10 @@ vdd vdd 0 pwl(0 {ramp_from*vdd} 1u {vdd})
 iib vdd ibias pwl(0 {ramp_from*10u} 1u 10u)
 rib vdd ibias 10meg
 
-* no reset, input held at the common mode
-vrst rst 0 0
+* power-up run: no reset. Reference run: rst held for the first 1 us, as in
+* the ring-down, so that its operating point converges (without it ngspice
+* falls back to a transient operating point), then released
+vrst rst 0 pwl(0 {ramp_from*vdd} 1u {ramp_from*vdd} 1.001u 0)
 vinp_src vip vcm_in 0
 vinn_src vin vcm_in 0
 
@@ -26,7 +28,7 @@ wrdata startup.txt v(voutp) v(voutn) v(xtop.v2p) v(xtop.v2n) v(xtop.phi2)
 * reference: the same circuit settled from its operating point, clock running
 alterparam ramp_from=1
 reset
-tran 0.5n 3u
+tran 0.5n 4u
 wrdata reference.txt v(voutp) v(voutn) v(xtop.v2p) v(xtop.v2n) v(xtop.phi2)
 .endc
 .end
