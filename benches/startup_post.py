@@ -4,7 +4,9 @@ Ready means inside 0.75 to 1.05 V and within 10 mV of the final value, for
 every later end of phi2. The final value is not the power-up record's own last
 sample (a slow tail would pass unseen): it is the common mode of a reference
 run of the same deck that starts from the operating point with the supply
-already up, taken at its last phi2 ends.
+already up, taken at its last phi2 ends. A common mode still more than 10 mV
+from final at the end of the record prints the record's length, a lower
+bound; a reference outside 0.75 to 1.05 V gives no figure.
 """
 
 import os
@@ -43,13 +45,28 @@ def main():
     _, reference = phase2_cm(waves.read_wrdata(os.path.join(workdir, "reference.txt")), vdd)
 
     ready = []
+    unsettled = []
     for name, _ in PAIRS:
         final = float(np.mean(reference[name][-4:]))
+        error = power_up[name][-1] - final
         print(f"startup_{name}_final_v = {final:.4g}")
         print(f"startup_{name}_end_v = {power_up[name][-1]:.4g}")
-        print(f"startup_{name}_end_err_mv = {1e3 * (power_up[name][-1] - final):.4g}", flush=True)
+        print(f"startup_{name}_end_err_mv = {1e3 * error:.4g}", flush=True)
+        if not CM_LOW <= final <= CM_HIGH:
+            raise waves.WaveError(f"{name}: the reference run's final value {final:.4g} V lies outside "
+                                  f"{CM_LOW} to {CM_HIGH} V, so there is no final value to judge against")
+        if abs(error) > TOLERANCE:
+            unsettled.append(name)
+            continue
         ready.append(waves.settle_time(instants, power_up[name], TOLERANCE, CM_LOW, CM_HIGH, final=final))
-    print(f"t_ready_us = {1e6 * max(ready):.4g}")
+    if unsettled:
+        # not ready within the record: its length is printed, a lower bound,
+        # so that the row shows as missed with its best figure
+        print(f"startup: {', '.join(unsettled)} not within {1e3 * TOLERANCE:.0f} mV of final at the end of "
+              f"the record; t_ready_us is the record's length, a lower bound")
+        print(f"t_ready_us = {1e6 * instants[-1]:.4g}")
+    else:
+        print(f"t_ready_us = {1e6 * max(ready):.4g}")
 
 
 if __name__ == "__main__":

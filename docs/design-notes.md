@@ -75,9 +75,10 @@ unchanged.
 
 ### Power-up leaves the common-mode average charged wrongly (open)
 Failure: startup, tt run: 8 us after a 1 us supply ramp the output common mode
-is 27 mV above its settled value (0.916 V, from a reference run started at the
-operating point), and flat: t_ready_us is never reached in the record, and the
-row is not met.
+is 26 mV above its settled value (0.915 V, from a reference run started at the
+operating point), and flat: the common mode is never ready in the record, and
+the row is not met (the bench prints the record's length, 7.94 us, as a lower
+bound).
 Cause: the average node's DC level hangs on GOhm pseudo-resistors. During the
 ramp it is coupled to vdd and to x through the follower's gate, and to the
 pseudo-resistors' wells; the charge it picks up leaves about 30 mV of error,
@@ -95,11 +96,23 @@ Attempts, each run at tt:
 3. The same equalizers with their p-well tied to avg: at 0.5 V differential
    swing the p-well forward-biases by 0.25 V toward the lower output, and
    vocm_v rose to 0.998 V. Reverted; korq_ota keeps the plan's ports.
+The whole run (CI, 2026-12-23) adds a worse sign: at ss_cold the reference
+run's own operating point (rst held, reached by gmin stepping) puts V1's
+common mode at 0.60 V and V2's at 0.37 V, where the power-up record ends at
+0.889 V. At ss_cold the average node carries femtoamperes either way, so an
+operating point leaves it wherever the solver's gmin puts it: the circuit has
+no defined DC state there. The OTA benches' operating points (vocm_v 0.862 V
+at ss_cold) and the ring-downs, which start from operating points, reached
+the intended state in every run so far, but nothing in the circuit makes
+them.
 Next: a DC path for the average that dominates junction leakage and stays
-linear (odd) at full swing, e.g. a clocked refresh of the averaging
-capacitors, or an equalizer whose junctions are balanced against the outputs.
-The same weakness means that in silicon the average's DC level is set by
-leakage at hot corners; the schematic models do not show well leakage.
+odd-symmetric at full swing. Separate followers on each output, without the
+capacitors, fail on headroom (x is 0.17 V at ss_cold, and the lower output's
+follower would fall 0.25 V further at full swing). Candidates: a
+bias-defined pseudo-resistor (each half's gate held a diode drop above its
+middle node by a nanoampere current, so its conductance tracks a current, not
+leakage; it needs currents of a few nA for 20 MOhm, or the outputs' load
+costs gain), or a clocked refresh of the averaging capacitors.
 
 ### Planted fault that voided its own run
 Failure: the first planted fault swapped the comparison pair's drains (a sign

@@ -6,8 +6,8 @@ this landing. The findings themselves, as they held for the plan, are in
 doc/design_review.rst. Unless said otherwise, figures come from
 `signoff sim signoff/korq.toml BENCH --corner CORNER` of 2026-12-23
 (with --samples 0 except where mismatch samples are named).
-Rows of the specification are judged at every corner only by a whole
-`signoff run`; where that has not been read yet, the status says so.
+Rows of the specification are judged at every corner and mismatch sample by
+the whole `signoff run` of CI; its table is the README's table of results.
 
 | Case | Covered by | Status |
 |---|---|---|
