@@ -1,83 +1,6 @@
 korq_ota open-loop gain, differential loop margin and output common mode
 
-* OTA1 integrating (phi2): CI1 + Cq feedback, Cin, Ca and the top switch on the summing node, Cb and the next stage on the output
-.subckt load_int1 out sum vcm vcmi vdd vss
-XCI sum out sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-XTOP sum vdd t1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRST t1 vss vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCIN t1 bin sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-XTIN1 bin vcm vdd vss vdd vss korq_tg wn=122 wp=122
-XTIN2 bin vcm vss vdd vdd vss korq_tg wn=122 wp=122
-XCA t1 ba sky130_fd_pr__cap_mim_m3_1 w=33.39 l=33.39
-XTA1 ba vcm vdd vss vdd vss korq_tg wn=343 wp=343
-XTA2 ba vcm vss vdd vdd vss korq_tg wn=343 wp=343
-XCQ t1 bq sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
-XTQ1 bq out vdd vss vdd vss korq_tg wn=47 wp=47
-XTQ2 bq vcm vss vdd vdd vss korq_tg wn=47 wp=47
-XCB t2 bb sky130_fd_pr__cap_mim_m3_1 w=17.88 l=17.88
-XTB1 bb out vdd vss vdd vss korq_tg wn=99 wp=99
-XTB2 bb vcm vss vdd vdd vss korq_tg wn=99 wp=99
-XT2R t2 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XT2S t2 vss vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XTN1 out nx vss vdd vdd vss korq_tg wn=122 wp=122
-XTN2 nx vcm vdd vss vdd vss korq_tg wn=122 wp=122
-XCN tn nx sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-XTNR tn vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-.ends load_int1
-
-* OTA1 holding (phi1): CI1 only, the next stage's input branch on the output
-.subckt load_hold1 out sum vcm vcmi vdd vss
-XCI sum out sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-XTOP sum vss t1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRST t1 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCIN t1 bin sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-XTIN1 bin vcm vss vdd vdd vss korq_tg wn=122 wp=122
-XTIN2 bin vcm vdd vss vdd vss korq_tg wn=122 wp=122
-XCA t1 ba sky130_fd_pr__cap_mim_m3_1 w=33.39 l=33.39
-XTA1 ba vcm vss vdd vdd vss korq_tg wn=343 wp=343
-XTA2 ba vcm vdd vss vdd vss korq_tg wn=343 wp=343
-XCQ t1 bq sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
-XTQ1 bq out vss vdd vdd vss korq_tg wn=47 wp=47
-XTQ2 bq vcm vdd vss vdd vss korq_tg wn=47 wp=47
-XCB t2 bb sky130_fd_pr__cap_mim_m3_1 w=17.88 l=17.88
-XTB1 bb out vss vdd vdd vss korq_tg wn=99 wp=99
-XTB2 bb vcm vdd vss vdd vss korq_tg wn=99 wp=99
-XT2R t2 vss vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XT2S t2 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XTN1 out nx vdd vss vdd vss korq_tg wn=122 wp=122
-XTN2 nx vcm vss vdd vdd vss korq_tg wn=122 wp=122
-XCN tn nx sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-XTNR tn vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-.ends load_hold1
-
-* OTA2 integrating (phi1): CI2 feedback, Cb on the summing node, Ca sampling the output
-.subckt load_int2 out sum vcm vcmi vdd vss
-XCI sum out sky130_fd_pr__cap_mim_m3_1 w=34.49 l=34.49
-XTOP sum vdd t2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRST t2 vss vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCB t2 bb sky130_fd_pr__cap_mim_m3_1 w=17.88 l=17.88
-XTB1 bb vcm vdd vss vdd vss korq_tg wn=99 wp=99
-XTB2 bb vcm vss vdd vdd vss korq_tg wn=99 wp=99
-XTA1 out ba vdd vss vdd vss korq_tg wn=343 wp=343
-XTA2 ba vcm vss vdd vdd vss korq_tg wn=343 wp=343
-XCA t1 ba sky130_fd_pr__cap_mim_m3_1 w=33.39 l=33.39
-XT1R t1 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XT1S t1 vss vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-.ends load_int2
-
-* OTA2 holding (phi2): CI2 only, junctions only on the output
-.subckt load_hold2 out sum vcm vcmi vdd vss
-XCI sum out sky130_fd_pr__cap_mim_m3_1 w=34.49 l=34.49
-XTOP sum vss t2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRST t2 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCB t2 bb sky130_fd_pr__cap_mim_m3_1 w=17.88 l=17.88
-XTB1 bb vcm vss vdd vdd vss korq_tg wn=99 wp=99
-XTB2 bb vcm vdd vss vdd vss korq_tg wn=99 wp=99
-XTA1 out ba vss vdd vdd vss korq_tg wn=343 wp=343
-XTA2 ba vcm vdd vss vdd vss korq_tg wn=343 wp=343
-XCA t1 ba sky130_fd_pr__cap_mim_m3_1 w=33.39 l=33.39
-XT1S t1 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-.ends load_hold2
+.include $ROOT/benches/ota_loads.inc
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -99,20 +22,20 @@ lsn dsn sn 1e12
 .ends dut
 
 xd1 vcm vcmi vbp vbpc vbnc vbn vdd gp1 gn1 sp1 sn1 op1 on1 dut voff={voff1}
-xl1p op1 sn1 vcm vcmi vdd 0 load_int1
-xl1n on1 sp1 vcm vcmi vdd 0 load_int1
+xl1p op1 sn1 vcm vcmi vdd 0 vcm load_int1
+xl1n on1 sp1 vcm vcmi vdd 0 vcm load_int1
 xd2 vcm vcmi vbp vbpc vbnc vbn vdd gp2 gn2 sp2 sn2 op2 on2 dut voff={voff2}
 xl2p op2 sn2 vcm vcmi vdd 0 load_hold1
 xl2n on2 sp2 vcm vcmi vdd 0 load_hold1
 xd3 vcm vcmi vbp vbpc vbnc vbn vdd gp3 gn3 sp3 sn3 op3 on3 dut voff={voff3}
-xl3p op3 sn3 vcm vcmi vdd 0 load_int2
-xl3n on3 sp3 vcm vcmi vdd 0 load_int2
+xl3p op3 sn3 vcm vcmi vdd 0 vcm load_int2
+xl3n on3 sp3 vcm vcmi vdd 0 vcm load_int2
 xd4 vcm vcmi vbp vbpc vbnc vbn vdd gp4 gn4 sp4 sn4 op4 on4 dut voff={voff4}
 xl4p op4 sn4 vcm vcmi vdd 0 load_hold2
 xl4n on4 sp4 vcm vcmi vdd 0 load_hold2
 xd5 vcm vcmi vbp vbpc vbnc vbn vdd gp5 gn5 sp5 sn5 op5 on5 dut voff={voff5}
-xl5p op5 sn5 vcm vcmi vdd 0 load_int1
-xl5n on5 sp5 vcm vcmi vdd 0 load_int1
+xl5p op5 sn5 vcm vcmi vdd 0 vcm load_int1
+xl5n on5 sp5 vcm vcmi vdd 0 vcm load_int1
 
 .control
 save v(vdd) v(op1) v(on1) v(gp1) v(gn1) v(sp1) v(sn1) v(xd1.xota.x) v(xd1.xota.tail) v(op2) v(on2) v(gp2) v(gn2) v(sp2) v(sn2) v(xd2.xota.x) v(xd2.xota.tail) v(op3) v(on3) v(gp3) v(gn3) v(sp3) v(sn3) v(xd3.xota.x) v(xd3.xota.tail) v(op4) v(on4) v(gp4) v(gn4) v(sp4) v(sn4) v(xd4.xota.x) v(xd4.xota.tail) v(op5) v(on5) v(gp5) v(gn5) v(sp5) v(sn5) v(xd5.xota.x) v(xd5.xota.tail) v(xd1.xota.fp) v(xd1.xota.fn) v(xd1.xota.cp) v(xd1.xota.cn) v(xd1.xota.g) v(xd1.xota.xr) v(xd1.xota.avg) v(xd1.xota.ct) v(vbn) v(vbp) v(vbnc) v(vbpc) v(vcm) v(vcmi)

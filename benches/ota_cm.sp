@@ -1,83 +1,6 @@
 korq_ota common-mode loop margin and settling after a common-mode charge on the outputs
 
-* OTA1 integrating (phi2): CI1 + Cq feedback, Cin, Ca and the top switch on the summing node, Cb and the next stage on the output
-.subckt load_int1 out sum vcm vcmi vdd vss
-XCI sum out sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-XTOP sum vdd t1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRST t1 vss vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCIN t1 bin sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-XTIN1 bin vcm vdd vss vdd vss korq_tg wn=122 wp=122
-XTIN2 bin vcm vss vdd vdd vss korq_tg wn=122 wp=122
-XCA t1 ba sky130_fd_pr__cap_mim_m3_1 w=33.39 l=33.39
-XTA1 ba vcm vdd vss vdd vss korq_tg wn=343 wp=343
-XTA2 ba vcm vss vdd vdd vss korq_tg wn=343 wp=343
-XCQ t1 bq sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
-XTQ1 bq out vdd vss vdd vss korq_tg wn=47 wp=47
-XTQ2 bq vcm vss vdd vdd vss korq_tg wn=47 wp=47
-XCB t2 bb sky130_fd_pr__cap_mim_m3_1 w=17.88 l=17.88
-XTB1 bb out vdd vss vdd vss korq_tg wn=99 wp=99
-XTB2 bb vcm vss vdd vdd vss korq_tg wn=99 wp=99
-XT2R t2 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XT2S t2 vss vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XTN1 out nx vss vdd vdd vss korq_tg wn=122 wp=122
-XTN2 nx vcm vdd vss vdd vss korq_tg wn=122 wp=122
-XCN tn nx sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-XTNR tn vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-.ends load_int1
-
-* OTA1 holding (phi1): CI1 only, the next stage's input branch on the output
-.subckt load_hold1 out sum vcm vcmi vdd vss
-XCI sum out sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-XTOP sum vss t1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRST t1 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCIN t1 bin sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-XTIN1 bin vcm vss vdd vdd vss korq_tg wn=122 wp=122
-XTIN2 bin vcm vdd vss vdd vss korq_tg wn=122 wp=122
-XCA t1 ba sky130_fd_pr__cap_mim_m3_1 w=33.39 l=33.39
-XTA1 ba vcm vss vdd vdd vss korq_tg wn=343 wp=343
-XTA2 ba vcm vdd vss vdd vss korq_tg wn=343 wp=343
-XCQ t1 bq sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
-XTQ1 bq out vss vdd vdd vss korq_tg wn=47 wp=47
-XTQ2 bq vcm vdd vss vdd vss korq_tg wn=47 wp=47
-XCB t2 bb sky130_fd_pr__cap_mim_m3_1 w=17.88 l=17.88
-XTB1 bb out vss vdd vdd vss korq_tg wn=99 wp=99
-XTB2 bb vcm vdd vss vdd vss korq_tg wn=99 wp=99
-XT2R t2 vss vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XT2S t2 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XTN1 out nx vdd vss vdd vss korq_tg wn=122 wp=122
-XTN2 nx vcm vss vdd vdd vss korq_tg wn=122 wp=122
-XCN tn nx sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-XTNR tn vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-.ends load_hold1
-
-* OTA2 integrating (phi1): CI2 feedback, Cb on the summing node, Ca sampling the output
-.subckt load_int2 out sum vcm vcmi vdd vss
-XCI sum out sky130_fd_pr__cap_mim_m3_1 w=34.49 l=34.49
-XTOP sum vdd t2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRST t2 vss vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCB t2 bb sky130_fd_pr__cap_mim_m3_1 w=17.88 l=17.88
-XTB1 bb vcm vdd vss vdd vss korq_tg wn=99 wp=99
-XTB2 bb vcm vss vdd vdd vss korq_tg wn=99 wp=99
-XTA1 out ba vdd vss vdd vss korq_tg wn=343 wp=343
-XTA2 ba vcm vss vdd vdd vss korq_tg wn=343 wp=343
-XCA t1 ba sky130_fd_pr__cap_mim_m3_1 w=33.39 l=33.39
-XT1R t1 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XT1S t1 vss vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-.ends load_int2
-
-* OTA2 holding (phi2): CI2 only, junctions only on the output
-.subckt load_hold2 out sum vcm vcmi vdd vss
-XCI sum out sky130_fd_pr__cap_mim_m3_1 w=34.49 l=34.49
-XTOP sum vss t2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRST t2 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCB t2 bb sky130_fd_pr__cap_mim_m3_1 w=17.88 l=17.88
-XTB1 bb vcm vss vdd vdd vss korq_tg wn=99 wp=99
-XTB2 bb vcm vdd vss vdd vss korq_tg wn=99 wp=99
-XTA1 out ba vss vdd vdd vss korq_tg wn=343 wp=343
-XTA2 ba vcm vdd vss vdd vss korq_tg wn=343 wp=343
-XCA t1 ba sky130_fd_pr__cap_mim_m3_1 w=33.39 l=33.39
-XT1S t1 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-.ends load_hold2
+.include $ROOT/benches/ota_loads.inc
 
 * supply; each load case has its own bias and references, so that the
 * charge one case pushes through its loads into vcm and vcmi reaches no other case
@@ -112,8 +35,8 @@ cib1 ibias1 0 100f
 xb1 ibias1 vbp1 vbpc1 vbnc1 vbn1 vcm1 vcmi1 vdd 0 korq_bias
 vst1 vcmd1 vcm1 dc 0 ac 1
 xd1 vcmd1 vcmi1 vbp1 vbpc1 vbnc1 vbn1 vdd gp1 gn1 op1 on1 dut voff=0
-xl1p op1 gn1 vcm1 vcmi1 vdd 0 load_int1
-xl1n on1 gp1 vcm1 vcmi1 vdd 0 load_int1
+xl1p op1 gn1 vcm1 vcmi1 vdd 0 vcm1 load_int1
+xl1n on1 gp1 vcm1 vcmi1 vdd 0 vcm1 load_int1
 
 ib2 vdd ibias2 10u
 rib2 vdd ibias2 10meg
@@ -130,8 +53,8 @@ cib3 ibias3 0 100f
 xb3 ibias3 vbp3 vbpc3 vbnc3 vbn3 vcm3 vcmi3 vdd 0 korq_bias
 vst3 vcmd3 vcm3 dc 0 ac 1
 xd3 vcmd3 vcmi3 vbp3 vbpc3 vbnc3 vbn3 vdd gp3 gn3 op3 on3 dut voff=0
-xl3p op3 gn3 vcm3 vcmi3 vdd 0 load_int2
-xl3n on3 gp3 vcm3 vcmi3 vdd 0 load_int2
+xl3p op3 gn3 vcm3 vcmi3 vdd 0 vcm3 load_int2
+xl3n on3 gp3 vcm3 vcmi3 vdd 0 vcm3 load_int2
 
 ib4 vdd ibias4 10u
 rib4 vdd ibias4 10meg
@@ -148,8 +71,8 @@ cib5 ibias5 0 100f
 xb5 ibias5 vbp5 vbpc5 vbnc5 vbn5 vcm5 vcmi5 vdd 0 korq_bias
 vst5 vcmd5 vcm5 dc 0 ac 1
 xd5 vcmd5 vcmi5 vbp5 vbpc5 vbnc5 vbn5 vdd gp5 gn5 op5 on5 dut voff=0.5
-xl5p op5 gn5 vcm5 vcmi5 vdd 0 load_int1
-xl5n on5 gp5 vcm5 vcmi5 vdd 0 load_int1
+xl5p op5 gn5 vcm5 vcmi5 vdd 0 vcm5 load_int1
+xl5n on5 gp5 vcm5 vcmi5 vdd 0 vcm5 load_int1
 
 * common-mode disturbance: equal charge into both outputs, 1 ns pulses (0.1 ns edges),
 * positive at 20 ns, negative at 220 ns; the current is sized per load case so that the

@@ -1,46 +1,6 @@
 korq_ota differential step settling in the two integrating configurations
 
-* OTA1 integrating (phi2): CI1 + Cq feedback, Cin, Ca and the top switch on the summing node, Cb and the next stage on the output
-* drv is vcm in the filter: the phi2 switches of Cin and Ca return their bottom plates to it; the bench steps it
-.subckt load_int1 out sum vcm vcmi vdd vss drv
-XCI sum out sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-XTOP sum vdd t1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRST t1 vss vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCIN t1 bin sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-XTIN1 bin drv vdd vss vdd vss korq_tg wn=122 wp=122
-XTIN2 bin vcm vss vdd vdd vss korq_tg wn=122 wp=122
-XCA t1 ba sky130_fd_pr__cap_mim_m3_1 w=33.39 l=33.39
-XTA1 ba drv vdd vss vdd vss korq_tg wn=343 wp=343
-XTA2 ba vcm vss vdd vdd vss korq_tg wn=343 wp=343
-XCQ t1 bq sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
-XTQ1 bq out vdd vss vdd vss korq_tg wn=47 wp=47
-XTQ2 bq vcm vss vdd vdd vss korq_tg wn=47 wp=47
-XCB t2 bb sky130_fd_pr__cap_mim_m3_1 w=17.88 l=17.88
-XTB1 bb out vdd vss vdd vss korq_tg wn=99 wp=99
-XTB2 bb vcm vss vdd vdd vss korq_tg wn=99 wp=99
-XT2R t2 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XT2S t2 vss vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XTN1 out nx vss vdd vdd vss korq_tg wn=122 wp=122
-XTN2 nx vcm vdd vss vdd vss korq_tg wn=122 wp=122
-XCN tn nx sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-XTNR tn vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-.ends load_int1
-
-* OTA2 integrating (phi1): CI2 feedback, Cb on the summing node, Ca sampling the output
-* drv is vcm in the filter: the phi1 switch of Cb returns its bottom plate to it; the bench steps it
-.subckt load_int2 out sum vcm vcmi vdd vss drv
-XCI sum out sky130_fd_pr__cap_mim_m3_1 w=34.49 l=34.49
-XTOP sum vdd t2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRST t2 vss vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCB t2 bb sky130_fd_pr__cap_mim_m3_1 w=17.88 l=17.88
-XTB1 bb drv vdd vss vdd vss korq_tg wn=99 wp=99
-XTB2 bb vcm vss vdd vdd vss korq_tg wn=99 wp=99
-XTA1 out ba vdd vss vdd vss korq_tg wn=343 wp=343
-XTA2 ba vcm vss vdd vdd vss korq_tg wn=343 wp=343
-XCA t1 ba sky130_fd_pr__cap_mim_m3_1 w=33.39 l=33.39
-XT1R t1 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XT1S t1 vss vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-.ends load_int2
+.include $ROOT/benches/ota_loads.inc
 
 * supply and bias
 vdd vdd 0 {vdd}
