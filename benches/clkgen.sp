@@ -14,7 +14,8 @@ rclk clks clk 200
 
 xdut clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vddc 0 korq_clkgen
 
-* bottom-plate gates, both sides of the filter (Cin, Ca, Cq, Cb), one side at each end of the signal range
+* bottom-plate gates, both sides of the filter (Cin, Ca, Cq, Cb) and the next
+* stage's input branch (122 um, on each phase), one side at each end of the signal range
 xl1a vlo vlo phi1d phi1db vddl 0 korq_tg wn=122 wp=122
 xl1b vhi vhi phi1d phi1db vddl 0 korq_tg wn=122 wp=122
 xl1c vlo vlo phi1d phi1db vddl 0 korq_tg wn=343 wp=343
@@ -23,6 +24,8 @@ xl1e vlo vlo phi1d phi1db vddl 0 korq_tg wn=47 wp=47
 xl1f vhi vhi phi1d phi1db vddl 0 korq_tg wn=47 wp=47
 xl1g vlo vlo phi1d phi1db vddl 0 korq_tg wn=99 wp=99
 xl1h vhi vhi phi1d phi1db vddl 0 korq_tg wn=99 wp=99
+xl1i vlo vlo phi1d phi1db vddl 0 korq_tg wn=122 wp=122
+xl1j vhi vhi phi1d phi1db vddl 0 korq_tg wn=122 wp=122
 xl2a vlo vlo phi2d phi2db vddl 0 korq_tg wn=122 wp=122
 xl2b vhi vhi phi2d phi2db vddl 0 korq_tg wn=122 wp=122
 xl2c vlo vlo phi2d phi2db vddl 0 korq_tg wn=343 wp=343
@@ -31,10 +34,13 @@ xl2e vlo vlo phi2d phi2db vddl 0 korq_tg wn=47 wp=47
 xl2f vhi vhi phi2d phi2db vddl 0 korq_tg wn=47 wp=47
 xl2g vlo vlo phi2d phi2db vddl 0 korq_tg wn=99 wp=99
 xl2h vhi vhi phi2d phi2db vddl 0 korq_tg wn=99 wp=99
+xl2i vlo vlo phi2d phi2db vddl 0 korq_tg wn=122 wp=122
+xl2j vhi vhi phi2d phi2db vddl 0 korq_tg wn=122 wp=122
 
-* top-plate NMOS switches at vcmi, 40 um a phase
-xs1 vcmi phi1 vcmi 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xs2 vcmi phi2 vcmi 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* top-plate NMOS switches at vcmi, 48 um a phase (2 x 10 um and 2 x 4 um in
+* the filter, 2 x 10 um in the next stage)
+xs1 vcmi phi1 vcmi 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xs2 vcmi phi2 vcmi 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 
 * wire estimate, 100 fF a clock line, 10 fF on the unused complements
 cw1 phi1 0 100f

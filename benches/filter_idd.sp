@@ -8,8 +8,9 @@ vdd vdd 0 {vdd}
 iib vdd ibias 10u
 rib vdd ibias 10meg
 
-* no reset, input held at the common mode
-vrst rst 0 0
+* no reset (the pin through 1 kohm, as every control pin), input held at the common mode
+vrst rst_src 0 0
+rrst rst_src rst 1k
 vinp_src vip vcm_in 0
 vinn_src vin vcm_in 0
 
@@ -17,7 +18,8 @@ vinn_src vin vcm_in 0
 .tran 0.5n 3u
 .control
 run
-* average over 16 clocks once the bias and the loops have settled
+* average over 16 clocks once the bias and the loops have settled; i(vdd)
+* includes the 10 uA bias current (drawn from vdd), not the bench clock source
 meas tran idd_avg avg i(vdd) from=1u to=3u
 let idd_ma = -idd_avg*1e3
 echo "idd_ma = $&idd_ma"

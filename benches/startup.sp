@@ -13,8 +13,10 @@ rib vdd ibias 10meg
 
 * power-up run: no reset. Reference run: rst held for the first 1 us, as in
 * the ring-down, so that its operating point converges (without it ngspice
-* falls back to a transient operating point), then released
-vrst rst 0 pwl(0 {ramp_from*vdd} 1u {ramp_from*vdd} 1.001u 0)
+* falls back to a transient operating point), then released; the pin is
+* driven through 1 kohm, as every control pin
+vrst rst_src 0 pwl(0 {ramp_from*vdd} 1u {ramp_from*vdd} 1.001u 0)
+rrst rst_src rst 1k
 vinp_src vip vcm_in 0
 vinn_src vin vcm_in 0
 

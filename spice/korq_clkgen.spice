@@ -1,13 +1,19 @@
 * korq_clkgen two-phase non-overlapping clock generator
 .subckt korq_clkgen clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss
-* logic gates
+* logic gates: small, PMOS twice the NMOS for about equal edges; each drives
+* one or two gates of its own size
 .param wnl=1 wpl=2
-* padding and delay-line stages, long L for delay at low current
+* non-overlap padding: three stages of L 1 um, starved for delay, set most of
+* the 2.3 ns gap (tt; 3.0 ns at ss_hot, the plan's 2.5 +- 1 ns)
 .param lpad=1.0 wnpad=0.5 wppad=1
+* bottom-plate delay line: four stages of L 0.58 um give phiXd about 1 ns
+* after phiX, the plan's lag
 .param ldel=0.58 wndel=0.5 wpdel=1
-* driver taper for 2.5 pF of gate load
+* bottom-plate driver: taper of 4 a stage into about 2.8 pF a phase (1.46 mm
+* of transmission-gate NMOS or PMOS: both filter sides and the next stage),
+* edges under 0.4 ns at ss_hot (clkgen bench)
 .param wn1=1.5 wp1=3 wn2=6 wp2=12 wn3=24 wp3=48 nf3n=4 nf3p=8
-* top-plate phase driver
+* top-plate phase driver: 48 um of NMOS switch gates a phase, about 0.1 pF
 .param wnt=4 wpt=8
 
 * clock inverter for phase 2
@@ -34,6 +40,7 @@ MT1N1 t1b p1 vss vss sky130_fd_pr__nfet_01v8 w={wnl} l=0.15 ad={0.29*wnl} as={0.
 MT1P1 t1b p1 vdd vdd sky130_fd_pr__pfet_01v8 w={wpl} l=0.15 ad={0.29*wpl} as={0.29*wpl} pd={2*(wpl+0.29)} ps={2*(wpl+0.29)}
 MT1N2 phi1 t1b vss vss sky130_fd_pr__nfet_01v8 w={wnt} l=0.15 ad={0.29*wnt} as={0.29*wnt} pd={2*(wnt+0.29)} ps={2*(wnt+0.29)}
 MT1P2 phi1 t1b vdd vdd sky130_fd_pr__pfet_01v8 w={wpt} l=0.15 ad={0.29*wpt} as={0.29*wpt} pd={2*(wpt+0.29)} ps={2*(wpt+0.29)}
+* phi1b is an unused complement, minimum size
 MT1N3 phi1b p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 MT1P3 phi1b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
@@ -91,6 +98,7 @@ MT2N1 t2b p2 vss vss sky130_fd_pr__nfet_01v8 w={wnl} l=0.15 ad={0.29*wnl} as={0.
 MT2P1 t2b p2 vdd vdd sky130_fd_pr__pfet_01v8 w={wpl} l=0.15 ad={0.29*wpl} as={0.29*wpl} pd={2*(wpl+0.29)} ps={2*(wpl+0.29)}
 MT2N2 phi2 t2b vss vss sky130_fd_pr__nfet_01v8 w={wnt} l=0.15 ad={0.29*wnt} as={0.29*wnt} pd={2*(wnt+0.29)} ps={2*(wnt+0.29)}
 MT2P2 phi2 t2b vdd vdd sky130_fd_pr__pfet_01v8 w={wpt} l=0.15 ad={0.29*wpt} as={0.29*wpt} pd={2*(wpt+0.29)} ps={2*(wpt+0.29)}
+* phi2b is an unused complement, minimum size
 MT2N3 phi2b p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 MT2P3 phi2b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

@@ -56,6 +56,9 @@ xcinn13 t1n bin sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcinn14 t1n bin sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcinn15 t1n bin sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcinn16 t1n bin sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* bottom-plate gates here and below are sized per branch for Ron*C <= 3 ns over
+* 0.5 to 1.4 V at ss_cold (R2; tg_ron reads 1.8 ns): 122, 343, 47 and 99 um
+* for Cin 0.8, Ca 2.25, Cq 0.31 and Cb 0.65 pF
 xsinp1 bip vinp phi1d phi1db vdd vss korq_tg wn=122 wp=122
 xsinp2 bip vcm phi2d phi2db vdd vss korq_tg wn=122 wp=122
 xsinn1 bin vinn phi1d phi1db vdd vss korq_tg wn=122 wp=122
@@ -211,7 +214,8 @@ xsbn2 bbn vcm phi1d phi1db vdd vss korq_tg wn=99 wp=99
 * output shorts only need to settle within the 1 us reset
 xr1o voutp voutn rst rstb vdd vss korq_tg wn=20 wp=20
 xr2o v2p v2n rst rstb vdd vss korq_tg wn=20 wp=20
-* summing-node clamps at vcmi 0.25 V, strong NMOS
+* summing-node clamps at vcmi 0.25 V: NMOS with 1.5 V of overdrive, 2 um
+* settles the summing nodes well within the 1 us reset
 XMr1p x1p rst vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMr1n x1n rst vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMr2p x2p rst vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -105,8 +105,9 @@ run on 2026-12-24 00:05 UTC at commit 9ee8a5d. Do not edit by hand.
 ![Ring-down at the mid trim codes, tt](docs/ringdown_tt.png)
 
 The ring-down above (V1 sampled at the end of each phi2, with the product's
-fit) is from `make ringdown` at tt; scripts/plot_ringdown.py draws it from the
-run's samples.
+fit) is the mid-code ring-down of `signoff sim signoff/korq.toml filter_trim
+--corner tt` (2026-12-23, the job `make ringdown` runs); scripts/plot_ringdown.py
+draws it from that run's samples.
 
 ## Use
 

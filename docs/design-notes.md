@@ -1,8 +1,11 @@
 # Korq design notes
 
 Each design failure met while building Korq, with its cause and its fix (or
-why it is still open). A figure names the run that made it; "tt run" means
-`signoff sim signoff/korq.toml BENCH --corner tt --samples 0` on 2026-12-23.
+why it is still open). A figure names the run that made it. "tt run" means
+`signoff sim signoff/korq.toml BENCH --corner tt --samples 0` on 2026-12-23 or
+24 with the design as it stood at that step; "CI run" means the whole
+`signoff run` of .ci/run on a clean clone of commit 9ee8a5d (2026-12-24),
+whose table is the README's table of results.
 
 ## First landing: the resonator on transistors
 
@@ -12,8 +15,8 @@ Failure: a transmission gate drawn with wide PMOS fingers hardly conducts near
 Cause: at mid-rail the PMOS has about 0.1 V of overdrive; in the kit's model a
 narrow pfet_01v8 finger has a lower |Vt| than a wide one.
 Fix: korq_tg draws its PMOS as 1 um fingers (about twice the conductance at
-mid-rail, ss_cold) and its NMOS as 8 to 16 um fingers. tg_ron, ss_cold:
-worst Ron*C 1.80 ns over 0.5 to 1.4 V; tt 0.096 ns.
+mid-rail, ss_cold) and its NMOS as 8 to 16 um fingers. tg_ron, CI run:
+worst Ron*C 1.80 ns over 0.5 to 1.4 V at ss_cold, 0.096 ns at tt.
 
 ### Trim switches in series with the integrating capacitors
 Failure: a mid-rail transmission gate in series with each CI trim unit on the
@@ -32,8 +35,10 @@ detector: with 0.25 V a side the higher output takes the follower current and
 the loop pulls the output common mode down by about 0.2 V.
 Fix: outp and outn are averaged by two equal MIM capacitors (8.5 x 8.5 um),
 with back-to-back PMOS pseudo-resistors for the DC level, ahead of a single
-follower. ota_ac, tt run: vocm_v 0.910 V at zero signal and 0.910 V at 0.5 V
-differential swing.
+follower. ota_ac, tt run with the first-cut common-mode loop: vocm_v 0.910 V
+at zero signal and at 0.5 V differential swing; after the loop was resized
+(below), 0.914 V at both (CI run). The DC path of this average is the open
+failure "Power-up leaves the common-mode average charged wrongly".
 
 ### Common-mode step on the reference shows a slow tail
 Failure: ota_cm stepping the OTA's vcm pin by 100 mV read a common-mode
@@ -123,6 +128,24 @@ Fix: the planted slip is a miswired pseudo-resistor (outn's wired to outp),
 which leaves the loop working and is caught by the full-swing vocm_v case
 (0.665 V at tt, on a copy with the patch applied).
 
+### Clock generator bench lighter than the filter
+Failure: found when the benches were read over: the clkgen bench loaded each
+phase with one transmission gate of each branch size a side but not with the
+next stage's input branch (2 x 122 um a phase), and its top-plate load was
+40 um of NMOS where the filter and the next stage put 48 um on each phase. Its
+gap, window and edges were therefore read at about 85% of the real load.
+Fix: the bench carries the next stage's gates and 48 um of top-plate
+switches. clkgen, tt run: gap 2.26 ns before, 2.29 ns after; ss_hot run: gap
+2.98 ns before, 3.01 ns after, integrating window 59.5 ns, edges under
+0.4 ns. The drivers were already sized for about 2.8 pF a phase and are
+unchanged.
+
+### Reset pin driven without its source resistance
+Failure: filter_idd and startup drove rst straight from an ideal source,
+where every other control pin of the bench goes through 1 kohm.
+Fix: both drive rst through 1 kohm; filter_idd is unchanged at 1.858 mA
+(tt run).
+
 ### The resonator's own devices were written as MOSFET primitives
 Failure: the first ring-down stopped with "can't find model
 sky130_fd_pr__nfet_01v8".
@@ -146,8 +169,9 @@ by about 170 mV (V1's by 70 mV) and recovers within 5 ns, before any branch
 samples it. The whole waveform therefore reaches 0.50 V from vcm on V2
 (glitch2_v) although the settled swing is 0.29 V (swing2_v).
 Cause: the Ca bottom-plate gates (343 um NMOS and PMOS) open at mid-rail,
-where the NMOS carries most of the channel charge; the clkgen bench shows
-phi1d and phi1db within 50 ps of each other, so the edges are not skewed.
+where the NMOS carries most of the channel charge; the clkgen bench (tt run,
+full switch load) shows phi1d falling 46 ps before phi1db rises, so the edges
+are not skewed.
 Fix: none yet. Candidates: smaller Ca gates (Ron*C is 1.8 ns at ss_cold
 against 3 ns allowed), or dummy half-size devices.
 
