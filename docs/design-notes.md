@@ -4,7 +4,7 @@ Each design failure met while building Korq, with its cause and its fix (or
 why it is still open). A figure names the run that made it. "tt run" means
 `signoff sim signoff/korq.toml BENCH --corner tt --samples 0` on 2026-12-23 or
 24 with the design as it stood at that step; "CI run" means the whole
-`signoff run` of .ci/run on a clean clone of commit 9ee8a5d (2026-12-24),
+`signoff run` of .ci/run on a clean clone of commit e8bd799 (2026-12-24),
 whose table is the README's table of results.
 
 ## First landing: the resonator on transistors
@@ -83,7 +83,8 @@ Failure: startup, tt run: 8 us after a 1 us supply ramp the output common mode
 is 26 mV above its settled value (0.915 V, from a reference run started at the
 operating point), and flat: the common mode is never ready in the record, and
 the row is not met (the bench prints the record's length, 7.94 us, as a lower
-bound).
+bound). CI run: 26, 26, 25 and 29 mV from final at the end of the record at
+tt, ss_cold, ss_hot and ff_hot.
 Cause: the average node's DC level hangs on GOhm pseudo-resistors. During the
 ramp it is coupled to vdd and to x through the follower's gate, and to the
 pseudo-resistors' wells; the charge it picks up leaves about 30 mV of error,
@@ -101,10 +102,12 @@ Attempts, each run at tt:
 3. The same equalizers with their p-well tied to avg: at 0.5 V differential
    swing the p-well forward-biases by 0.25 V toward the lower output, and
    vocm_v rose to 0.998 V. Reverted; korq_ota keeps the plan's ports.
-The whole run (CI, 2026-12-23) adds a worse sign: at ss_cold the reference
-run's own operating point (rst held, reached by gmin stepping) puts V1's
-common mode at 0.60 V and V2's at 0.37 V, where the power-up record ends at
-0.889 V. At ss_cold the average node carries femtoamperes either way, so an
+A whole run (CI of commit 9ee8a5d, 2026-12-24) added a worse sign: at
+ss_cold the reference run's own operating point (rst held, reached by gmin
+stepping) put V1's common mode at 0.60 V and V2's at 0.37 V, where the
+power-up record ends at 0.889 V. Once rst was driven through its 1 kohm (CI
+run) the same operating point landed at 0.863 V: the state follows the
+solver's path. At ss_cold the average node carries femtoamperes either way, so an
 operating point leaves it wherever the solver's gmin puts it: the circuit has
 no defined DC state there. The OTA benches' operating points (vocm_v 0.862 V
 at ss_cold) and the ring-downs, which start from operating points, reached

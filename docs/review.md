@@ -4,7 +4,7 @@ The findings of the design review of the plan (R1 to R9) and of its second
 review (S1, S2), each with the bench or test that covers it and its status in
 this landing. The findings themselves, as they held for the plan, are in
 doc/design_review.rst. Unless said otherwise, figures come from the whole
-`signoff run` of .ci/run on a clean clone of commit 9ee8a5d (2026-12-24,
+`signoff run` of .ci/run on a clean clone of commit e8bd799 (2026-12-24,
 the README's table of results); figures that no row prints (glitch1_v,
 glitch2_v, ringdown_cpu_s) come from `signoff sim signoff/korq.toml
 filter_trim --corner tt` of 2026-12-23, and the clkgen figures from its
