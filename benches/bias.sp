@@ -4,12 +4,15 @@ korq_bias operating point: references and bias current
 vdd vdd 0 {vdd}
 iib vdd ibias 10u
 rib vdd ibias 10meg
-xbias ibias vbp vbpc vbnc vbn vcm vcmi vdd 0 korq_bias
+xbias ibias vbp vbpc vbnc vbn vcm vcmr vcmh vcmi vdd 0 korq_bias
 
 .control
 op
 let vcm_v = v(vcm)
 let vcmi_v = v(vcmi)
+let vcmh_v = v(vcmh)
+let vcmr_err_mv = (v(vcmr) - v(vcm))*1e3
+let delta_v = v(vcmh) - v(vcm)
 let vbp_v = v(vbp)
 let vbpc_v = v(vbpc)
 let vbnc_v = v(vbnc)
@@ -17,6 +20,9 @@ let vbn_v = v(vbn)
 let idd_bias_ua = -i(vdd)*1e6
 echo "vcm_v = $&vcm_v"
 echo "vcmi_v = $&vcmi_v"
+echo "vcmh_v = $&vcmh_v"
+echo "vcmr_err_mv = $&vcmr_err_mv"
+echo "delta_v = $&delta_v"
 echo "vbp_v = $&vbp_v"
 echo "vbpc_v = $&vbpc_v"
 echo "vbnc_v = $&vbnc_v"

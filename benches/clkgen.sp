@@ -12,7 +12,21 @@ vcmi vcmi 0 0.25
 vclk clks 0 pulse(0 {vdd} 0 1n 1n {tper/2-1n} {tper})
 rclk clks clk 200
 
-xdut clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vddc 0 korq_clkgen
+* rst low through 1 kohm: the refresh clocks follow phi1 and phi2
+vrst rst_src 0 0
+rrst rst_src rst 1k
+xdut clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db r1 r1b r2 r2b vddc 0 korq_clkgen
+
+* refresh switch gates of both OTAs on each refresh clock: 4 x 2 um NMOS or
+* 2 x 1 um PMOS fingers in each OTA
+xr1n vcmi r1 vcmi 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
+xr1p vhi r1b vhi vddl sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.32 as=2.32 pd=36.64 ps=36.64
+xr2n vcmi r2 vcmi 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
+xr2p vhi r2b vhi vddl sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.32 as=2.32 pd=36.64 ps=36.64
+cwr1 r1 0 30f
+cwr1b r1b 0 30f
+cwr2 r2 0 30f
+cwr2b r2b 0 30f
 
 * bottom-plate gates, both sides of the filter (Cin, Ca, Cq, Cb) and the next
 * stage's input branch (122 um, on each phase), one side at each end of the signal range
@@ -86,6 +100,12 @@ meas tran t2dbf when v(phi2db)=$&half fall=1 td=$&s4
 meas tran t1br when v(phi1b)=$&half rise=1 td=$&s1
 meas tran t1bf when v(phi1b)=$&half fall=1 td=$&s3
 
+* refresh clocks at the phase ends: r1 falls with phi1, r1b rises with it
+meas tran tr1f when v(r1)=$&half fall=1 td=$&s1
+meas tran tr1br when v(r1b)=$&half rise=1 td=$&s1
+meas tran tr2f when v(r2)=$&half fall=1 td=$&s2
+meas tran tr2br when v(r2b)=$&half rise=1 td=$&s2
+
 * 10-90 % edges at the heavy loads
 meas tran e1dr trig v(phi1d) val=$&lo rise=1 td=$&s3 targ v(phi1d) val=$&hi rise=1 td=$&s3
 meas tran e1df trig v(phi1d) val=$&hi fall=1 td=$&s1 targ v(phi1d) val=$&lo fall=1 td=$&s1
@@ -135,6 +155,14 @@ let ed[6] = e2dbr
 let ed[7] = e2dbf
 let edge = vecmax(ed) * 1e9
 let idd = -iavg * 1e6
+let rsk = vector(2)
+let rsk[0] = abs(tr1br - tr1f)
+let rsk[1] = abs(tr2br - tr2f)
+let rskew = vecmax(rsk) * 1e9
+let rl = vector(2)
+let rl[0] = t1df - tr1f
+let rl[1] = t2df - tr2f
+let rlead = vecmin(rl) * 1e9
 
 echo "gap_ns = $&gap"
 echo "gap_phi1_phi2_ns = $&gap12"
@@ -147,5 +175,7 @@ echo "window_phi2_ns = $&win2"
 echo "skew_max_ns = $&skew"
 echo "edge_max_ns = $&edge"
 echo "idd_clk_ua = $&idd"
+echo "refresh_skew_ns = $&rskew"
+echo "refresh_lead_ns = $&rlead"
 .endc
 .end

@@ -120,14 +120,37 @@ class Ringdown:
             for pair in (("voutp", "voutn"), ("xtop.v2p", "xtop.v2n"))
         ]
 
-        # reset: summing nodes at vcmi just before release, output CM one clock after
+        # reset: summing nodes at vcmi just before release; both output common
+        # modes at the operating point (rst held) and one clock after release
         before = self.t_release - self.period / 4
         vcmi = waves.sample(t, data["v(xtop.vcmi)"], [before])[0]
         sums = [waves.sample(t, data[f"v(xtop.x1{side})"], [before])[0] for side in "pn"]
         self.reset_sum_error = max(abs(value - vcmi) for value in sums)
         after_one = ends[0] - 1e-9
-        cm = (waves.sample(t, data["v(voutp)"], [after_one])[0] + waves.sample(t, data["v(voutn)"], [after_one])[0]) / 2
-        self.release_cm_error = abs(cm - waves.sample(t, data["v(xtop.vcm)"], [after_one])[0])
+        pairs = (("voutp", "voutn"), ("xtop.v2p", "xtop.v2n"))
+        cms = [(data[f"v({p})"] + data[f"v({n})"]) / 2 for p, n in pairs]
+        vcm_wave = data["v(xtop.vcm)"]
+        self.op_cm = [float(cm[0]) for cm in cms]
+        self.release_cm = [float(waves.sample(t, cm, [after_one])[0]) for cm in cms]
+        self.release_cm_error = max(abs(value - waves.sample(t, vcm_wave, [after_one])[0])
+                                    for value in self.release_cm)
+
+        # bottom-plate kicks: the largest common-mode excursion of either OTA
+        # after the first four clocks, against its settled common mode at the
+        # sampling instants; and the worst common-mode error at those instants,
+        # each phase's instants against their own mean over the last 16 clocks,
+        # since the refresh steps the common mode by a few mV between phases
+        late = t > self.t_release + 4 * self.period
+        instants = settled[settled > self.t_release + 4 * self.period]
+        self.kick = 0.0
+        self.sample_cm_error = 0.0
+        for cm in cms:
+            at_samples = waves.sample(t, cm, instants)
+            for phase in (0, 1):
+                values = at_samples[phase::2]
+                final = values[-16:].mean()
+                self.kick = max(self.kick, float(abs(cm[late] - final).max()))
+                self.sample_cm_error = max(self.sample_cm_error, float(abs(values - final).max()))
         self.peak = abs(self.samples).max()
 
         with open(path.replace(".txt", ".samples"), "w") as handle:
@@ -181,6 +204,12 @@ def main():
     print(f"glitch2_v = {max(run.glitch2 for run in runs):.4g}")
     print(f"reset_sum_err_mv = {1e3 * max(run.reset_sum_error for run in runs):.4g}")
     print(f"release_cm_err_mv = {1e3 * max(run.release_cm_error for run in runs):.4g}")
+    print(f"cm1_op_v = {mid.op_cm[0]:.4g}")
+    print(f"cm2_op_v = {mid.op_cm[1]:.4g}")
+    print(f"cm1_release_v = {mid.release_cm[0]:.4g}")
+    print(f"cm2_release_v = {mid.release_cm[1]:.4g}")
+    print(f"kick_mv = {1e3 * max(run.kick for run in runs):.4g}")
+    print(f"cm_sample_err_mv = {1e3 * max(run.sample_cm_error for run in runs):.4g}")
 
 
 if __name__ == "__main__":

@@ -30,7 +30,7 @@ wrdata startup.txt v(voutp) v(voutn) v(xtop.v2p) v(xtop.v2n) v(xtop.phi2)
 * reference: the same circuit settled from its operating point, clock running
 alterparam ramp_from=1
 reset
-tran 0.5n 4u
+tran 0.5n 8u
 wrdata reference.txt v(voutp) v(voutn) v(xtop.v2p) v(xtop.v2n) v(xtop.phi2)
 .endc
 .end

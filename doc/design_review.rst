@@ -1,10 +1,12 @@
 Korq design review
 ==================
 
-The plan was reviewed twice by reading, before any circuit was drawn. Each
-finding below held for the plan as it stood. The table gives the failing case,
+The plan was reviewed twice by reading, before any circuit was drawn, and
+once more after the first landing (R10 to R18, from its sign-off run, its
+waveforms and a reading of the revised common-mode plan). Each finding below
+held for the design as it stood then. The table gives the failing case,
 its severity, the fix taken into the design and the bench or test that shows
-it. Status is kept in ``docs/review.md``.
+it. Status is kept in ``doc/review.md``.
 
 .. list-table::
    :header-rows: 1
@@ -94,3 +96,78 @@ it. Status is kept in ``docs/review.md``.
      - medium
      - OTA2 in phi2 is a fourth load case in ota_ac and ota_cm.
      - ota_ac (dm_pm_deg), ota_cm (cm_pm_deg)
+   * - R10
+     - The common-mode average hung on GOhm pseudo-resistors: 8 us after
+       power-up the output common mode was still 25 to 29 mV from final
+       at every corner, and operating points reached the intended state
+       by the solver's path.
+     - high
+     - Clocked refresh of the averaging capacitors (Castello and Gray):
+       Cs a side, charged between vcmr and vcmh while the OTA integrates,
+       shared with Cc while it holds. No pseudo-resistor is left.
+     - startup at every corner; ota_ac vocm_v from a clocked transient
+   * - R11
+     - With only capacitors on avg, a run that starts from an operating
+       point begins with the outputs far from vcm, and the refresh
+       removes only a fraction of the error each clock before rst is
+       released.
+     - medium
+     - Both refresh phases on during rst, avg held at vcmh; the shorted
+       outputs tied to vcmr by a 40 um gate.
+     - filter_trim (cm1_op_v, cm2_op_v, cm1_release_v, cm2_release_v,
+       release_cm_err_mv)
+   * - R12
+     - A fixed DC level at avg in the small-signal benches opens the DC
+       loop and hides a broken refresh.
+     - medium
+     - The only aid is DC-only and obeys the refresh's DC law, avg = vocm
+       + vcmh - vcm, through a choke; vocm_v is read with the refresh
+       clocked, at zero signal and full swing. The planted slip sits in
+       the refresh reference.
+     - ota_ac (vocm_v, cm_sense_err_mv); the planted fault
+   * - R13
+     - Sharing switches that open on a delayed edge catch a bottom-plate
+       kick; a disturbance near an opening leaves a residue that decays
+       at the refresh rate.
+     - high
+     - Refresh clocks from the undelayed phases (OTA1 shares on phi1,
+       OTA2 on phi2), complementary edges matched by a transmission-gate
+       delay; Cc 524 fF, a quiet vcmr for the charge phase, 1 um avg-side
+       switches.
+     - ota_cm with the disturbance swept across one clock, worst case
+       judged; clkgen (refresh_skew_ns, refresh_lead_ns)
+   * - R14
+     - Extraction keeps only labelled net names, so the benches' probes
+       of avg, x, x_ref and tail would land on nothing.
+     - medium
+     - avg, x, xr and tail labelled in the top cell of the layout;
+       matched Cc, Cs, MF/MR and MFS/MRS.
+     - signoff/korq_ota.toml (lvs, pex); ota_ac on the extracted netlist
+   * - R15
+     - vcmh as a 0.1 V shift of vcm needs a resistive element at mid-
+       rail, where no device in the kit conducts well at ss_cold.
+     - medium
+     - vcmh from its own two-diode divider with a 3:1 width ratio,
+       decoupled.
+     - bias (delta_v), stretch row r15_delta
+   * - R16
+     - Bottom-plate kicks dip V2's common mode about 200 mV at every phi1
+       start.
+     - medium
+     - Measured, not yet reduced: the ring-down prints the peak kick and
+       the common-mode error at the sampling instants.
+     - filter_trim (kick_mv, cm_sample_err_mv), stretch row r16_cm_sample
+   * - R17
+     - The untrimmed f0 sat 1.9% low at tt, off the mid code, while a
+       trim step is 1.25%.
+     - low
+     - The fixed integrating arrays lose one unit (75 + 4 at the mid
+       code).
+     - filter_trim (f0_untrimmed_hz, f0_err_pct)
+   * - R18
+     - Ratioed capacitors of unequal units move with the MIM corner
+       through its perimeter term.
+     - medium
+     - Units unchanged; the crossings with low and high passives are run
+       to show the function rows and the trim range.
+     - make crossings (doc/crossings_table.md)

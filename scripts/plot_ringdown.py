@@ -1,6 +1,6 @@
 """Plot a transistor ring-down with its fitted damped sinusoid.
 
-Generator of docs/ringdown_tt.png. Reads the V1 samples that filter_trim wrote
+Generator of doc/ringdown_tt.png. Reads the V1 samples that filter_trim wrote
 (ringdown_q8_f4.samples: the mid trim codes) and fits them with the product's
 fit (model/korq/fit.py). Usage:
   python scripts/plot_ringdown.py SAMPLES_FILE OUTPUT_PNG "run description"

@@ -1,5 +1,5 @@
 * korq_ota folded-cascode OTA
-.subckt korq_ota inp inn outp outn vbp vbpc vbnc vbn vcm vdd vss wc=20
+.subckt korq_ota inp inn outp outn vbp vbpc vbnc vbn vcm vcmh sh shb ch chb vdd vss
 
 * tail source, 30 fingers of the bias PMOS unit, 300 uA
 MT tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=30 ad=21.75 as=23.2 pd=8.7 ps=19.28
@@ -34,24 +34,51 @@ MGP fp g vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=1.74
 * common-mode sink share, matched to MGP
 MGN fn g vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=1.74 ps=10.32
 
-* linear output average, capacitive at signal frequencies
-XCAP avg outp sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCAN avg outn sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-* pseudo-resistor outp to avg, back-to-back diodes for the DC level only
-MRP1 outp rp rp rp sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* pseudo-resistor outp to avg, second half
-MRP2 avg rp rp rp sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* pseudo-resistor outn to avg, matched to the outp side
-MRN1 outn rn rn rn sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* pseudo-resistor outn to avg, second half
-MRN2 avg rn rn rn sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* linear output average, top plates on avg; 524 fF a side keeps the switch
+* junctions, the follower's gate and the wiring to a few % of the capacitance
+* on avg, and dilutes the refresh switches' charge (a 100 mV common-mode
+* disturbance caught as they open leaves under 1 mV; 297 fF left 1.5 mV)
+XCAP avg outp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCAN avg outn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* refresh capacitors, 54 fF a side: the average's DC error falls about 9% a
+* clock (Cs/(Cs + Cc)); 35 fF recovered too slowly from a disturbance caught
+* as the sharing switches open
+XCSP ap sp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCSN an sn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* refresh switches, mid-rail transmission gates with 1 um PMOS fingers (their
+* lower |Vt| conducts at 1 V, ss_cold): 2 um halves; the avg side has 1 um
+* halves, since their channel charge, which moves with avg, lands on avg
+* share phase (sh): Cs across outp and avg
+MSPN outp sh sp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+MSPP outp shb sp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+MAPN avg sh ap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+MAPP avg shb ap vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* share phase, outn side, matched to the outp side
+MSNN outn sh sn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+MSNP outn shb sn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+MANN avg sh an vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+MANP avg shb an vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* charge phase (ch): Cs from vcm (output side) to vcmh (avg side); the vcm
+* pin takes the quiet copy vcmr in the filter
+MCPN vcm ch sp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+MCPP vcm chb sp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+MHPN vcmh ch ap vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+MHPP vcmh chb ap vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+* charge phase, outn side, matched to the outp side
+MCNN vcm ch sn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+MCNP vcm chb sn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+MHNN vcmh ch an vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+MHNP vcmh chb an vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * sense follower in an isolated p-well tied to x, 10 uA at 1 uA/um for headroom
 MF vdd avg x x sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * sense follower sink, one bias unit
 MFS x vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* replica follower at vcm, matched to MF
-MR vdd vcm xr xr sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* replica follower at vcmh, matched to MF: avg sits vcmh - vcm above the
+* output common mode at balance, which lifts x for the follower sink's headroom
+MR vdd vcmh xr xr sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * replica follower sink, matched to MFS
 MRS xr vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
@@ -60,18 +87,13 @@ MCT ct vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=12 ad=8.7 as=10.15 pd=3.4
 * comparison pair in its own n-well, x side into a dummy diode; W sets the
 * common-mode loop gain: 20 um gives 64 deg with OTA2 holding and 26 ns 1%
 * settling integrating (tt); 30 um gave 59.6 deg, 15 um slow settling
-MC1 gx x ct ct sky130_fd_pr__pfet_01v8 w={wc} l=0.3 nf=2 ad={wc/2*0.29} as={wc*0.29} pd=0.58 ps={1.16+wc}
+MC1 gx x ct ct sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * comparison pair, x_ref side feeds the diode
-MC2 g xr ct ct sky130_fd_pr__pfet_01v8 w={wc} l=0.3 nf=2 ad={wc/2*0.29} as={wc*0.29} pd=0.58 ps={1.16+wc}
+MC2 g xr ct ct sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * diode setting g, 60 uA at balance, L 0.5 for a low-impedance gate node
 MD g g vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=5.16 ps=5.16
 
 * dummy diode, matches the drain voltages of the comparison pair
 MDX gx gx vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=5.16 ps=5.16
 
-* wire estimate, output and folding nets
-CWP outp vss 20f
-CWN outn vss 20f
-CWFP fp vss 10f
-CWFN fn vss 10f
 .ends korq_ota

@@ -7,7 +7,7 @@
 .param wfp = {wp/nfp}
 
 * NMOS half, fingers of 8 to 16 um because narrower ones fall into a higher-Vt bin
-MN a en b vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nfn} ad={floor((nfn+1)/2)*wfn*0.29} as={floor((nfn+2)/2)*wfn*0.29} pd={2*floor((nfn+1)/2)*(wfn+0.29)} ps={2*floor((nfn+2)/2)*(wfn+0.29)}
+XMN a en b vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nfn} ad={floor((nfn+1)/2)*wfn*0.29} as={floor((nfn+2)/2)*wfn*0.29} pd={2*floor((nfn+1)/2)*(wfn+0.29)} ps={2*floor((nfn+2)/2)*(wfn+0.29)}
 * PMOS half, 1 um fingers: their lower |Vt| about doubles the conductance at mid-rail, slow and cold
-MP a enb b vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={nfp} ad={floor((nfp+1)/2)*wfp*0.29} as={floor((nfp+2)/2)*wfp*0.29} pd={2*floor((nfp+1)/2)*(wfp+0.29)} ps={2*floor((nfp+2)/2)*(wfp+0.29)}
+XMP a enb b vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={nfp} ad={floor((nfp+1)/2)*wfp*0.29} as={floor((nfp+2)/2)*wfp*0.29} pd={2*floor((nfp+1)/2)*(wfp+0.29)} ps={2*floor((nfp+2)/2)*(wfp+0.29)}
 .ends korq_tg

@@ -102,3 +102,53 @@ def settle_time(instants, values, tolerance, low, high, final=None):
     if first > values.size - 4:
         raise WaveError("the record ends before the value has settled")
     return float(instants[first])
+
+
+def disturbance_settle(time, value, reference, start, window, tolerance, before=5e-9):
+    """Settling of a disturbance that starts at start, judged against an
+    undisturbed copy of the circuit run beside it.
+
+    A clocked circuit has no flat final value, and a copy never matches to the
+    millivolt, so the error is (value - reference) less its mean over the
+    before seconds ahead of start, taken over [start, start + window]. Returns
+    (settle, peak): the time from start to the last instant where the error
+    exceeds tolerance (0 if it never does), and the largest error. An error
+    still above tolerance in the last tenth of the window gives the whole
+    window, a lower bound.
+    """
+    time = np.asarray(time, dtype=float)
+    difference = np.asarray(value, dtype=float) - np.asarray(reference, dtype=float)
+    if window <= 0 or before <= 0:
+        raise ValueError("window and before must be positive")
+    if start - before < time[0] or start + window > time[-1]:
+        raise WaveError(f"the window {start - before:.4g} to {start + window:.4g} s lies outside the simulated time")
+    ahead = (time >= start - before) & (time < start)
+    inside = (time >= start) & (time <= start + window)
+    if ahead.sum() < 2 or inside.sum() < 10:
+        raise WaveError("too few points around the disturbance")
+    t = time[inside]
+    error = difference[inside] - difference[ahead].mean()
+    large = np.nonzero(np.abs(error) > tolerance)[0]
+    peak = float(np.abs(error).max())
+    if large.size == 0:
+        return 0.0, peak
+    k = large[-1]
+    if t[k] > start + 0.9 * window:
+        return float(window), peak
+    # interpolate the crossing after the last large point
+    e0, e1 = abs(error[k]), abs(error[k + 1])
+    last = t[k] + (e0 - tolerance) / (e0 - e1) * (t[k + 1] - t[k])
+    return float(last - start), peak
+
+
+def worst_disturbance(time, value, reference, starts, window, tolerance):
+    """The slowest of several disturbances: (settle, start, smallest peak).
+
+    Each start is judged by disturbance_settle; the smallest peak shows
+    whether every disturbance was as large as intended.
+    """
+    if len(starts) == 0:
+        raise ValueError("no disturbance to judge")
+    results = [disturbance_settle(time, value, reference, start, window, tolerance) for start in starts]
+    worst = max(range(len(starts)), key=lambda index: results[index][0])
+    return results[worst][0], starts[worst], min(peak for _, peak in results)

@@ -1,4 +1,4 @@
-korq_ota open-loop gain, differential loop margin and output common mode
+korq_ota open-loop gain, differential loop margin and operating point
 
 .include $ROOT/benches/ota_loads.inc
 
@@ -6,66 +6,75 @@ korq_ota open-loop gain, differential loop margin and output common mode
 vdd vdd 0 {vdd}
 ib vdd ibias 10u
 rib vdd ibias 10meg
-xbias ibias vbp vbpc vbnc vbn vcm vcmi vdd 0 korq_bias
+xbias ibias vbp vbpc vbnc vbn vcm vcmr vcmh vcmi vdd 0 korq_bias
 
-* one OTA per load case, case 5 is case 1 held at 0.5 V differential output
-.param voff1=0 voff2=0 voff3=0 voff4=0 voff5=0.5
-.subckt dut vcm vcmi vbp vbpc vbnc vbn vdd gp gn sp sn op on voff=0
-xota gp gn op on vbp vbpc vbnc vbn vcm vdd 0 korq_ota
-* loop broken at the gates by series injection, DC closed by a servo through 1e12 H
+* static refresh levels: the integrating cases: the integrating cases
+* recharge their refresh capacitors (ch on), the holding cases share them
+vhi hi 0 {vdd}
+vlo lo 0 0
+
+* one OTA per load case for the operating point and the AC run
+* the common-mode average has no DC path of its own with the refresh switches
+* static; its only aid is DC-only and obeys the refresh's DC law, avg = vocm +
+* vcmh - vcm, kept within the rails as a refresh keeps it, through a 1e6 H
+* choke (without the clamp a false operating point with avg above vdd exists);
+* 1e6 H is open above a few kHz, and the deck's transient runs with it
+.subckt dut vcm vcmh vcmi vbp vbpc vbnc vbn vdd sh shb ch chb gp gn sp sn op on voff=0
+xota gp gn op on vbp vbpc vbnc vbn vcm vcmh sh shb ch chb vdd 0 korq_ota
+bav dav 0 v = min(max(0.5*(v(op) + v(on)) + v(vcmh) - v(vcm), 0), v(vdd))
+lav dav xota.avg 1e6
+* loop broken at the gates by series injection, DC closed by a servo through
+* 1e6 H, open at the crossover; 1e12 H (L/dt near 1e24) breaks the transient
 vip gp sp dc 0 ac 0.5
 vin gn sn dc 0 ac 0.5 180
 bsp dsp 0 v = v(vcmi) - 0.5*(v(op) - v(on) - voff)
 bsn dsn 0 v = v(vcmi) + 0.5*(v(op) - v(on) - voff)
-lsp dsp sp 1e12
-lsn dsn sn 1e12
+lsp dsp sp 1e6
+lsn dsn sn 1e6
 .ends dut
 
-xd1 vcm vcmi vbp vbpc vbnc vbn vdd gp1 gn1 sp1 sn1 op1 on1 dut voff={voff1}
+xd1 vcmr vcmh vcmi vbp vbpc vbnc vbn vdd lo hi hi lo gp1 gn1 sp1 sn1 op1 on1 dut
 xl1p op1 sn1 vcm vcmi vdd 0 vcm load_int1
 xl1n on1 sp1 vcm vcmi vdd 0 vcm load_int1
-xd2 vcm vcmi vbp vbpc vbnc vbn vdd gp2 gn2 sp2 sn2 op2 on2 dut voff={voff2}
+xd2 vcmr vcmh vcmi vbp vbpc vbnc vbn vdd hi lo lo hi gp2 gn2 sp2 sn2 op2 on2 dut
 xl2p op2 sn2 vcm vcmi vdd 0 load_hold1
 xl2n on2 sp2 vcm vcmi vdd 0 load_hold1
-xd3 vcm vcmi vbp vbpc vbnc vbn vdd gp3 gn3 sp3 sn3 op3 on3 dut voff={voff3}
+xd3 vcmr vcmh vcmi vbp vbpc vbnc vbn vdd lo hi hi lo gp3 gn3 sp3 sn3 op3 on3 dut
 xl3p op3 sn3 vcm vcmi vdd 0 vcm load_int2
 xl3n on3 sp3 vcm vcmi vdd 0 vcm load_int2
-xd4 vcm vcmi vbp vbpc vbnc vbn vdd gp4 gn4 sp4 sn4 op4 on4 dut voff={voff4}
+xd4 vcmr vcmh vcmi vbp vbpc vbnc vbn vdd hi lo lo hi gp4 gn4 sp4 sn4 op4 on4 dut
 xl4p op4 sn4 vcm vcmi vdd 0 load_hold2
 xl4n on4 sp4 vcm vcmi vdd 0 load_hold2
-xd5 vcm vcmi vbp vbpc vbnc vbn vdd gp5 gn5 sp5 sn5 op5 on5 dut voff={voff5}
-xl5p op5 sn5 vcm vcmi vdd 0 vcm load_int1
-xl5n on5 sp5 vcm vcmi vdd 0 vcm load_int1
 
 .control
-save v(vdd) v(op1) v(on1) v(gp1) v(gn1) v(sp1) v(sn1) v(xd1.xota.x) v(xd1.xota.tail) v(op2) v(on2) v(gp2) v(gn2) v(sp2) v(sn2) v(xd2.xota.x) v(xd2.xota.tail) v(op3) v(on3) v(gp3) v(gn3) v(sp3) v(sn3) v(xd3.xota.x) v(xd3.xota.tail) v(op4) v(on4) v(gp4) v(gn4) v(sp4) v(sn4) v(xd4.xota.x) v(xd4.xota.tail) v(op5) v(on5) v(gp5) v(gn5) v(sp5) v(sn5) v(xd5.xota.x) v(xd5.xota.tail) v(xd1.xota.fp) v(xd1.xota.fn) v(xd1.xota.cp) v(xd1.xota.cn) v(xd1.xota.g) v(xd1.xota.xr) v(xd1.xota.avg) v(xd1.xota.ct) v(vbn) v(vbp) v(vbnc) v(vbpc) v(vcm) v(vcmi)
+save v(vdd) v(vcm) v(vcmh) v(op1) v(on1) v(gp1) v(gn1) v(sp1) v(sn1) v(xd1.xota.x) v(xd1.xota.tail) v(op2) v(on2) v(gp2) v(gn2) v(sp2) v(sn2) v(xd2.xota.x) v(xd2.xota.tail) v(op3) v(on3) v(gp3) v(gn3) v(sp3) v(sn3) v(xd3.xota.x) v(xd3.xota.tail) v(op4) v(on4) v(gp4) v(gn4) v(sp4) v(sn4) v(xd4.xota.x) v(xd4.xota.tail)
 op
-let vocm1 = (v(op1) + v(on1))/2
-echo "vocm_v = $&vocm1"
+let delta = v(vcmh) - v(vcm)
+echo "delta_v = $&delta"
+let vocmop1 = (v(op1) + v(on1))/2
+echo "vocm_op_v = $&vocmop1"
 let x1 = v(xd1.xota.x)
 echo "x_v = $&x1"
 let tvsd1 = v(vdd) - v(xd1.xota.tail)
 echo "tail_vsd_v = $&tvsd1"
-let vocm2 = (v(op2) + v(on2))/2
-echo "vocm_v = $&vocm2"
+let vocmop2 = (v(op2) + v(on2))/2
+echo "vocm_op_v = $&vocmop2"
 let x2 = v(xd2.xota.x)
 echo "x_v = $&x2"
 let tvsd2 = v(vdd) - v(xd2.xota.tail)
 echo "tail_vsd_v = $&tvsd2"
-let vocm3 = (v(op3) + v(on3))/2
-echo "vocm_v = $&vocm3"
+let vocmop3 = (v(op3) + v(on3))/2
+echo "vocm_op_v = $&vocmop3"
 let x3 = v(xd3.xota.x)
 echo "x_v = $&x3"
 let tvsd3 = v(vdd) - v(xd3.xota.tail)
 echo "tail_vsd_v = $&tvsd3"
-let vocm4 = (v(op4) + v(on4))/2
-echo "vocm_v = $&vocm4"
+let vocmop4 = (v(op4) + v(on4))/2
+echo "vocm_op_v = $&vocmop4"
 let x4 = v(xd4.xota.x)
 echo "x_v = $&x4"
 let tvsd4 = v(vdd) - v(xd4.xota.tail)
 echo "tail_vsd_v = $&tvsd4"
-let vocm5 = (v(op5) + v(on5))/2
-echo "vocm_v = $&vocm5"
 ac dec 20 10 10g
 let a1 = (v(op1) - v(on1))/(v(gp1) - v(gn1))
 let t1 = -(v(sp1) - v(sn1))/(v(gp1) - v(gn1))

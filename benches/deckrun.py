@@ -1,0 +1,52 @@
+"""Run a bench's own ngspice decks inside a command bench."""
+
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def write_deck(template, name, workdir, env):
+    """Copy a deck from benches/, with signoff's header and netlist included
+    after its title line and $ROOT resolved; returns the deck's path."""
+    with open(os.path.join(ROOT, "benches", template)) as handle:
+        title, body = handle.read().split("\n", 1)
+    includes = f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
+    path = os.path.join(workdir, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(title + "\n" + includes + body.replace("$ROOT", ROOT))
+    return path
+
+
+def run(template, name, workdir, env):
+    """Run one deck in workdir; returns the figures it printed, by name, in order.
+
+    An ngspice error, a non-zero exit or a printed figure that is not a number
+    raises RuntimeError.
+    """
+    path = write_deck(template, name, workdir, env)
+    print(f"running {name}", file=sys.stderr, flush=True)
+    log_path = os.path.join(workdir, name + ".log")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", path], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
+    with open(log_path) as log:
+        lines = log.read().splitlines()
+    if result.returncode != 0:
+        raise RuntimeError(f"{name}: ngspice exited {result.returncode}, see {log_path}")
+    errors = [line for line in lines if line.lstrip().lower().startswith("error")]
+    if errors:
+        raise RuntimeError(f"{name}: {errors[0].strip()} (see {log_path})")
+    figures = {}
+    for line in lines:
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise RuntimeError(f"{name}: {match.group(1)} is not a number: {match.group(2)}") from None
+        figures.setdefault(match.group(1), []).append(value)
+    return figures

@@ -1,0 +1,85 @@
+korq_ota output common mode with the refresh clocked
+
+.include $ROOT/benches/ota_loads.inc
+
+* supply and bias
+vdd vdd 0 {vdd}
+ib vdd ibias 10u
+rib vdd ibias 10meg
+xbias ibias vbp vbpc vbnc vbn vcm vcmr vcmh vcmi vdd 0 korq_bias
+
+* output common mode with the refresh clocked, at zero signal and at 0.5 V
+* differential output, OTA1's integrating load; the refresh clocks come from
+* korq_clkgen, its clock through 200 ohm with 1 ns edges, and its rst (held
+* for the first 2 clocks, as the filter's reset holds both refresh phases on)
+* through 1 kohm
+.subckt dutt vcm vcmh vcmi vbp vbpc vbnc vbn vdd sh shb ch chb rt rtb op on voff=0
+xota gp gn op on vbp vbpc vbnc vbn vcm vcmh sh shb ch chb vdd 0 korq_ota
+* reset tie of the outputs, as the filter's 40 um gates tie them to vcmr
+* during rst, here to vcmr +- voff/2 so that the full-swing case starts at
+* its differential level
+vtp tp vcm {voff/2}
+vtn tn vcm {-voff/2}
+xtp op tp rt rtb vdd 0 korq_tg wn=40 wp=40
+xtn on tn rt rtb vdd 0 korq_tg wn=40 wp=40
+* differential DC set by a servo through 1e6 H: it fixes the operating point
+* and is open over the run
+bsp dsp 0 v = v(vcmi) - 0.5*(v(op) - v(on) - voff)
+bsn dsn 0 v = v(vcmi) + 0.5*(v(op) - v(on) - voff)
+lsp dsp gp 1e6
+lsn dsn gn 1e6
+xlp op gn vcm vcmi vdd 0 vcm load_int1
+xln on gp vcm vcmi vdd 0 vcm load_int1
+.ends dutt
+
+* the clock period as a node, for the measures
+vtper tper 0 {1/fclk}
+vclk clk_src 0 pulse(0 {vdd} {0.5/fclk} 1n 1n {0.5/fclk-1n} {1/fclk})
+rclk clk_src clk 200
+vrst rst_src 0 pwl(0 {vdd} {2/fclk} {vdd} {2/fclk+1n} 0)
+rrst rst_src rst 1k
+xclk clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db r1 r1b r2 r2b vdd 0 korq_clkgen
+* the tie's gate drive, the same reset through 1 kohm
+vrt rt_src 0 pwl(0 {vdd} {2/fclk} {vdd} {2/fclk+1n} 0)
+rrt rt_src rt 1k
+vrtb rtb_src 0 pwl(0 0 {2/fclk} 0 {2/fclk+1n} {vdd})
+rrtb rtb_src rtb 1k
+xt0 vcmr vcmh vcmi vbp vbpc vbnc vbn vdd r1 r1b r2 r2b rt rtb opt0 ont0 dutt voff=0
+xt5 vcmr vcmh vcmi vbp vbpc vbnc vbn vdd r1 r1b r2 r2b rt rtb opt5 ont5 dutt voff=0.5
+
+.tran 0.1n 3u
+
+.control
+save v(vcm) v(vcmh) v(opt0) v(ont0) v(opt5) v(ont5) v(xt0.xota.avg) v(xt5.xota.avg) v(xt0.xota.x) v(phi1) v(tper)
+run
+let tper = v(tper)[0]
+* refresh clocked: 2 clocks of reset, then 22 clocks; the common mode is read
+* 1 ns before the last four ends of phi1 (OTA1 shares on phi1), where the
+* filter samples it
+meas tran tend when v(phi1)=0.9 fall=last
+let tr1 = tend - 1n
+let tr0 = tend - 3*tper - 1n
+let cmt0 = (v(opt0) + v(ont0))/2
+let cmt5 = (v(opt5) + v(ont5))/2
+let ert0 = v(xt0.xota.avg) - cmt0 - (v(vcmh) - v(vcm))
+let ert5 = v(xt5.xota.avg) - cmt5 - (v(vcmh) - v(vcm))
+meas tran vocm0 find cmt0 at=tr1
+meas tran vocm0a find cmt0 at=tr0
+meas tran vocm5 find cmt5 at=tr1
+meas tran vocm5a find cmt5 at=tr0
+meas tran err0 find ert0 at=tr1
+meas tran err5 find ert5 at=tr1
+meas tran xt0 find v(xt0.xota.x) at=tr1
+echo "vocm_v = $&vocm0"
+echo "vocm_v = $&vocm5"
+let drift0 = abs(vocm0 - vocm0a)*1e3
+let drift5 = abs(vocm5 - vocm5a)*1e3
+echo "vocm_drift_mv = $&drift0"
+echo "vocm_drift_mv = $&drift5"
+let e0 = err0*1e3
+let e5 = err5*1e3
+echo "cm_sense_err_mv = $&e0"
+echo "cm_sense_err_mv = $&e5"
+echo "x_clocked_v = $&xt0"
+.endc
+.end

@@ -1,0 +1,101 @@
+korq_ota common-mode settling after a common-mode charge on the outputs
+
+.include $ROOT/benches/ota_loads.inc
+
+* Gear integration, a tight reltol and a junction gmin of 1e-13 S: the first
+* transient step of this deck, several OTAs with their own bias each, is
+* marginal with the defaults at ss_hot and ff_hot ("timestep too small")
+.option method=gear reltol=1e-4 gmin=1e-13
+
+vdd vdd 0 {vdd}
+.param tper = {1/fclk}
+
+* the integrating load cases of the loop-gain deck (1 and 3), with the
+* refresh clocked and the OTA's vcm pin on the quiet vcmr, as in the filter;
+* each case has its own bias and references, so that the charge one case
+* pushes through its loads into vcm and vcmi reaches no other case; the
+* refresh clocks come from korq_clkgen, its clock through 200 ohm with 1 ns
+* edges, rst (both refresh phases on) through 1 kohm for the first 2 clocks.
+* OTA1's cases share on phi1 (r1), OTA2's on phi2 (r2), as in the filter
+.subckt dutt vcm vcmh vcmi vbp vbpc vbnc vbn vdd sh shb ch chb gp gn op on voff=0
+xota gp gn op on vbp vbpc vbnc vbn vcm vcmh sh shb ch chb vdd 0 korq_ota
+* differential DC closed by a servo through 1e6 H: it holds v(op) - v(on) at
+* voff for the operating point and is open over the run; 1e12 H is not used
+* because L/dt near 1e24 loses the branch equation to rounding
+bsp dsp 0 v = v(vcmi) - 0.5*(v(op) - v(on) - voff)
+bsn dsn 0 v = v(vcmi) + 0.5*(v(op) - v(on) - voff)
+lsp dsp gp 1e6
+lsn dsn gn 1e6
+.ends dutt
+
+vclk clk_src 0 pulse(0 {vdd} {0.5*tper} 1n 1n {0.5*tper-1n} {tper})
+rclk clk_src clk 200
+vrst rst_src 0 pwl(0 {vdd} {2*tper} {vdd} {2*tper+1n} 0)
+rrst rst_src rst 1k
+xclk clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db r1 r1b r2 r2b vdd 0 korq_clkgen
+
+ib1 vdd ibias1 10u
+rib1 vdd ibias1 10meg
+cib1 ibias1 0 100f
+xb1 ibias1 vbp1 vbpc1 vbnc1 vbn1 vcm1 vcmr1 vcmh1 vcmi1 vdd 0 korq_bias
+xd1 vcmr1 vcmh1 vcmi1 vbp1 vbpc1 vbnc1 vbn1 vdd r1 r1b r2 r2b g1p g1n op1 on1 dutt voff=0
+xl1p op1 g1n vcm1 vcmi1 vdd 0 vcm1 load_int1
+xl1n on1 g1p vcm1 vcmi1 vdd 0 vcm1 load_int1
+
+ib3 vdd ibias3 10u
+rib3 vdd ibias3 10meg
+cib3 ibias3 0 100f
+xb3 ibias3 vbp3 vbpc3 vbnc3 vbn3 vcm3 vcmr3 vcmh3 vcmi3 vdd 0 korq_bias
+xd3 vcmr3 vcmh3 vcmi3 vbp3 vbpc3 vbnc3 vbn3 vdd r2 r2b r1 r1b g3p g3n op3 on3 dutt voff=0
+xl3p op3 g3n vcm3 vcmi3 vdd 0 vcm3 load_int2
+xl3n on3 g3p vcm3 vcmi3 vdd 0 vcm3 load_int2
+
+* undisturbed copies of both cases, the reference of the settling measure
+ib1r vdd ibias1r 10u
+rib1r vdd ibias1r 10meg
+cib1r ibias1r 0 100f
+xb1r ibias1r vbp1r vbpc1r vbnc1r vbn1r vcm1r vcmr1r vcmh1r vcmi1r vdd 0 korq_bias
+xd1r vcmr1r vcmh1r vcmi1r vbp1r vbpc1r vbnc1r vbn1r vdd r1 r1b r2 r2b g1rp g1rn op1r on1r dutt voff=0
+xl1rp op1r g1rn vcm1r vcmi1r vdd 0 vcm1r load_int1
+xl1rn on1r g1rp vcm1r vcmi1r vdd 0 vcm1r load_int1
+
+ib3r vdd ibias3r 10u
+rib3r vdd ibias3r 10meg
+cib3r ibias3r 0 100f
+xb3r ibias3r vbp3r vbpc3r vbnc3r vbn3r vcm3r vcmr3r vcmh3r vcmi3r vdd 0 korq_bias
+xd3r vcmr3r vcmh3r vcmi3r vbp3r vbpc3r vbnc3r vbn3r vdd r2 r2b r1 r1b g3rp g3rn op3r on3r dutt voff=0
+xl3rp op3r g3rn vcm3r vcmi3r vdd 0 vcm3r load_int2
+xl3rn on3r g3rp vcm3r vcmi3r vdd 0 vcm3r load_int2
+
+* common-mode disturbance: equal charge into both outputs, 1 ns pulses with
+* 0.1 ns edges, swept across one clock: from 6 clocks on, one every 4 1/8
+* clocks, so that eight of them fall T/8 apart in the clock, alternately
+* positive and negative; the current is sized per load case for at least
+* 100 mV at tt and ss_hot (cm_peak_mv prints the smallest peak)
+.param iq1 = 0.345m
+.param iq3 = 0.40m
+.param tq = {6*tper}
+.param tqp = {8.25*tper}
+iq1pa 0 op1 pulse(0 {iq1} {tq} 0.1n 0.1n 0.8n {tqp} 4)
+iq1pb 0 op1 pulse(0 {-iq1} {tq+4.125*tper} 0.1n 0.1n 0.8n {tqp} 4)
+iq1na 0 on1 pulse(0 {iq1} {tq} 0.1n 0.1n 0.8n {tqp} 4)
+iq1nb 0 on1 pulse(0 {-iq1} {tq+4.125*tper} 0.1n 0.1n 0.8n {tqp} 4)
+iq3pa 0 op3 pulse(0 {iq3} {tq} 0.1n 0.1n 0.8n {tqp} 4)
+iq3pb 0 op3 pulse(0 {-iq3} {tq+4.125*tper} 0.1n 0.1n 0.8n {tqp} 4)
+iq3na 0 on3 pulse(0 {iq3} {tq} 0.1n 0.1n 0.8n {tqp} 4)
+iq3nb 0 on3 pulse(0 {-iq3} {tq+4.125*tper} 0.1n 0.1n 0.8n {tqp} 4)
+
+.tran 0.1n {37*tper} 0 0.5n
+
+.control
+save v(op1) v(on1) v(op3) v(on3) v(op1r) v(on1r) v(op3r) v(on3r)
+run
+set wr_singlescale
+set wr_vecnames
+let cm1 = (v(op1) + v(on1))/2
+let cm3 = (v(op3) + v(on3))/2
+let cm1r = (v(op1r) + v(on1r))/2
+let cm3r = (v(op3r) + v(on3r))/2
+wrdata cm.txt cm1 cm3 cm1r cm3r
+.endc
+.end

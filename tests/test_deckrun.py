@@ -1,0 +1,48 @@
+"""Tests of the command benches' deck runner on a garbled or failing deck."""
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+
+import deckrun  # noqa: E402
+
+
+def env(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}
+
+
+def run_text(tmp_path, monkeypatch, text):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "case.cir").write_text(text)
+    monkeypatch.setattr(deckrun, "ROOT", str(tmp_path))
+    return deckrun.run("case.cir", "case", str(tmp_path), env(tmp_path))
+
+
+def test_figures_of_a_plain_deck(tmp_path, monkeypatch):
+    figures = run_text(tmp_path, monkeypatch, "divider\nv1 a 0 {vdd}\nr1 a b 1k\nr2 b 0 3k\n"
+                       ".control\nop\nlet vb = v(b)\necho \"vb_v = $&vb\"\n.endc\n.end\n")
+    assert figures["vb_v"] == [pytest.approx(1.35)]
+
+
+def test_ngspice_error_fails(tmp_path, monkeypatch):
+    with pytest.raises(RuntimeError):
+        run_text(tmp_path, monkeypatch, "broken\nv1 a 0 1\nx1 a 0 nosuch\n.control\nop\n.endc\n.end\n")
+
+
+def test_non_numeric_figure_fails(tmp_path, monkeypatch):
+    with pytest.raises(RuntimeError):
+        run_text(tmp_path, monkeypatch, "text\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"vb_v = nothing\"\n.endc\n.end\n")
+
+
+def test_failed_measure_fails(tmp_path, monkeypatch):
+    with pytest.raises(RuntimeError):
+        run_text(tmp_path, monkeypatch, "meas\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n"
+                 "meas op nothing when v(a)=5\n.endc\n.end\n")

@@ -78,7 +78,7 @@ it.
 Fix: the deck sets method=gear, reltol=1e-4 and gmin=1e-13 S; the circuit is
 unchanged.
 
-### Power-up leaves the common-mode average charged wrongly (open)
+### Power-up leaves the common-mode average charged wrongly (closed by the refresh)
 Failure: startup, tt run: 8 us after a 1 us supply ramp the output common mode
 is 26 mV above its settled value (0.915 V, from a reference run started at the
 operating point), and flat: the common mode is never ready in the record, and
@@ -184,6 +184,87 @@ at 1.8 V and 0.85 V at 1.7 V, under the plan's 0.95 V +- 50 mV budget at the
 low supply (bias, tt run: 0.900 V). No locked row judges vcm itself; the
 output common mode (0.75 to 1.05 V) and the swings are judged.
 Fix: none yet.
+
+## Second landing: the clocked refresh of the common-mode average
+
+The pseudo-resistors are gone. A refresh capacitor Cs a side is charged
+between vcmr (a quiet copy of vcm) and vcmh while its OTA integrates, and
+shares with Cc while the OTA holds (OTA1 on phi1, OTA2 on phi2), so that
+avg - vocm = vcmh - vcm at DC. korq_bias gains the vcmh and vcmr dividers and
+korq_clkgen the refresh clocks r1 and r2 (phiX or rst, from the undelayed
+phases). "tt run" below means `signoff sim signoff/korq.toml BENCH --corner tt
+--samples 0` on 2026-12-24 with the design as it stood at that step.
+
+### vcmh cannot be a shift of vcm (R15)
+Fix: vcmh is its own two-diode divider from vdd whose lower diode has a third
+of the upper one's width. bias, tt run: Delta = vcmh - vcm = 0.097 V; the
+crossings' bias runs read 0.062 V (slow, 1.7 V, -40 C) to 0.107 V.
+
+### False operating point of the small-signal aid
+Failure: ota_cm's loop-gain deck, five OTAs on one bias, converged by gmin
+stepping to avg at 3.4 V and vcmh at 2.5 V; no crossover was found.
+Cause: the aid avg = vocm + vcmh - vcm is an ideal source: with the loop
+saturated it has a second solution above the rails, reached through the
+off switches' junctions.
+Fix: the aid is clamped to the rails (a refresh cannot leave them either).
+
+### 1e12 H chokes in a transient
+Failure: with the aid's 1e12 H chokes in the same deck as the clocked
+transient, the transient stopped at its first step ("timestep too small").
+Fix: ota_ac and ota_cm are command benches that run their small-signal deck
+and their clocked transient deck apart (benches/*.cir); the chokes are 1e6 H,
+open at every crossover.
+
+### A disturbance caught as the refresh switches open (R13)
+Failure: ota_cm sweeps its 100 mV common-mode charge across one clock (eight
+positions, T/8 apart). A disturbance at a phase end left 1 to 2.5 mV on Cc,
+which the refresh removes only at about 10% a clock, so 1% settling failed.
+Attempts, each an ota_cm tt run:
+1. Cc 208 fF, Cs 54 fF, 4 um switches: 2.5 mV left (OTA2 at its share
+   opening), settling not reached in the 250 ns window.
+2. Cc 297 fF, Cs 35 fF, 2 um switches: 1.5 mV left, 250 ns.
+3. Cc 524 fF, Cs 54 fF: 70 and 92 ns. Cs 35 fF with the same Cc: 194 ns,
+   since the residue then decays more slowly.
+4. Attempt 3 with the OTAs' charge reference on vcmr, a divider the bottom
+   plates' charge never reaches (vcm itself carries a tail of about 1.5 mV
+   after a disturbance), and 1 um avg-side share switches, whose channel
+   charge follows avg: 31 and 35 ns. Kept.
+The larger Cc loads each output with 0.52 pF more: ota_settle at ss_hot rose
+from 39.2 to 42.3 ns (tt runs at the corner).
+
+### The reset state was not the refresh's steady state (R11, open)
+Failure: filter_trim, tt run: with rst held, both refresh phases on, avg sits
+at vcmh, but the outputs went to 1.08 V, 0.18 V above vcm, and came back at
+about 10% a clock after release (release_cm_err_mv 126 mV).
+Cause: with avg held, the common-mode loop is balanced at x = xr, and its
+small current error flows into the outputs, whose only path to vcm was the
+2 um refresh switches in series.
+Fix so far: rst ties the shorted outputs to vcmr through a 40 um
+transmission gate a side. tt run: 0.961 V at the operating point,
+release_cm_err_mv 51.7 mV, against the R4 budget of 30 mV (stretch row
+r4_release_cm, missed). The ring-down's f0 and Q are unchanged (490.7 kHz,
+5.074 at the mid codes). A stronger tie is not possible at ss_cold, where a
+mid-rail gate conducts poorly; the next step is to cancel the loop's current
+error at x = xr (the share of the common-mode sinks against the diode).
+
+### Power-up reference run too short
+Failure: startup, tt run: the reference run (rst held 1 us, then 3 us) had
+not settled from the reset state and read 15 mV above the power-up record.
+Fix: the reference runs 8 us. tt run: t_ready_us 3.94 us.
+
+### Bench-only subcircuit includes
+Failure: korq_ota's own configuration includes korq_bias, korq_tg and
+korq_clkgen as plain schematics for the ota_ac bench; their MOSFET lines
+failed with "can't find model", since only listed cells get their M lines
+rewritten.
+Fix: those three cells write every kit device as an X instance, as korq_top
+does.
+
+### The planted fault edited devices that are gone
+The first planted slip miswired a pseudo-resistor. The new slip is in the
+refresh reference: the vcmr divider's lower diode typed from the vcmh
+divider (two 4 um fingers), which lifts vcmr above vcmh. The fault check of
+the whole sign-off run shows where the output common-mode row catches it.
 
 ## CI time (R9)
 One 12 us whole-resonator ring-down at tt takes 114 s of CPU (filter_trim,
