@@ -59,6 +59,7 @@ layout:
 .PHONY: extract
 extract: layout
 	signoff extract layout/korq_ota_extract.toml korq_ota --to build/magic --out build/signoff/korq_ota_extract
+	mkdir -p build/extracted
 	python3 scripts/merge_fingers.py build/magic/korq_ota.spice build/extracted/korq_ota_merged.spice
 
 clean:
