@@ -46,6 +46,9 @@ xd4 vcmr vcmh vcmi vbp vbpc vbnc vbn vdd hi lo lo hi gp4 gn4 sp4 sn4 op4 on4 dut
 xl4p op4 sn4 vcm vcmi vdd 0 load_hold2
 xl4n on4 sp4 vcm vcmi vdd 0 load_hold2
 
+* start the operating point near the intended state, as in ota_cm_ac.cir
+.nodeset v(xd1.xota.avg)=1.0 v(op1)=0.9 v(on1)=0.9 v(xd2.xota.avg)=1.0 v(op2)=0.9 v(on2)=0.9 v(xd3.xota.avg)=1.0 v(op3)=0.9 v(on3)=0.9 v(xd4.xota.avg)=1.0 v(op4)=0.9 v(on4)=0.9
+
 .control
 save v(vdd) v(vcm) v(vcmh) v(op1) v(on1) v(gp1) v(gn1) v(sp1) v(sn1) v(xd1.xota.x) v(xd1.xota.tail) v(op2) v(on2) v(gp2) v(gn2) v(sp2) v(sn2) v(xd2.xota.x) v(xd2.xota.tail) v(op3) v(on3) v(gp3) v(gn3) v(sp3) v(sn3) v(xd3.xota.x) v(xd3.xota.tail) v(op4) v(on4) v(gp4) v(gn4) v(sp4) v(sn4) v(xd4.xota.x) v(xd4.xota.tail)
 op

@@ -6,6 +6,8 @@ korq_ota output common mode with the refresh clocked
 vdd vdd 0 {vdd}
 ib vdd ibias 10u
 rib vdd ibias 10meg
+* wiring of the bias input pin; without it the first time steps can stall on that node
+cib ibias 0 100f
 xbias ibias vbp vbpc vbnc vbn vcm vcmr vcmh vcmi vdd 0 korq_bias
 
 * output common mode with the refresh clocked, at zero signal and at 0.5 V

@@ -49,6 +49,10 @@ xa5 vcmr0 vcmha5 vcmi0 vbp0 vbpc0 vbnc0 vbn0 vdd lo hi hi lo ga5p ga5n oa5p oa5n
 xla5p oa5p ga5n vcm0 vcmi0 vdd 0 vcm0 load_int1
 xla5n oa5n ga5p vcm0 vcmi0 vdd 0 vcm0 load_int1
 
+* start the operating point near the intended state: the clamped aid still
+* leaves a false root in some mismatch samples, reached by gmin stepping
+.nodeset v(xa1.xota.avg)=1.0 v(oa1p)=0.9 v(oa1n)=0.9 v(xa2.xota.avg)=1.0 v(oa2p)=0.9 v(oa2n)=0.9 v(xa3.xota.avg)=1.0 v(oa3p)=0.9 v(oa3n)=0.9 v(xa4.xota.avg)=1.0 v(oa4p)=0.9 v(oa4n)=0.9 v(xa5.xota.avg)=1.0 v(oa5p)=0.9 v(oa5n)=0.9
+
 .control
 save v(xa1.xota.x) v(xa1.xota.xr) v(xa2.xota.x) v(xa2.xota.xr) v(xa3.xota.x) v(xa3.xota.xr) v(xa4.xota.x) v(xa4.xota.xr) v(xa5.xota.x) v(xa5.xota.xr)
 * loop gain with the stimulus at the replica's gate: the comparison pair sees

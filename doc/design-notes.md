@@ -266,6 +266,31 @@ refresh reference: the vcmr divider's lower diode typed from the vcmh
 divider (two 4 um fingers), which lifts vcmr above vcmh. The fault check of
 the whole sign-off run shows where the output common-mode row catches it.
 
+### Extracted OTA five times slower to simulate
+Failure: on Magic's netlist of the drawn OTA, ota_cm at tt ran past 9 minutes
+(2.4 minutes on the schematic) and a ring-down at ss_hot took 5 minutes.
+Cause: Magic writes every finger as its own transistor, 236 instances for the
+schematic's 38 MOS devices.
+Fix: scripts/merge_fingers.py merges parallel fingers (same model, gate,
+bulk, length and width between the same two nets) into one device with nf
+fingers and the summed junction areas; every wiring capacitance is kept.
+signoff simulates that netlist (`extracted` in both configurations) and
+checks that it matches the schematic. ota_ac at tt then took about 2.5
+minutes with the machine loaded.
+
+### A common-mode disturbance at a phase end, on the extracted OTA (open)
+Failure: ota_cm on the extracted netlist, tt run: the disturbance that lands
+on a refresh opening leaves about 2 mV (0.3 mV on the schematic), and the
+case at the start of phi2 for OTA2 settles in 42.8 ns. The row of 40 ns is
+missed; away from the phase ends every position settles in 25 to 35 ns.
+Cause, by reading the waveforms: while the 1 ns charge pulse is on, the
+current into Cs through the share switches (some 5 uA) puts tens of mV
+across them, so Cs is cut off holding a charge that is off by that lag, and
+the extracted wiring on avg and on Cs's plates adds to it.
+Kept open after the four attempts of the previous note; the next step is a
+share switch that opens in two steps (the avg side first, with a dummy
+half-size device for its charge).
+
 ## CI time (R9)
 One 12 us whole-resonator ring-down at tt takes 114 s of CPU (filter_trim,
 tt run with its mismatch samples: ringdown_cpu_s 113.6 s nominal, 110.9 to
