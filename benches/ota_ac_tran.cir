@@ -1,6 +1,11 @@
 korq_ota output common mode with the refresh clocked
 
 .include $ROOT/benches/ota_loads.inc
+* the bias, clocks and switches around the OTA, as schematics; the OTA
+* itself comes from signoff's netlist (extracted where it is drawn)
+.include $ROOT/spice/korq_bias.spice
+.include $ROOT/spice/korq_tg.spice
+.include $ROOT/spice/korq_clkgen.spice
 
 * supply and bias
 vdd vdd 0 {vdd}

@@ -1,6 +1,11 @@
 korq_ota common-mode settling after a common-mode charge on the outputs
 
 .include $ROOT/benches/ota_loads.inc
+* the bias, clocks and switches around the OTA, as schematics; the OTA
+* itself comes from signoff's netlist (extracted where it is drawn)
+.include $ROOT/spice/korq_bias.spice
+.include $ROOT/spice/korq_tg.spice
+.include $ROOT/spice/korq_clkgen.spice
 
 * Gear integration, a tight reltol and a junction gmin of 1e-13 S: the first
 * transient step of this deck, several OTAs with their own bias each, is

@@ -1,27 +1,36 @@
 # Korq review table
 
-The findings of the design review of the plan (R1 to R9) and of its second
-review (S1, S2), each with the bench or test that covers it and its status in
-this landing. The findings themselves, as they held for the plan, are in
-doc/design_review.rst. Unless said otherwise, figures come from the whole
-`signoff run` of .ci/run on a clean clone of commit e8bd799 (2026-12-24,
-the README's table of results); figures that no row prints (glitch1_v,
-glitch2_v, ringdown_cpu_s) come from `signoff sim signoff/korq.toml
-filter_trim --corner tt` of 2026-12-23, and the clkgen figures from its
-tt run after the bench got the full switch load (2026-12-24).
-Rows of the specification are judged at every corner and mismatch sample by
-the whole `signoff run` of CI; its table is the README's table of results.
+The status of each finding of the design reviews (R1 to R9 on the plan, S1
+and S2 on the first circuit, R10 to R18 on the first landing) in this
+landing, with the bench or test that covers it. The findings themselves are
+in doc/design_review.rst. Unless said otherwise, figures come from a whole
+`signoff run signoff/korq.toml` and `signoff run signoff/korq_ota.toml` on a
+clean clone of commit 1576961 (2026-12-24), with the OTA's rows simulated on
+its extracted netlist; its ota_ac run at ff_hot and ota_cm run at tt sample 3
+stopped on bench numerics that were then mended (the bias pin's wiring
+capacitance, operating-point nodesets), and the README's table is the final
+run. "tt run" means `signoff sim signoff/korq.toml BENCH --corner tt
+--samples 0` on 2026-12-24.
 
 | Case | Covered by | Status |
 |---|---|---|
-| R1 CM translation: x and the output common mode | ota_ac prints vocm_v and x_v for every load case and at 0.5 V differential swing; ota_cm | vocm_v 0.914 V at tt (zero signal and full swing), 0.862 V at ss_cold, 0.965 V at ff_hot; mismatch at tt 0.885 to 0.935 V. x_v 0.275 V at tt but 0.167 V at ss_cold, under the plan's 0.2 V budget (stretch row r1_x; vocm_v is met there) |
-| R2 mid-rail transmission gates | tg_ron: worst Ron over 0.5 to 1.4 V for the four branch sizes, and Ron*C | Ron*C 0.096 ns at tt, 1.80 ns at ss_cold (plan: 3 ns). Junctions are in the OTA benches' loads (real korq_tg instances) |
-| R3 input-pair tail headroom | ota_ac prints tail_vsd_v | 0.506 V at tt, 0.375 V at ss_cold |
-| R4 reset without switches across CI | filter_trim prints reset_sum_err_mv (summing nodes against vcmi before release) and release_cm_err_mv (output CM one clock after release) | tt: 0.17 mV and 12.5 mV; over six mismatch samples the release error reaches 34 mV (filter_trim at tt with its samples, 2026-12-23; no row takes samples of it) |
-| R5 swings of V1 and V2 | filter_trim prints swing1_v and swing2_v (settled, 1 ns before every phase end) and glitch1_v, glitch2_v (whole waveform) | tt at 0.4 V peak: settled 0.21 and 0.29 V (budget 0.35 V); the whole waveform reaches 0.31 and 0.50 V in a 5 ns common-mode glitch after phi1d falls (open, see the design notes) |
-| R6 margins in both phases | ota_ac dm_pm_deg and ota_cm cm_pm_deg, one value for each load case (OTA1 integrating and holding, OTA2 integrating and holding); the worst is judged | dm_pm at least 84.2 deg at every corner; cm_pm at least 63.8 deg (tt), 64.0 deg (ff_hot), 62.4 deg over 16 mismatch samples, the worst case being OTA2 holding |
-| R7 settling at ss_hot; clock gaps | ota_settle (t_settle_ns, both step signs, OTA1 and OTA2 integrating); clkgen (gap_ns, window) | t_settle 30.0 ns at tt, 39.2 ns at ss_hot; gap 2.29 ns at tt and 3.01 ns at ss_hot, integrating window 59.5 ns at ss_hot (clkgen with the full switch load) |
-| R8 fit and trim pick | tests/test_fit.py, tests/test_trim.py: known f0 and Q, factor-of-2 and sign errors, offset, growing sine, garbled and missing input, out-of-range pick | pass (pytest) |
-| R9 CI time | filter_trim prints ringdown_cpu_s; .ci/run prints its total time | one 12 us ring-down at tt: 114 s CPU (1.9 core-minutes, aim 2) |
-| S1 joined followers are a maximum detector | ota_ac vocm_v at zero signal and at 0.5 V differential swing | fixed: linear MIM average with pseudo-resistors ahead of one follower; 0.914 V at zero signal and at full swing (tt). Its GOhm DC path causes the power-up tail of the design notes (startup pending) |
-| S2 OTA2 holding is the lightest load | fourth load case in ota_ac and ota_cm | dm_pm 85.0 deg at tt; cm_pm 63.8 deg at tt, the worst of the load cases |
+| R1 CM translation: x and the output common mode | ota_ac prints vocm_v (clocked transient, zero and full swing), x_v for every load case | vocm_v 0.868 to 0.930 V over tt, ss_cold and ss_hot, 0.898 to 0.964 V over 16 samples; x_v 0.229 V at ss_cold (stretch row r1_x met, was 0.167 V) |
+| R2 mid-rail transmission gates | tg_ron | Ron*C 1.81 ns worst at ss_cold (plan: 3 ns) |
+| R3 input-pair tail headroom | ota_ac tail_vsd_v | 0.375 V at ss_cold |
+| R4 reset without switches across CI | filter_trim reset_sum_err_mv, release_cm_err_mv | summing nodes within 0.87 mV of vcmi; the output common mode one clock after release is 11 to 16 mV from vcm at tt, ss_hot and ff_hot but 100 mV at ss_cold (stretch row missed; see R11) |
+| R5 swings of V1 and V2 | filter_trim swing1_v, swing2_v | 0.241 and 0.319 V at worst (ss_cold), inside 0.35 V |
+| R6 margins in both phases | ota_ac dm_pm_deg, ota_cm cm_pm_deg, four load cases | dm_pm at least 85.5 deg; cm_pm at least 67.0 deg (ss_cold), 68.7 deg over the samples that ran |
+| R7 settling at ss_hot; clock gaps | ota_settle; clkgen | t_settle 42.9 ns at ss_hot (39.2 ns before the larger Cc), 35.0 ns over samples; gap 3.05 ns and window 59.4 ns at ss_hot |
+| R8 fit and trim pick | tests/test_fit.py, tests/test_trim.py | pass (pytest) |
+| R9 CI time | .ci/run prints its total time | `signoff run signoff/korq.toml` took 1648 s on 8 cores; one ring-down is about 2 core-minutes at tt |
+| S1 joined followers are a maximum detector | ota_ac vocm_v at zero and full swing | 0.928 and 0.930 V at tt |
+| S2 OTA2 holding is the lightest load | fourth load case in ota_ac and ota_cm | cm_pm 69.5 deg at tt for OTA2 holding, the worst case |
+| R10 no DC state of the average | startup at every corner; ota_ac vocm_v with the refresh clocked | fixed by the clocked refresh; power-up 2.8 to 4.8 us (ff_hot worst, limit 5 us) |
+| R11 reset state against the refresh's steady state | filter_trim cm1_op_v, cm2_op_v, cm1_release_v, cm2_release_v | open: rst ties the shorted outputs to vcmr, which holds them near vcm at tt (release error 15.6 mV), but at ss_cold the tie's gate conducts poorly and the release error is 100 mV, decaying at the refresh's 9% a clock. The ring-down's f0 and Q rows are met at every corner |
+| R12 small-signal aid | ota_ac and ota_cm use the DC-law aid only; ota_ac prints cm_sense_err_mv from the clocked transient; the planted refresh-reference slip | aid clamped to the rails (design notes); cm_sense_err -2 to -26 mV, under the stretch row's 10 mV in half the samples: part of it is the reset state's remainder; the planted slip moves vocm_v to 1.16 V at ff_hot (tt run of ota_ac on a patched copy) |
+| R13 refresh opening on a settled common mode | ota_cm, disturbance swept across one clock, worst judged; clkgen refresh_skew_ns, refresh_lead_ns | refresh clocks open 0.87 to 1.17 ns before the bottom plates, complements within 0.08 ns. Open: a disturbance at a phase end leaves about 2 mV on the extracted OTA, so cm_settle reads the whole 250 ns window at tt, ss_hot and ff_hot (pending, four attempts in the design notes) |
+| R14 extracted names | signoff/korq_ota.toml lvs and pex; benches probe avg, x, xr, tail | DRC clean (KLayout and Magic), LVS match, avg, x, xr and tail keep their names; the extracted OTA meets row 1 at every corner (63.8 dB at ss_hot) |
+| R15 vcmh | bias delta_v; stretch row r15_delta | 0.062 (ss_cold) to 0.140 V (ff_hot) |
+| R16 bottom-plate kicks | filter_trim kick_mv, cm_sample_err_mv; stretch row r16_cm_sample | measured, not reduced, and not yet split into junction and edge shares: peak kick 115 to 180 mV; the common-mode error at the sampling instants is 3.4 to 16.6 mV at tt, ss_hot, ff_hot and the samples, 69 mV at ss_cold, where the reset remainder of R11 adds to it |
+| R17 trim margin | filter_trim f0_untrimmed_hz, f0_err_pct, q_err_pct | the fixed integrating arrays lost one unit: untrimmed f0 496.9 kHz at tt (was 490.7); after trim f0 within -0.13 to +0.60% and Q within -1.46 to +1.12% over the corners and samples (limits 1% and 3%) |
+| R18 ratios of unequal units | make crossings (doc/crossings_table.md) | units unchanged; the crossings with low and high passives keep the untrimmed Q inside 4.4 to 5.6 (5.36 at slow devices with low passives) and the trimmed rows met |
