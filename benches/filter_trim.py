@@ -141,11 +141,11 @@ class Ringdown:
         # each phase's instants against their own mean over the last 16 clocks,
         # since the refresh steps the common mode by a few mV between phases
         late = t > self.t_release + 4 * self.period
-        instants = settled[settled > self.t_release + 4 * self.period]
+        late_instants = settled[settled > self.t_release + 4 * self.period]
         self.kick = 0.0
         self.sample_cm_error = 0.0
         for cm in cms:
-            at_samples = waves.sample(t, cm, instants)
+            at_samples = waves.sample(t, cm, late_instants)
             for phase in (0, 1):
                 values = at_samples[phase::2]
                 final = values[-16:].mean()

@@ -112,9 +112,9 @@ run on 2026-12-24 00:28 UTC at commit e8bd799. Do not edit by hand.
 ![Ring-down at the mid trim codes, tt](doc/ringdown_tt.png)
 
 The ring-down above (V1 sampled at the end of each phi2, with the product's
-fit) is the tt mid-code ring-down of the whole `signoff run
-signoff/korq.toml` of commit 1576961 on a clean clone (2026-12-24, the OTA
-extracted); scripts/plot_ringdown.py draws it from that run's samples.
+fit) is the mid-code ring-down of `signoff sim signoff/korq.toml filter_trim
+--corner tt` (2026-12-23, the first landing's circuit); scripts/plot_ringdown.py
+draws it from that run's samples.
 
 ![korq_ota layout](doc/korq_ota_layout.png)
 
