@@ -50,3 +50,16 @@ def run(template, name, workdir, env):
             raise RuntimeError(f"{name}: {match.group(1)} is not a number: {match.group(2)}") from None
         figures.setdefault(match.group(1), []).append(value)
     return figures
+
+
+def report(template, expected, workdir, env):
+    """Run a deck and print its figures for signoff, each name exactly as many
+    times as expected gives; returns the figures."""
+    figures = run(template, template.rsplit(".", 1)[0], workdir, env)
+    for name, count in expected.items():
+        values = figures.get(name, [])
+        if len(values) != count:
+            raise RuntimeError(f"{template} printed {len(values)} values of {name}, {count} expected")
+        for value in values:
+            print(f"{name} = {value:.6g}")
+    return figures

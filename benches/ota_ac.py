@@ -14,23 +14,11 @@ EXPECTED = {
     "ota_ac_tran.cir": {"vocm_v": 2, "vocm_drift_mv": 2, "cm_sense_err_mv": 2, "x_clocked_v": 1},
 }
 
-
-def main():
-    env = os.environ
-    workdir = env.get("SIGNOFF_DIR", os.getcwd())
-    for template, expected in EXPECTED.items():
-        figures = deckrun.run(template, template.replace(".cir", ""), workdir, env)
-        for name, count in expected.items():
-            values = figures.get(name, [])
-            if len(values) != count:
-                raise RuntimeError(f"{template} printed {len(values)} values of {name}, {count} expected")
-            for value in values:
-                print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
+    workdir = os.environ.get("SIGNOFF_DIR", os.getcwd())
     try:
-        main()
+        for template, expected in EXPECTED.items():
+            deckrun.report(template, expected, workdir, os.environ)
     except RuntimeError as error:
         print(f"ota_ac: {error}", file=sys.stderr)
         sys.exit(1)

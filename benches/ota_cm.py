@@ -19,13 +19,7 @@ WINDOW = 2
 
 
 def loop_gain(env, workdir):
-    figures = deckrun.run("ota_cm_ac.cir", "ota_cm_ac", workdir, env)
-    for name in ("cm_pm_deg", "cm_ugf_hz"):
-        values = figures.get(name, [])
-        if len(values) != 5:
-            raise RuntimeError(f"ota_cm_ac printed {len(values)} values of {name}, 5 expected")
-        for value in values:
-            print(f"{name} = {value:.5g}")
+    deckrun.report("ota_cm_ac.cir", {"cm_pm_deg": 5, "cm_ugf_hz": 5}, workdir, env)
 
 
 def settling(env, workdir):

@@ -11,22 +11,9 @@ import deckrun  # noqa: E402
 # OTA1 and OTA2, a rising and a falling step each
 EXPECTED = {"t_settle_ns": 4, "step_v": 4}
 
-
-def main():
-    env = os.environ
-    workdir = env.get("SIGNOFF_DIR", os.getcwd())
-    figures = deckrun.run("ota_settle.cir", "ota_settle", workdir, env)
-    for name, count in EXPECTED.items():
-        values = figures.get(name, [])
-        if len(values) != count:
-            raise RuntimeError(f"ota_settle.cir printed {len(values)} values of {name}, {count} expected")
-        for value in values:
-            print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
     try:
-        main()
+        deckrun.report("ota_settle.cir", EXPECTED, os.environ.get("SIGNOFF_DIR", os.getcwd()), os.environ)
     except RuntimeError as error:
         print(f"ota_settle: {error}", file=sys.stderr)
         sys.exit(1)

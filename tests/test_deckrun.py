@@ -46,3 +46,14 @@ def test_failed_measure_fails(tmp_path, monkeypatch):
     with pytest.raises(RuntimeError):
         run_text(tmp_path, monkeypatch, "meas\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n"
                  "meas op nothing when v(a)=5\n.endc\n.end\n")
+
+
+def test_report_checks_the_count(tmp_path, monkeypatch, capsys):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "two.cir").write_text("two\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"x_v = 1\"\n.endc\n.end\n")
+    monkeypatch.setattr(deckrun, "ROOT", str(tmp_path))
+    deckrun.report("two.cir", {"x_v": 1}, str(tmp_path), env(tmp_path))
+    assert "x_v = 1" in capsys.readouterr().out
+    with pytest.raises(RuntimeError):
+        deckrun.report("two.cir", {"x_v": 2}, str(tmp_path), env(tmp_path))

@@ -166,7 +166,7 @@ Failure: the first ring-down peaked at 0.353 V differential for a 0.8 V step,
 short of the 0.4 V the specification names.
 Fix: a 0.9 V step: 0.398 V peak (filter_trim, tt run).
 
-### Common-mode glitch when phi1d falls (open)
+### Common-mode glitch when phi1d falls (open, R16)
 Seen: filter_trim, tt run: about 1 ns before phi2 rises, V2's common mode dips
 by about 170 mV (V1's by 70 mV) and recovers within 5 ns, before any branch
 samples it. The whole waveform therefore reaches 0.50 V from vcm on V2
@@ -290,6 +290,18 @@ the extracted wiring on avg and on Cs's plates adds to it.
 Kept open after the four attempts of the previous note; the next step is a
 share switch that opens in two steps (the avg side first, with a dummy
 half-size device for its charge).
+
+### Bottom-plate kicks, measured but not reduced (R16, open)
+filter_trim now prints the peak common-mode excursion after the first four
+clocks (kick_mv) and the worst common-mode error at the sampling instants
+(cm_sample_err_mv, stretch row of 10 mV). Whole sign-off run of commit
+1576961: kicks of 115 to 180 mV; the error at the sampling instants is 3.4
+to 16.6 mV at tt, ss_hot, ff_hot and the six samples and 69 mV at ss_cold,
+where the reset remainder of R11 adds to it. The share of junction charge
+against edge skew was not measured: the clkgen bench reads the complementary
+bottom-plate edges within 0.09 ns of each other, so skew is unlikely to
+dominate, and the Ca gates (343 um, Ron*C 1.8 ns against 3 ns at ss_cold)
+are the first place to trim junction and channel charge.
 
 ## CI time (R9)
 One 12 us whole-resonator ring-down at tt takes 114 s of CPU (filter_trim,
