@@ -9,6 +9,10 @@ korq_ota output common mode with the refresh clocked
 
 * supply and bias
 vdd vdd 0 {vdd}
+* start the operating point near the intended state: with the reset ties and
+* the servos, gmin stepping alone stopped the first time step at ss_hot and at
+* fast devices, 1.7 V, 125 C
+.nodeset v(opt0)=0.9 v(ont0)=0.9 v(opt5)=1.15 v(ont5)=0.65
 ib vdd ibias 10u
 rib vdd ibias 10meg
 * wiring of the bias input pin; without it the first time steps can stall on that node
