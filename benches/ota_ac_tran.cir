@@ -8,16 +8,21 @@ korq_ota output common mode with the refresh clocked
 .include $ROOT/spice/korq_clkgen.spice
 
 * supply and bias
+* Gear integration, a tight reltol and a junction gmin of 1e-13 S, as in
+* ota_cm_tran.cir: with the defaults the first time steps of this deck
+* stalled on a bias node at some corners
+.option method=gear reltol=1e-4 gmin=1e-13
 vdd vdd 0 {vdd}
-* start the operating point near the intended state: with the reset ties and
-* the servos, gmin stepping alone stopped the first time step at ss_hot and at
-* fast devices, 1.7 V, 125 C
-.nodeset v(opt0)=0.9 v(ont0)=0.9 v(opt5)=1.15 v(ont5)=0.65
-ib vdd ibias 10u
-rib vdd ibias 10meg
-* wiring of the bias input pin; without it the first time steps can stall on that node
-cib ibias 0 100f
-xbias ibias vbp vbpc vbnc vbn vcm vcmr vcmh vcmi vdd 0 korq_bias
+
+* each OTA has its own bias, as in ota_cm_tran.cir
+ib0 vdd ibias0 10u
+rib0 vdd ibias0 10meg
+cib0 ibias0 0 100f
+xb0 ibias0 vbp0 vbpc0 vbnc0 vbn0 vcm0 vcmr0 vcmh0 vcmi0 vdd 0 korq_bias
+ib5 vdd ibias5 10u
+rib5 vdd ibias5 10meg
+cib5 ibias5 0 100f
+xb5 ibias5 vbp5 vbpc5 vbnc5 vbn5 vcm5 vcmr5 vcmh5 vcmi5 vdd 0 korq_bias
 
 * output common mode with the refresh clocked, at zero signal and at 0.5 V
 * differential output, OTA1's integrating load; the refresh clocks come from
@@ -26,19 +31,16 @@ xbias ibias vbp vbpc vbnc vbn vcm vcmr vcmh vcmi vdd 0 korq_bias
 * through 1 kohm
 .subckt dutt vcm vcmh vcmi vbp vbpc vbnc vbn vdd sh shb ch chb rt rtb op on voff=0
 xota gp gn op on vbp vbpc vbnc vbn vcm vcmh sh shb ch chb vdd 0 korq_ota
-* reset tie of the outputs, as the filter's 40 um gates tie them to vcmr
-* during rst, here to vcmr +- voff/2 so that the full-swing case starts at
-* its differential level
+* reset as in the filter: the summing nodes held at vcmi by 2 um NMOS
+* switches, and the outputs tied by 40 um gates, here to vcmr +- voff/2 so
+* that the full-swing case starts at its differential level; after release
+* the integrating capacitors hold that level
+xrgp gp rt vcmi 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrgn gn rt vcmi 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vtp tp vcm {voff/2}
 vtn tn vcm {-voff/2}
 xtp op tp rt rtb vdd 0 korq_tg wn=40 wp=40
 xtn on tn rt rtb vdd 0 korq_tg wn=40 wp=40
-* differential DC set by a servo through 1e6 H: it fixes the operating point
-* and is open over the run
-bsp dsp 0 v = v(vcmi) - 0.5*(v(op) - v(on) - voff)
-bsn dsn 0 v = v(vcmi) + 0.5*(v(op) - v(on) - voff)
-lsp dsp gp 1e6
-lsn dsn gn 1e6
 xlp op gn vcm vcmi vdd 0 vcm load_int1
 xln on gp vcm vcmi vdd 0 vcm load_int1
 .ends dutt
@@ -55,13 +57,13 @@ vrt rt_src 0 pwl(0 {vdd} {2/fclk} {vdd} {2/fclk+1n} 0)
 rrt rt_src rt 1k
 vrtb rtb_src 0 pwl(0 0 {2/fclk} 0 {2/fclk+1n} {vdd})
 rrtb rtb_src rtb 1k
-xt0 vcmr vcmh vcmi vbp vbpc vbnc vbn vdd r1 r1b r2 r2b rt rtb opt0 ont0 dutt voff=0
-xt5 vcmr vcmh vcmi vbp vbpc vbnc vbn vdd r1 r1b r2 r2b rt rtb opt5 ont5 dutt voff=0.5
+xt0 vcmr0 vcmh0 vcmi0 vbp0 vbpc0 vbnc0 vbn0 vdd r1 r1b r2 r2b rt rtb opt0 ont0 dutt voff=0
+xt5 vcmr5 vcmh5 vcmi5 vbp5 vbpc5 vbnc5 vbn5 vdd r1 r1b r2 r2b rt rtb opt5 ont5 dutt voff=0.5
 
 .tran 0.1n 3u
 
 .control
-save v(vcm) v(vcmh) v(opt0) v(ont0) v(opt5) v(ont5) v(xt0.xota.avg) v(xt5.xota.avg) v(xt0.xota.x) v(phi1) v(tper)
+save v(vcm0) v(vcmh0) v(vcm5) v(vcmh5) v(opt0) v(ont0) v(opt5) v(ont5) v(xt0.xota.avg) v(xt5.xota.avg) v(xt0.xota.x) v(phi1) v(tper)
 run
 let tper = v(tper)[0]
 * refresh clocked: 2 clocks of reset, then 22 clocks; the common mode is read
@@ -72,8 +74,8 @@ let tr1 = tend - 1n
 let tr0 = tend - 3*tper - 1n
 let cmt0 = (v(opt0) + v(ont0))/2
 let cmt5 = (v(opt5) + v(ont5))/2
-let ert0 = v(xt0.xota.avg) - cmt0 - (v(vcmh) - v(vcm))
-let ert5 = v(xt5.xota.avg) - cmt5 - (v(vcmh) - v(vcm))
+let ert0 = v(xt0.xota.avg) - cmt0 - (v(vcmh0) - v(vcm0))
+let ert5 = v(xt5.xota.avg) - cmt5 - (v(vcmh5) - v(vcm5))
 meas tran vocm0 find cmt0 at=tr1
 meas tran vocm0a find cmt0 at=tr0
 meas tran vocm5 find cmt5 at=tr1

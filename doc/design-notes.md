@@ -291,6 +291,23 @@ Kept open after the four attempts of the previous note; the next step is a
 share switch that opens in two steps (the avg side first, with a dummy
 half-size device for its charge).
 
+### First time step of the clocked ota_ac deck
+Failure: whole runs stopped ota_ac's clocked transient at its first time
+step, at ff_hot once (on the bias input pin), at ss_hot in a later run, at
+fast devices, 1.7 V, 125 C in the crossings, and at ss_hot in the planted
+fault's copy ("trouble with node vbp" after gmin stepping); one ota_cm
+loop-gain deck (tt sample 3) found no crossover after gmin stepping reached
+a false operating point.
+Cause: the operating point of the clocked deck hung on 1e6 H servos that
+held the summing nodes, a state that gmin stepping reaches only barely.
+Fix: the clocked deck resets the OTAs as the filter does (summing nodes held
+at vcmi by 2 um switches, outputs tied to vcmr +- voff/2 by 40 um gates, both
+refresh phases on) with no servo, gives each OTA its own bias with the bias
+pin's 100 fF, and uses the Gear settings of ota_cm_tran.cir; the loop-gain
+decks set nodesets near the intended state. ota_ac then ran at all four
+corners and, on the planted fault's copy, read vocm_v 1.157 V at ff_hot. The
+circuit is unchanged.
+
 ### Bottom-plate kicks, measured but not reduced (R16, open)
 filter_trim now prints the peak common-mode excursion after the first four
 clocks (kick_mv) and the worst common-mode error at the sampling instants

@@ -3,14 +3,11 @@
 The status of each finding of the design reviews (R1 to R9 on the plan, S1
 and S2 on the first circuit, R10 to R18 on the first landing) in this
 landing, with the bench or test that covers it. The findings themselves are
-in doc/design_review.rst. Unless said otherwise, figures come from a whole
-`signoff run signoff/korq.toml` and `signoff run signoff/korq_ota.toml` on a
-clean clone of commit 1576961 (2026-12-24), with the OTA's rows simulated on
-its extracted netlist; its ota_ac run at ff_hot and ota_cm run at tt sample 3
-stopped on bench numerics that were then mended (the bias pin's wiring
-capacitance, operating-point nodesets), and the README's table is the final
-run. "tt run" means `signoff sim signoff/korq.toml BENCH --corner tt
---samples 0` on 2026-12-24.
+in doc/design_review.rst. Unless said otherwise, figures come from the
+.ci/run of commit 6c47379 on a clean clone with ../shared beside it
+(2026-12-24, both configurations whole, the OTA's rows on its extracted
+netlist), whose table is the README's table of results. "tt run" means
+`signoff sim signoff/korq.toml BENCH --corner tt --samples 0` on 2026-12-24.
 
 | Case | Covered by | Status |
 |---|---|---|
@@ -22,7 +19,7 @@ run. "tt run" means `signoff sim signoff/korq.toml BENCH --corner tt
 | R6 margins in both phases | ota_ac dm_pm_deg, ota_cm cm_pm_deg, four load cases | dm_pm at least 85.5 deg; cm_pm at least 67.0 deg (ss_cold), 68.7 deg over the samples that ran |
 | R7 settling at ss_hot; clock gaps | ota_settle; clkgen | t_settle 42.9 ns at ss_hot (39.2 ns before the larger Cc), 35.0 ns over samples; gap 3.05 ns and window 59.4 ns at ss_hot |
 | R8 fit and trim pick | tests/test_fit.py, tests/test_trim.py | pass (pytest) |
-| R9 CI time | .ci/run prints its total time | `signoff run signoff/korq.toml` took 1648 s on 8 cores; one ring-down is about 2 core-minutes at tt |
+| R9 CI time | .ci/run prints its total time | see the README (the .ci/run of commit 6c47379); one ring-down is about 2 core-minutes at tt on the extracted OTA with its fingers merged |
 | S1 joined followers are a maximum detector | ota_ac vocm_v at zero and full swing | 0.928 and 0.930 V at tt |
 | S2 OTA2 holding is the lightest load | fourth load case in ota_ac and ota_cm | cm_pm 69.5 deg at tt for OTA2 holding, the worst case |
 | R10 no DC state of the average | startup at every corner; ota_ac vocm_v with the refresh clocked | fixed by the clocked refresh; power-up 2.8 to 4.8 us (ff_hot worst, limit 5 us) |
@@ -33,4 +30,4 @@ run. "tt run" means `signoff sim signoff/korq.toml BENCH --corner tt
 | R15 vcmh | bias delta_v; stretch row r15_delta | 0.062 (ss_cold) to 0.140 V (ff_hot) |
 | R16 bottom-plate kicks | filter_trim kick_mv, cm_sample_err_mv; stretch row r16_cm_sample | measured, not reduced, and not yet split into junction and edge shares: peak kick 115 to 180 mV; the common-mode error at the sampling instants is 3.4 to 16.6 mV at tt, ss_hot, ff_hot and the samples, 69 mV at ss_cold, where the reset remainder of R11 adds to it |
 | R17 trim margin | filter_trim f0_untrimmed_hz, f0_err_pct, q_err_pct | the fixed integrating arrays lost one unit: untrimmed f0 496.9 kHz at tt (was 490.7); after trim f0 within -0.13 to +0.60% and Q within -1.46 to +1.12% over the corners and samples (limits 1% and 3%) |
-| R18 ratios of unequal units | make crossings (doc/crossings_table.md) | units unchanged; the crossings with low and high passives keep the untrimmed Q inside 4.4 to 5.6 (5.36 at slow devices with low passives) and the trimmed rows met |
+| R18 ratios of unequal units | make crossings (doc/crossings_table.md, commit 333050c, the OTA as a schematic) | units unchanged; the untrimmed Q reads 4.82 (fast devices, high passives) to 5.36 (slow devices, low passives), inside 4.4 to 5.6, and f0 and Q after trim are met at all four crossings (within -0.06 to +0.59% and -1.23 to +1.25%). The same crossings miss cm_settle at slow devices with low passives (46.4 ns), and their ota_ac run at fast devices, 1.7 V, 125 C stopped on a first time step, since mended by nodesets (a rerun of that deck alone read vocm_v 0.875 V) |
