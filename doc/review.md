@@ -4,7 +4,7 @@ The status of each finding of the design reviews (R1 to R9 on the plan, S1
 and S2 on the first circuit, R10 to R18 on the first landing) in this
 landing, with the bench or test that covers it. The findings themselves are
 in doc/design_review.rst. Unless said otherwise, figures come from the
-.ci/run of commit 6c47379 on a clean clone with ../shared beside it
+.ci/run of commit 6d109c5 on a clean clone with ../shared beside it
 (2026-12-24, both configurations whole, the OTA's rows on its extracted
 netlist), whose table is the README's table of results. "tt run" means
 `signoff sim signoff/korq.toml BENCH --corner tt --samples 0` on 2026-12-24.
@@ -19,7 +19,7 @@ netlist), whose table is the README's table of results. "tt run" means
 | R6 margins in both phases | ota_ac dm_pm_deg, ota_cm cm_pm_deg, four load cases | dm_pm at least 85.5 deg; cm_pm at least 67.0 deg (ss_cold), 68.7 deg over the samples that ran |
 | R7 settling at ss_hot; clock gaps | ota_settle; clkgen | t_settle 42.9 ns at ss_hot (39.2 ns before the larger Cc), 35.0 ns over samples; gap 3.05 ns and window 59.4 ns at ss_hot |
 | R8 fit and trim pick | tests/test_fit.py, tests/test_trim.py | pass (pytest) |
-| R9 CI time | .ci/run prints its total time | see the README (the .ci/run of commit 6c47379); one ring-down is about 2 core-minutes at tt on the extracted OTA with its fingers merged |
+| R9 CI time | .ci/run prints its total time | see the README (the .ci/run of commit 6d109c5); one ring-down is about 2 core-minutes at tt on the extracted OTA with its fingers merged |
 | S1 joined followers are a maximum detector | ota_ac vocm_v at zero and full swing | 0.928 and 0.930 V at tt |
 | S2 OTA2 holding is the lightest load | fourth load case in ota_ac and ota_cm | cm_pm 69.5 deg at tt for OTA2 holding, the worst case |
 | R10 no DC state of the average | startup at every corner; ota_ac vocm_v with the refresh clocked | fixed by the clocked refresh; power-up 2.8 to 4.8 us (ff_hot worst, limit 5 us) |
