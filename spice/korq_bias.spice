@@ -41,8 +41,8 @@ XMV2 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=2.3
 
 * vcmr divider, a quiet copy of vcm for the OTAs' refresh, which the bottom
 * plates' charge never reaches; sized as MV1 and MV2, since during rst the
-* outputs' small current error flows into it (2 x 4 um fingers let it rise
-* about 30 mV)
+* outputs' small current error flows into it (with 2 x 4 um fingers the
+* outputs sat 61 mV above vcm at the operating point, tt)
 XMR1 vdd vdd vcmr vcmr sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
 * vcmr divider, matched to MR1
 XMR2 vcmr vcmr vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9

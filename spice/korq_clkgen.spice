@@ -139,7 +139,8 @@ XMG2P3 phi2db g22 vdd vdd sky130_fd_pr__pfet_01v8 w={wp3} l=0.15 nf={nf3p} ad={0
 **** refresh clocks of the OTAs' common-mode average ****
 * rX = phiX or rst, taken from the undelayed phase (p1, p2) so that the
 * sharing switches open on the phase end, before the bottom plates move;
-* they load about 80 fF each (16 um of switch gates in each OTA and wiring)
+* each drives 16 um of switch gates (8 um in each OTA) and its wiring, about
+* 80 fF
 * NOR of p1 and rst gives r1b
 XMR1N1 r1x p1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR1N2 r1x rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -37,7 +37,8 @@ MGN fn g vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=1.74
 * linear output average, top plates on avg; 524 fF a side keeps the switch
 * junctions, the follower's gate and the wiring to a few % of the capacitance
 * on avg, and dilutes the refresh switches' charge (a 100 mV common-mode
-* disturbance caught as they open leaves under 1 mV; 297 fF left 1.5 mV)
+* disturbance caught as they open leaves 0.3 mV on the schematic, 297 fF
+* left 1.5 mV; about 2 mV remains on the extracted layout)
 XCAP avg outp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCAN avg outn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
