@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)/model
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test unit signoff ringdown table clean
+.PHONY: all venv test unit signoff ringdown ctrl table clean
 
 all: venv
 
@@ -35,9 +35,40 @@ signoff: venv extract
 ringdown: venv
 	signoff sim signoff/korq.toml filter_trim --corner tt --samples 0
 
+# korq_ctrl's RTL benches run directly, without signoff (which runs them as
+# ctrl_bench and ctrl_reset); fails on any failed check or unknown output
+ctrl: venv
+	mkdir -p build/ctrl
+	SIGNOFF_DIR=$(CURDIR)/build/ctrl $(PYTHON) benches/ctrl_bench.py > build/ctrl/ctrl_bench.txt
+	SIGNOFF_DIR=$(CURDIR)/build/ctrl $(PYTHON) benches/ctrl_reset.py > build/ctrl/ctrl_reset.txt
+	@cat build/ctrl/ctrl_bench.txt build/ctrl/ctrl_reset.txt
+	@grep -qx 'failures = 0' build/ctrl/ctrl_bench.txt || { echo "ctrl_bench: failed checks, see build/ctrl/ctrl_bench.log"; exit 1; }
+	@grep -qx 'unknown_outputs = 0' build/ctrl/ctrl_reset.txt || { echo "ctrl_reset: unknown outputs, see build/ctrl/ctrl_reset.log"; exit 1; }
+
+# korq_ctrl through the sky130hd flow (signoff runs it as ctrl_flow): routed
+# slack at both corners, DRC markers, antenna violations; ORFS's own results
+# stay in build/ctrl_flow/orfs
+.PHONY: ctrl-flow
+ctrl-flow: venv
+	mkdir -p build/ctrl_flow
+	SIGNOFF_DIR=$(CURDIR)/build/ctrl_flow $(PYTHON) benches/ctrl_flow.py > build/ctrl_flow/figures.txt
+	@cat build/ctrl_flow/figures.txt
+
 # README results table from the last run's spec/table.md
 table: venv
 	$(PYTHON) scripts/results_table.py
+
+# datasheet plots into doc/ from a sign-off run's folder: the OTA loop gain and
+# the model's bandpass at tt, f0 and Q before and after trim over corners
+# (make plots RUN=DIR RUN_NAME="footer words"; RUN defaults to make signoff's)
+RUN ?= build/signoff/korq
+RUN_NAME ?= $(RUN)
+.PHONY: plots
+plots: venv
+	$(PYTHON) scripts/plot_bode.py $(RUN)/spec/ota_ac/tt/ota_ac_bode.txt doc/ota_bode_tt.png "$(RUN_NAME), ota_ac tt"
+	$(PYTHON) scripts/plot_response.py $(RUN)/spec/model_q/tt/model_q_caps.txt $(RUN)/spec/model_q/tt/command.log \
+	  doc/response_tt.png "$(RUN_NAME), model_q tt"
+	$(PYTHON) scripts/plot_corners.py $(RUN)/spec/values.csv doc/trim_corners.png "$(RUN_NAME)"
 
 # corner crossings, outside CI
 # Copy the table even when a row misses, because the misses are what it records.

@@ -9,11 +9,29 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+BLOCK_INCLUDE = re.compile(r"^\.include \$ROOT/spice/(\w+)\.spice$", re.MULTILINE)
+
+
 def write_deck(template, name, workdir, env):
     """Copy a deck from benches/, with signoff's header and netlist included
-    after its title line and $ROOT resolved; returns the deck's path."""
+    after its title line and $ROOT resolved; returns the deck's path.
+
+    A block schematic that the deck includes itself is left out where
+    signoff's netlist already defines that block: a second definition of a
+    subcircuit breaks its parameters in ngspice.
+    """
     with open(os.path.join(ROOT, "benches", template)) as handle:
         title, body = handle.read().split("\n", 1)
+    with open(env["SIGNOFF_NETLIST"]) as handle:
+        defined = {match.lower() for match in SUBCKT.findall(handle.read())}
+
+    def include(match):
+        if match.group(1).lower() in defined:
+            return f"* {match.group(1)} comes from signoff's netlist"
+        return match.group(0)
+
+    body = BLOCK_INCLUDE.sub(include, body)
     includes = f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
     path = os.path.join(workdir, name + ".sp")
     with open(path, "w") as handle:

@@ -2,6 +2,7 @@ korq supply current with the 8 MHz clock running
 .include $ROOT/spice/korq_top.spice
 .param q_code=8 f_code=4
 .include $ROOT/benches/korq_fixture.inc
+.include $ROOT/benches/korq_trim_pins.inc
 
 * supply and bias current
 vdd vdd 0 {vdd}

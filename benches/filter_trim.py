@@ -1,167 +1,14 @@
 """Korq ring-down and trim search on transistors."""
 
 import os
-import subprocess
 import sys
-
-import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from korq import fit, trim, waves  # noqa: E402
-
-MID_CODES = (8, 4)
-SAMPLES = 96
-RESET_CLOCKS = 8
-
-# differential input step for about 0.4 V peak at V1: 0.8 V gave 0.353 V at tt,
-# mid codes (ring-down of the first landing)
-STEP_V = 0.9
-
-DECK = """korq ring-down q={q_code} f={f_code}
-.include {header}
-.include {netlist}
-.include {root}/spice/korq_top.spice
-.param q_code={q_code} f_code={f_code}
-.include {root}/benches/korq_fixture.inc
-
-* supply and bias current
-vdd vdd 0 {vdd}
-iib vdd ibias 10u
-rib vdd ibias 10meg
-
-* reset for {reset_clocks} clocks, released at the start of phi1
-vrst rst_src 0 pwl(0 {vdd} {t_release} {vdd} {t_release_end} 0)
-rrst rst_src rst 1k
-
-* input step just before release
-vinp_src vip vcm_in pwl(0 0 {t_step} 0 {t_step_end} {step_half})
-vinn_src vin vcm_in pwl(0 0 {t_step} 0 {t_step_end} {step_half_neg})
-
-.save v(voutp) v(voutn) v(xtop.v2p) v(xtop.v2n) v(xtop.phi1) v(xtop.phi2) v(xtop.vcm) v(xtop.vcmi) v(xtop.x1p) v(xtop.x1n)
-.tran 0.5n {t_stop}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {waves} v(voutp) v(voutn) v(xtop.v2p) v(xtop.v2n) v(xtop.phi1) v(xtop.phi2) v(xtop.vcm) v(xtop.vcmi) v(xtop.x1p) v(xtop.x1n)
-.endc
-.end
-"""
-
-
-class Ringdown:
-    """One ring-down at given trim codes, run and measured."""
-
-    def __init__(self, env, q_code, f_code):
-        self.q_code, self.f_code = q_code, f_code
-        self.fclk = float(env["SIGNOFF_FCLK"])
-        self.vdd = float(env["SIGNOFF_VDD"])
-        self.period = 1.0 / self.fclk
-        self.t_release = RESET_CLOCKS * self.period + self.period / 2
-        self.env = env
-        self.name = f"ringdown_q{q_code}_f{f_code}"
-
-    def deck(self):
-        t_step = self.t_release - 5e-9
-        return DECK.format(
-            q_code=self.q_code, f_code=self.f_code,
-            header=self.env["SIGNOFF_HEADER"], netlist=self.env["SIGNOFF_NETLIST"], root=ROOT,
-            vdd=self.vdd, reset_clocks=RESET_CLOCKS,
-            t_release=self.t_release, t_release_end=self.t_release + 1e-9,
-            t_step=t_step, t_step_end=t_step + 1e-9, step_half=STEP_V / 2, step_half_neg=-STEP_V / 2,
-            t_stop=self.t_release + (SAMPLES + 1.5) * self.period,
-            waves=self.name + ".txt",
-        )
-
-    def run(self, workdir):
-        deck_path = os.path.join(workdir, self.name + ".sp")
-        with open(deck_path, "w") as handle:
-            handle.write(self.deck())
-        print(f"running {self.name}", file=sys.stderr, flush=True)
-        start = _child_cpu()
-        log_path = os.path.join(workdir, self.name + ".log")
-        with open(log_path, "w") as log:
-            result = subprocess.run(["ngspice", "-b", deck_path], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
-        self.cpu_s = _child_cpu() - start
-        if result.returncode != 0:
-            raise RuntimeError(f"{self.name}: ngspice exited {result.returncode}, see {log_path}")
-        self.measure(os.path.join(workdir, self.name + ".txt"))
-        return self
-
-    def measure(self, path):
-        data = waves.read_wrdata(path)
-        t = data["time"]
-        v1 = data["v(voutp)"] - data["v(voutn)"]
-        ends = waves.phase_ends(t, data["v(xtop.phi2)"], self.vdd, self.t_release, SAMPLES)
-
-        # V1 just before the top-plate switch opens at the end of phi2
-        instants = ends - 1e-9
-        self.samples = waves.sample(t, v1, instants)
-        self.sample_times = instants
-        self.fit = fit.fit_ringdown(self.samples, self.fclk)
-
-        # peak swing of each OTA output about vcm after release, settled: both
-        # outputs taken 1 ns before every phase end (phi1 and phi2 falling),
-        # where the next branch samples them
-        ends1 = waves.phase_ends(t, data["v(xtop.phi1)"], self.vdd, self.t_release, SAMPLES)
-        settled = np.sort(np.concatenate([ends, ends1])) - 1e-9
-        vcm_settled = waves.sample(t, data["v(xtop.vcm)"], settled)
-        self.swing1, self.swing2 = [
-            max(abs(waves.sample(t, data[f"v({node})"], settled) - vcm_settled).max() for node in pair)
-            for pair in (("voutp", "voutn"), ("xtop.v2p", "xtop.v2n"))
-        ]
-        # the whole waveform, switching glitches included
-        after = t > self.t_release
-        vcm = data["v(xtop.vcm)"][after]
-        self.glitch1, self.glitch2 = [
-            max(abs(data[f"v({node})"][after] - vcm).max() for node in pair)
-            for pair in (("voutp", "voutn"), ("xtop.v2p", "xtop.v2n"))
-        ]
-
-        # reset: summing nodes at vcmi just before release; both output common
-        # modes at the operating point (rst held) and one clock after release
-        before = self.t_release - self.period / 4
-        vcmi = waves.sample(t, data["v(xtop.vcmi)"], [before])[0]
-        sums = [waves.sample(t, data[f"v(xtop.x1{side})"], [before])[0] for side in "pn"]
-        self.reset_sum_error = max(abs(value - vcmi) for value in sums)
-        after_one = ends[0] - 1e-9
-        pairs = (("voutp", "voutn"), ("xtop.v2p", "xtop.v2n"))
-        cms = [(data[f"v({p})"] + data[f"v({n})"]) / 2 for p, n in pairs]
-        vcm_wave = data["v(xtop.vcm)"]
-        self.op_cm = [float(cm[0]) for cm in cms]
-        self.release_cm = [float(waves.sample(t, cm, [after_one])[0]) for cm in cms]
-        self.release_cm_error = max(abs(value - waves.sample(t, vcm_wave, [after_one])[0])
-                                    for value in self.release_cm)
-
-        # bottom-plate kicks: the largest common-mode excursion of either OTA
-        # after the first four clocks, against its settled common mode at the
-        # sampling instants; and the worst common-mode error at those instants,
-        # each phase's instants against their own mean over the last 16 clocks,
-        # since the refresh steps the common mode by a few mV between phases
-        late = t > self.t_release + 4 * self.period
-        late_instants = settled[settled > self.t_release + 4 * self.period]
-        self.kick = 0.0
-        self.sample_cm_error = 0.0
-        for cm in cms:
-            at_samples = waves.sample(t, cm, late_instants)
-            for phase in (0, 1):
-                values = at_samples[phase::2]
-                final = values[-16:].mean()
-                self.kick = max(self.kick, float(abs(cm[late] - final).max()))
-                self.sample_cm_error = max(self.sample_cm_error, float(abs(values - final).max()))
-        self.peak = abs(self.samples).max()
-
-        with open(path.replace(".txt", ".samples"), "w") as handle:
-            handle.write("# time_s v1_diff_v\n")
-            for instant, value in zip(instants, self.samples):
-                handle.write(f"{instant:.12e} {value:.9e}\n")
-
-
-def _child_cpu():
-    usage = os.times()
-    return usage.children_user + usage.children_system
+from korq import capacitors, fit, trim, waves  # noqa: E402
+from ringdown import MID_CODES, Ringdown  # noqa: E402
 
 
 def main():
@@ -176,7 +23,9 @@ def main():
     print(f"peak_untrimmed_v = {mid.peak:.4g}")
     print(f"ringdown_cpu_s = {mid.cpu_s:.1f}")
 
-    codes = trim.pick_codes(mid.fit.z, MID_CODES, fclk, f0_target=f0_target, q_target=5.0)
+    # the steps of the codes from the model, with the capacitors as drawn here
+    steps = trim.model_steps(capacitors.arrays(mid.capacitors))
+    codes = trim.pick_codes(mid.fit.z, MID_CODES, fclk, f0_target=f0_target, q_target=5.0, steps=steps)
     runs = [mid]
     trimmed = Ringdown(env, *codes).run(workdir)
     runs.append(trimmed)
@@ -185,7 +34,7 @@ def main():
     f0_error = 100 * (trimmed.fit.f0_hz / f0_target - 1)
     q_error = 100 * (trimmed.fit.q / 5.0 - 1)
     if abs(f0_error) > 1 or abs(q_error) > 3:
-        codes = trim.pick_codes(trimmed.fit.z, codes, fclk, f0_target=f0_target, q_target=5.0)
+        codes = trim.pick_codes(trimmed.fit.z, codes, fclk, f0_target=f0_target, q_target=5.0, steps=steps)
         trimmed = Ringdown(env, *codes).run(workdir)
         runs.append(trimmed)
         f0_error = 100 * (trimmed.fit.f0_hz / f0_target - 1)
@@ -215,6 +64,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (fit.FitError, trim.TrimRangeError, waves.WaveError, RuntimeError) as error:
+    except (fit.FitError, trim.TrimRangeError, waves.WaveError, capacitors.CapacitorError,
+            RuntimeError) as error:
         print(f"filter_trim: {error}", file=sys.stderr)
         sys.exit(1)

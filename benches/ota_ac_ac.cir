@@ -127,5 +127,9 @@ meas ac fc4 when tdb4=0
 meas ac ph4 find tph4 when tdb4=0
 let pm4 = 180 + ph4
 echo "dm_pm_deg = $&pm4"
+* the open-loop and loop gains, for the datasheet's Bode plot
+set wr_singlescale
+set wr_vecnames
+wrdata ota_ac_bode.txt a1 t1 a2 t2 a3 t3 a4 t4
 .endc
 .end

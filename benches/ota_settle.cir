@@ -67,6 +67,10 @@ vdn2 dn2 vcm dc {-0.5*a2} pulse({-0.5*a2} {0.5*a2} {t2} 1n 1n {tw-1n} {2*tw})
 .control
 save v(op1) v(on1) v(op2) v(on2) v(phi1) v(phi2) v(vdd) v(tper)
 run
+* the waveforms too, for the model's settling residues (model_q)
+set wr_singlescale
+set wr_vecnames
+wrdata ota_settle.txt v(op1) v(on1) v(op2) v(on2) v(phi1) v(phi2)
 let tper = v(tper)[0]
 * settle: from the start of the input edge to the last crossing of 0.5 mV (0.1% of
 * 0.5 V) around the final value, the mean of the last 3 ns before the phase ends

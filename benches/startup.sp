@@ -2,6 +2,7 @@ korq power-up with a 1 us supply ramp, against the settled operating state
 .include $ROOT/spice/korq_top.spice
 .param q_code=8 f_code=4
 .include $ROOT/benches/korq_fixture.inc
+.include $ROOT/benches/korq_trim_pins.inc
 
 * supply and bias current ramp together from zero in the power-up run
 * (ramp_from = 0); the reference run starts from the operating point with

@@ -57,3 +57,18 @@ def test_report_checks_the_count(tmp_path, monkeypatch, capsys):
     assert "x_v = 1" in capsys.readouterr().out
     with pytest.raises(RuntimeError):
         deckrun.report("two.cir", {"x_v": 2}, str(tmp_path), env(tmp_path))
+
+
+def test_block_in_the_netlist_is_not_included_twice(tmp_path, monkeypatch):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "case.cir").write_text("case\n.include $ROOT/spice/korq_tg.spice\n"
+                                      ".include $ROOT/spice/korq_bias.spice\n.end\n")
+    monkeypatch.setattr(deckrun, "ROOT", str(tmp_path))
+    values = env(tmp_path)
+    with open(values["SIGNOFF_NETLIST"], "w") as handle:
+        handle.write(".SUBCKT korq_tg a b en enb vdd vss\n.ends\n")
+    text = open(deckrun.write_deck("case.cir", "case", str(tmp_path), values)).read()
+    assert f".include {tmp_path}/spice/korq_tg.spice" not in text
+    assert "* korq_tg comes from signoff's netlist" in text
+    assert f".include {tmp_path}/spice/korq_bias.spice" in text

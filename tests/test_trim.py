@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from korq import fit, trim
+from korq import fit, resonator, trim
 from korq.trim import TrimRangeError
 
 MID = (8, 4)
@@ -141,3 +141,30 @@ def test_command_line(capsys):
     argv[1], argv[3] = repr(z.real), repr(z.imag)
     assert trim.main(argv + ["--f0-target", "500e3"]) == 1
     assert "outside 0..7" in capsys.readouterr().err
+
+
+def unit_arrays(cq_bit3=8.0):
+    """Arrays in units of one Q step and one f step, Q bit 3 as given."""
+    return resonator.Arrays(cin=16.0 * 5.28, ca=45.0 * 5.28, cb=13.0 * 5.28 * 0.6,
+                            cq_fixed=25.0, cq_bits=(1.0, 2.0, 4.0, cq_bit3),
+                            ci1_fixed=76 * 5.28, ci1_bits=(5.28, 2 * 5.28, 4 * 5.28),
+                            ci2_fixed=76 * 5.28 * 0.6, ci2_bits=(5.28 * 0.6, 2 * 5.28 * 0.6, 4 * 5.28 * 0.6))
+
+
+@pytest.mark.parametrize("measured", [(0.98, 1.06), (1.02, 0.93), (1.0, 1.0)])
+def test_model_steps_of_equal_units_pick_as_the_nominal_steps(measured):
+    z = pole(measured[0] * 500e3, measured[1] * 5.0, 8e6)
+    steps = trim.model_steps(unit_arrays())
+    assert trim.pick_codes(z, MID, 8e6, steps=steps) == trim.pick_codes(z, MID, 8e6)
+
+
+def test_model_steps_follow_an_unequal_bit():
+    # Q bit 3 drawn 20% large: from the mid code, leaving bit 3 on and
+    # stepping the low bits down moves Q less than leaving it on and the rest
+    # the nominal way, so the predictions differ at codes that change bit 3
+    z = pole(500e3, 5.0 * 1.03, 8e6)
+    nominal = trim.predict(z, MID, (7, 4), 8e6)
+    unequal = trim.predict(z, MID, (7, 4), 8e6, steps=trim.model_steps(unit_arrays(cq_bit3=9.6)))
+    # (25 + 7)/(25 + 8) nominal against (25 + 7)/(25 + 9.6) with the big bit
+    assert unequal[1] / nominal[1] == pytest.approx((25 + 9.6) / 33, rel=0.01)
+    assert unequal[0] == pytest.approx(nominal[0], rel=2e-3)

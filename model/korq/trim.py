@@ -1,9 +1,15 @@
-"""Trim pick from a measured pole, with the nominal capacitor steps."""
+"""Trim pick from a measured pole and the steps of the codes.
+
+The steps are the model's (korq.resonator, from the capacitors as a run draws
+them) or, without a model, the nominal unit counts.
+"""
 
 import argparse
 import cmath
 import math
 import sys
+
+from korq import resonator
 
 # Q trim: Cq = Lq (25 + k), k = 0..15; f0 trim: CI = Li (76 + j), j = 0..7
 Q_CODES = range(16)
@@ -51,13 +57,26 @@ def f0_and_q(z, fclk):
     return abs(s) / (2 * math.pi), abs(s) / (2 * -s.real)
 
 
-def scaled_coefficients(q_meas, ab_meas, codes_meas, codes_new):
-    """q and ab at new codes (k, j) from those measured at codes (k0, j0)."""
-    (k0, j0), (k, j) = codes_meas, codes_new
-    integrating_ratio = (F_BASE + j0) / (F_BASE + j)
-    q = q_meas * (Q_BASE + k) / (Q_BASE + k0) * integrating_ratio
-    ab = ab_meas * integrating_ratio**2
-    return q, ab
+def nominal_steps(codes):
+    """(q, ab) at codes, up to a constant factor each, from the unit counts."""
+    k, j = codes
+    return (Q_BASE + k) / (F_BASE + j), 1 / (F_BASE + j)**2
+
+
+def model_steps(arrays, amplifiers=()):
+    """(q, ab) at codes from the resonator model with these capacitor arrays."""
+    def steps(codes):
+        return coefficients(resonator.pole(arrays.at(codes), *amplifiers))
+
+    return steps
+
+
+def scaled_coefficients(q_meas, ab_meas, codes_meas, codes_new, steps=nominal_steps):
+    """q and ab at new codes from those measured at codes_meas: the measurement
+    scaled by the ratio of the steps at both codes."""
+    q_old, ab_old = steps(codes_meas)
+    q_new, ab_new = steps(codes_new)
+    return q_meas * q_new / q_old, ab_meas * ab_new / ab_old
 
 
 def _check_codes(codes):
@@ -66,16 +85,17 @@ def _check_codes(codes):
         raise ValueError(f"codes ({k}, {j}) outside 0..{Q_CODES[-1]} and 0..{F_CODES[-1]}")
 
 
-def predict(pole, codes_meas, codes_new, fclk):
+def predict(pole, codes_meas, codes_new, fclk, steps=nominal_steps):
     """(f0, Q) at codes_new from a pole (or q, ab) measured at codes_meas."""
     _check_codes(codes_meas)
     _check_codes(codes_new)
-    q, ab = scaled_coefficients(*coefficients(pole), codes_meas, codes_new)
+    q, ab = scaled_coefficients(*coefficients(pole), codes_meas, codes_new, steps)
     return f0_and_q(pole_of(q, ab), fclk)
 
 
 def continuous_codes(pole, codes_meas, fclk, f0_target, q_target):
-    """Unrounded codes (k, j) that put the pole exactly on the target."""
+    """Unrounded codes (k, j) that put the pole exactly on the target, with the
+    nominal steps: the range check of the pick."""
     if not (0 < f0_target < fclk / 2 and q_target > 0.5):
         raise ValueError(f"target f0 {f0_target:.6g} Hz, Q {q_target:.4g} is not a "
                          f"resonance below fclk/2")
@@ -91,7 +111,8 @@ def continuous_codes(pole, codes_meas, fclk, f0_target, q_target):
     return k, j
 
 
-def pick_codes(fit_or_pole, codes_meas=MID_CODES, fclk=None, f0_target=None, q_target=5.0):
+def pick_codes(fit_or_pole, codes_meas=MID_CODES, fclk=None, f0_target=None, q_target=5.0,
+               steps=nominal_steps):
     """Codes (k, j) nearest the target; TrimRangeError if it is out of reach."""
     if fclk is None:
         raise ValueError("fclk is required")
@@ -107,7 +128,7 @@ def pick_codes(fit_or_pole, codes_meas=MID_CODES, fclk=None, f0_target=None, q_t
                              f"outside 0..{Q_CODES[-1]}")
 
     def cost(codes):
-        f0, q = predict(fit_or_pole, codes_meas, codes, fclk)
+        f0, q = predict(fit_or_pole, codes_meas, codes, fclk, steps)
         return (abs(f0 / f0_target - 1) / F0_TOLERANCE
                 + abs(q / q_target - 1) / Q_TOLERANCE)
 

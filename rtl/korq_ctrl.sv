@@ -1,0 +1,81 @@
+// Korq trim register and ring-down sequencer
+`timescale 1ns / 1ps
+
+module korq_ctrl (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       sen,
+  input  logic       sdi,
+  input  logic       cal_start,
+  output logic [3:0] q,
+  output logic [2:0] f,
+  output logic       rst,
+  output logic       busy
+);
+
+  localparam logic [3:0] Q_MID = 4'd8;
+  localparam logic [2:0] F_MID = 3'd4;
+  localparam int RESET_CLOCKS = 8;
+  localparam int RINGDOWN_CLOCKS = 96;
+  localparam int LAST_COUNT = RESET_CLOCKS + RINGDOWN_CLOCKS - 1;
+
+  logic [1:0] reset_sync;
+  logic       ready_n;
+  logic [6:0] shift;
+  logic       sen_last;
+  logic       start_last;
+  logic [6:0] count;
+
+  // asynchronous assertion, synchronous release
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+  end
+  assign ready_n = reset_sync[1];
+
+  // serial load, first bit q[3], last bit f[0]
+  always_ff @(posedge clk or negedge ready_n) begin
+    if (!ready_n) begin
+      shift    <= {Q_MID, F_MID};
+      sen_last <= 1'b0;
+    end else begin
+      sen_last <= sen;
+      if (sen) shift <= {shift[5:0], sdi};
+    end
+  end
+
+  // trim pins change once, on the falling edge of sen
+  always_ff @(posedge clk or negedge ready_n) begin
+    if (!ready_n) begin
+      q <= Q_MID;
+      f <= F_MID;
+    end else if (sen_last && !sen) begin
+      {q, f} <= shift;
+    end
+  end
+
+  // ring-down: rst for 8 clocks, busy for 8 + 96
+  always_ff @(posedge clk or negedge ready_n) begin
+    if (!ready_n) begin
+      start_last <= 1'b0;
+      count      <= '0;
+      busy       <= 1'b0;
+      rst        <= 1'b1;
+    end else begin
+      start_last <= cal_start;
+      if (!busy) begin
+        rst <= 1'b0;
+        if (cal_start && !start_last) begin
+          busy  <= 1'b1;
+          rst   <= 1'b1;
+          count <= '0;
+        end
+      end else begin
+        count <= count + 7'd1;
+        if (count == 7'(RESET_CLOCKS - 1)) rst <= 1'b0;
+        if (count == 7'(LAST_COUNT)) busy <= 1'b0;
+      end
+    end
+  end
+
+endmodule
