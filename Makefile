@@ -70,6 +70,12 @@ plots: venv
 	  doc/response_tt.png "$(RUN_NAME), model_q tt"
 	$(PYTHON) scripts/plot_corners.py $(RUN)/spec/values.csv doc/trim_corners.png "$(RUN_NAME)"
 
+# records too long for CI, from the model of a sign-off run's model_q at tt:
+# f0 and Q at every trim code (the bandpass response is drawn by make plots)
+.PHONY: records
+records: venv
+	$(PYTHON) scripts/model_codes.py $(RUN)/spec/model_q/tt/model_q_model.json doc/model_codes.md "$(RUN_NAME), model_q tt"
+
 # corner crossings, outside CI
 # Copy the table even when a row misses, because the misses are what it records.
 .PHONY: crossings

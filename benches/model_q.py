@@ -27,8 +27,8 @@ def main():
 
     # OTA gain, feedback factor, crossover and noise in each integrator
     figures = deckrun.run("model_q_ota.cir", "model_q_ota", workdir, env)
-    with open(os.path.join(workdir, "model_q_ota.log")) as log:
-        load_caps = capacitors.parse_show(log.read())
+    with open(os.path.join(workdir, "model_q_ota_caps.txt")) as listing:
+        load_caps = capacitors.parse_show(listing.read())
     otas = blocks.ota_figures(figures, load_caps,
                               [os.path.join(workdir, f"model_q_noise{k}.txt") for k in (1, 2)])
 
@@ -88,6 +88,6 @@ if __name__ == "__main__":
     try:
         main()
     except (fit.FitError, waves.WaveError, capacitors.CapacitorError, blocks.BlockError,
-            RuntimeError, ValueError) as error:
+            RuntimeError, OSError, ValueError) as error:
         print(f"model_q: {error}", file=sys.stderr)
         sys.exit(1)

@@ -45,8 +45,9 @@ xl2n on2 sp2 vcm vcmi vdd 0 vcm load_int2
 .nodeset v(xd1.xota.avg)=1.0 v(op1)=0.9 v(on1)=0.9 v(xd2.xota.avg)=1.0 v(op2)=0.9 v(on2)=0.9
 
 .control
-* the loads' capacitors as drawn here, for the parasitics on the summing nodes
-show c : c
+* the loads' capacitors as drawn here, for the parasitics on the summing nodes,
+* in a file of their own so that no solver note lands inside the listing
+show c : c > model_q_ota_caps.txt
 save v(op1) v(on1) v(gp1) v(gn1) v(sp1) v(sn1) v(op2) v(on2) v(gp2) v(gn2) v(sp2) v(sn2)
 op
 ac dec 20 1k 10g
@@ -71,7 +72,9 @@ echo "crossover_hz = $&fc1"
 echo "crossover_hz = $&fc2"
 * a save list left from the AC run stops .noise from keeping its vectors
 save all
-* input-referred noise: vip1 alone drives the differential input, so the
+* input-referred noise, from which the model estimates the resonator's output
+* noise (an estimate: ngspice has no periodic noise analysis, and its devices
+* are silent in a transient); vip1 alone drives the differential input, so the
 * noise referred to it is the OTA's differential input noise
 noise v(op1,on1) vip1 dec 10 1k 10g
 setplot noise1

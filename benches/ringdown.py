@@ -41,8 +41,9 @@ vinn_src vin vcm_in pwl(0 0 {t_step} 0 {t_step_end} {step_half_neg})
 .save v(voutp) v(voutn) v(xtop.v2p) v(xtop.v2n) v(xtop.phi1) v(xtop.phi2) v(xtop.vcm) v(xtop.vcmi) v(xtop.x1p) v(xtop.x1n)
 .tran 0.5n {t_stop}
 .control
-* every capacitor as this run draws it, for the model
-show c : c
+* every capacitor as this run draws it, for the model, in a file of its own
+* so that no solver note lands inside the listing
+show c : c > {caps}
 * an XSPICE device lowers trtol to 1 for the whole circuit, which doubles the
 * time points of the analog part; this restores the default
 {control}
@@ -75,7 +76,7 @@ class Ringdown:
             vdd=self.vdd, logic=logic, control=ctrl_cosim.CONTROL,
             t_step=t_step, t_step_end=t_step + 1e-9, step_half=STEP_V / 2, step_half_neg=-STEP_V / 2,
             t_stop=self.t_release + (SAMPLES + 1.5) * self.period,
-            waves=self.name + ".txt",
+            waves=self.name + ".txt", caps=self.name + "_caps.txt",
         )
 
     def run(self, workdir):
@@ -94,8 +95,11 @@ class Ringdown:
         if result.returncode != 0:
             raise RuntimeError(f"{self.name}: ngspice exited {result.returncode}, see {log_path}")
         self.measure(os.path.join(workdir, self.name + ".txt"))
-        with open(log_path) as log:
-            self.capacitors = capacitors.parse_show(log.read())
+        caps_path = os.path.join(workdir, self.name + "_caps.txt")
+        if not os.path.exists(caps_path):
+            raise RuntimeError(f"{self.name}: no capacitor listing, see {log_path}")
+        with open(caps_path) as listing:
+            self.capacitors = capacitors.parse_show(listing.read())
         return self
 
     def measure(self, path):

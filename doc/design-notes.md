@@ -320,6 +320,74 @@ bottom-plate edges within 0.09 ns of each other, so skew is unlikely to
 dominate, and the Ca gates (343 um, Ron*C 1.8 ns against 3 ns at ss_cold)
 are the first place to trim junction and channel charge.
 
+## Third landing: the model, korq_ctrl and the datasheet
+
+The model (model/korq/resonator.py) steps the resonator a phase at a time by
+charge conservation on each summing node, with finite gain (Kaneshiro, eq.
+2.18) and a settling residue (eq. 2.28), and reads f0 and Q from the pole of
+its one-clock state matrix. model_q takes the capacitors as its own ring-down
+draws them (ngspice's `show c`), each OTA's gain, feedback factor, crossover
+and input noise from an AC and .noise deck, and the settling residue from
+ota_settle's waveforms. korq_ctrl drives rst and the trim pins of every
+ring-down, co-simulated from its RTL through d_cosim and Icarus. "tt run"
+below means `signoff sim signoff/korq.toml BENCH --corner tt --samples 0` on
+2026-12-24.
+
+### A block defined twice broke its parameters
+model_q lists every block in `cell`, so signoff's netlist already defines
+korq_bias and korq_tg when the OTA decks include them again. ngspice ignored
+the second korq_tg but not its .param lines ("6 formal but 2 actual params"),
+and the deck stopped. Fix: the deck runner (benches/deckrun.py) leaves out a
+block schematic that signoff's netlist defines, with a unit test.
+
+### .noise kept no vectors after an AC run with a save list
+The first model_q_ota.cir stopped with "no data saved for Noise analysis":
+the `save` list of its AC run excluded what .noise writes. Fix: `save all`
+before each noise run.
+
+### Settling residue of the wrong sign
+The first blocks.settling_residues took (v_sample - v_final)/(v_final -
+v_start), the opposite sign of Kaneshiro's e^-alpha2. Its known-answer unit
+test (an exponential with a given residue) failed at once. Fix: the sign of
+eq. 2.26, (v_sample - v_final)/(v_start - v_final). The tt run reads residues
+of -2.8e-6 (OTA1) and -1.1e-5 (OTA2): a slight overshoot, negligible for Q.
+
+### Solver notes inside the capacitor listing
+The whole sign-off run of commit 2be0a03 lost model_q at ss_hot and in three
+samples: "line 1014: 6 values for 3 devices". ngspice writes its gmin-stepping
+notes to stderr, which the deck runner merges with stdout, and one landed in
+the middle of a `show c` line. Fix: both decks write the listing to a file of
+its own (`show c : c > FILE`); the reader still fails on a garbled line.
+
+### XSPICE lowers the transient tolerance of the whole circuit
+With korq_ctrl's d_cosim and bridges in the ring-down, ngspice set trtol to 1
+for every device: 79k time points against 38k, about 340 s of CPU against 190
+s. `set xtrtol=7` before `run` restores the default: 42k points, f0 and Q
+within 0.03% of the run without the logic.
+
+### The co-simulated logic needs ngspice's own iverilog
+ngspice's ivlng runs only .vvp files of its own Icarus version; an older
+iverilog on PATH wrote files that it refused. benches/ctrl_cosim.py compiles
+with the iverilog installed beside ngspice.
+
+### d_cosim outputs start at 0
+Before the logic runs, d_cosim drives every output low, so the deck's
+operating point saw rst low and the codes at zero. The co-simulation wrapper
+sends the outputs whose reset value is 1 (rst, q3, f2) inverted, and the deck
+inverts them back: the operating point is the reset state (rst high, mid
+codes).
+
+### Noise estimate over the stretch limit
+model_q's tt run estimates 401 uVrms over 400 to 600 kHz against the stretch
+row's 200 uVrms: kT/C of the switched branches alone gives 185 uVrms, and each
+OTA's input noise (11 nV/sqrt(Hz) white, differential), sampled with its
+closed-loop bandwidth of about 43 MHz, leaves 133 uV rms on its summing node
+at every sampling instant. The plan's 175 uVrms did not count that sampled
+OTA noise. Nothing was changed: the row is a stretch row, and a lower figure
+needs a lower-noise OTA (larger input pair, smaller folding-sink
+transconductance) or a narrower closed-loop bandwidth, each against the
+settling row.
+
 ## CI time (R9)
 One 12 us whole-resonator ring-down at tt takes 114 s of CPU (filter_trim,
 tt run with its mismatch samples: ringdown_cpu_s 113.6 s nominal, 110.9 to
