@@ -44,8 +44,8 @@ def source(line):
 
 
 def with_source(lines):
-    head = [lines[0].rstrip("|") + " Source |", lines[1] + "---|"]
-    return head + [line.rstrip("|") + f" {source(line)} |" for line in lines[2:]]
+    head = [lines[0].rstrip() + " Source |", lines[1].rstrip() + "---|"]
+    return head + [line.rstrip() + f" {source(line)} |" for line in lines[2:]]
 
 
 def write_block(path, block):

@@ -395,3 +395,23 @@ tt run with its mismatch samples: ringdown_cpu_s 113.6 s nominal, 110.9 to
 but close to it: the stiffer common-mode loop and vcm of this landing added
 about 9 s. filter_trim makes two ring-downs (mid codes, then the picked codes)
 and a third only after a miss. The whole CI time is printed by .ci/run.
+
+### Over the 30-minute aim (open)
+With korq_ctrl in every ring-down (140 s of CPU at tt, 19.5 clocks before
+release against 8.5) and model_q's own block runs and ring-down at four
+corners and six samples, the whole run no longer fits 30 minutes on 8 cores.
+The whole sign-off run of commit 2be0a03 spent, summed over its runs (from
+each run folder's file times): filter_trim 69 core-minutes (14 runs, four of
+them the 12 MHz stretch row), ota_cm 63 (20), ota_ac 37 (20), ota_settle 22
+(20), model_q 19 (10, five of which stopped early on the listing fault above;
+about 45 when all ring down), startup 12 (4), the rest under 3; the spec
+check took 1709 s and the three faults 299 s. Tried and not adopted:
+- a 1 ns largest time step in the ring-down (0.5 ns now): 10% less CPU, f0
+  and Q within 0.03%;
+- KLU in the transient decks: 24% less CPU in ota_cm_tran, 10% in
+  ota_ac_tran, 16% in the ring-down (each a tt run of the deck alone), but
+  ota_settle's transient ended after two time points with no error message
+  under KLU, so every deck would need its own trial at every corner.
+Neither brings the run near 30 minutes. The benches and sample counts that
+the time comes from are the specification's (16 samples for the OTA rows, 6
+for the resonator rows, every corner for the 12 MHz row).
