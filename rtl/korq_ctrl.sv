@@ -20,7 +20,7 @@ module korq_ctrl (
   localparam int LAST_COUNT = RESET_CLOCKS + RINGDOWN_CLOCKS - 1;
 
   logic [1:0] reset_sync;
-  logic       ready_n;
+  logic       reset_n;
   logic [6:0] shift;
   logic       sen_last;
   logic       start_last;
@@ -31,11 +31,11 @@ module korq_ctrl (
     if (!rst_n) reset_sync <= 2'b00;
     else        reset_sync <= {reset_sync[0], 1'b1};
   end
-  assign ready_n = reset_sync[1];
+  assign reset_n = reset_sync[1];
 
   // serial load, first bit q[3], last bit f[0]
-  always_ff @(posedge clk or negedge ready_n) begin
-    if (!ready_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       shift    <= {Q_MID, F_MID};
       sen_last <= 1'b0;
     end else begin
@@ -45,8 +45,8 @@ module korq_ctrl (
   end
 
   // trim pins change once, on the falling edge of sen
-  always_ff @(posedge clk or negedge ready_n) begin
-    if (!ready_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       q <= Q_MID;
       f <= F_MID;
     end else if (sen_last && !sen) begin
@@ -55,8 +55,8 @@ module korq_ctrl (
   end
 
   // ring-down: rst for 8 clocks, busy for 8 + 96
-  always_ff @(posedge clk or negedge ready_n) begin
-    if (!ready_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       start_last <= 1'b0;
       count      <= '0;
       busy       <= 1'b0;

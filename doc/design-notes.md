@@ -361,9 +361,12 @@ its own (`show c : c > FILE`); the reader still fails on a garbled line.
 
 ### XSPICE lowers the transient tolerance of the whole circuit
 With korq_ctrl's d_cosim and bridges in the ring-down, ngspice set trtol to 1
-for every device: 79k time points against 38k, about 340 s of CPU against 190
-s. `set xtrtol=7` before `run` restores the default: 42k points, f0 and Q
-within 0.03% of the run without the logic.
+for every device. Three tt runs of the mid-code ring-down side by side (one
+without the logic, one with it, one with it and xtrtol) read 38k, 79k and 42k
+time points, about 190, 340 and 215 s of CPU (the bench's children's time,
+shared by the three), f0 496,857, 496,892 and 496,921 Hz, Q 5.0764, 5.0750
+and 5.0757. `set xtrtol=7` before `run` is kept: it restores the default
+tolerance.
 
 ### The co-simulated logic needs ngspice's own iverilog
 ngspice's ivlng runs only .vvp files of its own Icarus version; an older
