@@ -13,16 +13,22 @@ SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 BLOCK_INCLUDE = re.compile(r"^\.include \$ROOT/spice/(\w+)\.spice$", re.MULTILINE)
 
 
-def write_deck(template, name, workdir, env):
+def write_deck(template, name, workdir, env, changes=None):
     """Copy a deck from benches/, with signoff's header and netlist included
     after its title line and $ROOT resolved; returns the deck's path.
 
     A block schematic that the deck includes itself is left out where
     signoff's netlist already defines that block: a second definition of a
-    subcircuit breaks its parameters in ngspice.
+    subcircuit breaks its parameters in ngspice. Each entry of changes
+    replaces a line of the deck, which must be there exactly once.
     """
     with open(os.path.join(ROOT, "benches", template)) as handle:
         title, body = handle.read().split("\n", 1)
+    for old, new in (changes or {}).items():
+        lines = body.split("\n")
+        if lines.count(old) != 1:
+            raise RuntimeError(f"{template}: the line {old!r} is there {lines.count(old)} times, not once")
+        body = "\n".join(new if line == old else line for line in lines)
     with open(env["SIGNOFF_NETLIST"]) as handle:
         defined = {match.lower() for match in SUBCKT.findall(handle.read())}
 
@@ -39,13 +45,13 @@ def write_deck(template, name, workdir, env):
     return path
 
 
-def run(template, name, workdir, env):
+def run(template, name, workdir, env, changes=None):
     """Run one deck in workdir; returns the figures it printed, by name, in order.
 
     An ngspice error, a non-zero exit or a printed figure that is not a number
-    raises RuntimeError.
+    raises RuntimeError. changes are as for write_deck.
     """
-    path = write_deck(template, name, workdir, env)
+    path = write_deck(template, name, workdir, env, changes)
     print(f"running {name}", file=sys.stderr, flush=True)
     log_path = os.path.join(workdir, name + ".log")
     with open(log_path, "w") as log:

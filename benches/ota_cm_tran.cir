@@ -9,8 +9,10 @@ korq_ota common-mode settling after a common-mode charge on the outputs
 
 * Gear integration, a tight reltol and a junction gmin of 1e-13 S: the first
 * transient step of this deck, several OTAs with their own bias each, is
-* marginal with the defaults at ss_hot and ff_hot ("timestep too small")
-.option method=gear reltol=1e-4 gmin=1e-13
+* marginal with the defaults at ss_hot and ff_hot ("timestep too small").
+* abstol 1e-11 A and vntol 10 uV: with the defaults the step control stalled
+* on the clock edge after rst at ss_hot; 10 uV is 1% of the tolerance judged
+.option method=gear reltol=1e-4 gmin=1e-13 abstol=1e-11 vntol=1e-5
 
 vdd vdd 0 {vdd}
 .param tper = {1/fclk}
@@ -55,52 +57,57 @@ xd3 vcmr3 vcmh3 vcmi3 vbp3 vbpc3 vbnc3 vbn3 vdd r2 r2b r1 r1b g3p g3n op3 on3 du
 xl3p op3 g3n vcm3 vcmi3 vdd 0 vcm3 load_int2
 xl3n on3 g3p vcm3 vcmi3 vdd 0 vcm3 load_int2
 
-* undisturbed copies of both cases, the reference of the settling measure
-ib1r vdd ibias1r 10u
-rib1r vdd ibias1r 10meg
-cib1r ibias1r 0 100f
-xb1r ibias1r vbp1r vbpc1r vbnc1r vbn1r vcm1r vcmr1r vcmh1r vcmi1r vdd 0 korq_bias
-xd1r vcmr1r vcmh1r vcmi1r vbp1r vbpc1r vbnc1r vbn1r vdd r1 r1b r2 r2b g1rp g1rn op1r on1r dutt voff=0
-xl1rp op1r g1rn vcm1r vcmi1r vdd 0 vcm1r load_int1
-xl1rn on1r g1rp vcm1r vcmi1r vdd 0 vcm1r load_int1
+* a second copy of each case, for the negative disturbances
+ib1n vdd ibias1n 10u
+rib1n vdd ibias1n 10meg
+cib1n ibias1n 0 100f
+xb1n ibias1n vbp1n vbpc1n vbnc1n vbn1n vcm1n vcmr1n vcmh1n vcmi1n vdd 0 korq_bias
+xd1n vcmr1n vcmh1n vcmi1n vbp1n vbpc1n vbnc1n vbn1n vdd r1 r1b r2 r2b g1np g1nn op1n on1n dutt voff=0
+xl1np op1n g1nn vcm1n vcmi1n vdd 0 vcm1n load_int1
+xl1nn on1n g1np vcm1n vcmi1n vdd 0 vcm1n load_int1
 
-ib3r vdd ibias3r 10u
-rib3r vdd ibias3r 10meg
-cib3r ibias3r 0 100f
-xb3r ibias3r vbp3r vbpc3r vbnc3r vbn3r vcm3r vcmr3r vcmh3r vcmi3r vdd 0 korq_bias
-xd3r vcmr3r vcmh3r vcmi3r vbp3r vbpc3r vbnc3r vbn3r vdd r2 r2b r1 r1b g3rp g3rn op3r on3r dutt voff=0
-xl3rp op3r g3rn vcm3r vcmi3r vdd 0 vcm3r load_int2
-xl3rn on3r g3rp vcm3r vcmi3r vdd 0 vcm3r load_int2
+ib3n vdd ibias3n 10u
+rib3n vdd ibias3n 10meg
+cib3n ibias3n 0 100f
+xb3n ibias3n vbp3n vbpc3n vbnc3n vbn3n vcm3n vcmr3n vcmh3n vcmi3n vdd 0 korq_bias
+xd3n vcmr3n vcmh3n vcmi3n vbp3n vbpc3n vbnc3n vbn3n vdd r2 r2b r1 r1b g3np g3nn op3n on3n dutt voff=0
+xl3np op3n g3nn vcm3n vcmi3n vdd 0 vcm3n load_int2
+xl3nn on3n g3np vcm3n vcmi3n vdd 0 vcm3n load_int2
 
 * common-mode disturbance: equal charge into both outputs, 1 ns pulses with
-* 0.1 ns edges, swept across one clock: from 6 clocks on, one every 4 1/8
-* clocks, so that eight of them fall T/8 apart in the clock, alternately
-* positive and negative; the current is sized per load case for at least
-* 100 mV at tt and ss_hot (cm_peak_mv prints the smallest peak)
-.param iq1 = 0.345m
-.param iq3 = 0.40m
+* 0.1 ns edges, swept across one clock: from 6 clocks on, one every 2 1/8
+* clocks, so that the eight of a train fall T/8 apart in the clock; each
+* window of 2 clocks ends before the next pulse. The first copy of a case
+* takes them positive, the second negative, so every position has both
+* signs. The current is sized per load case for at least 100 mV at tt and
+* ss_hot (cm_peak_mv prints the smallest peak). ota_cm runs the deck a
+* second time with qon = 0, its reference: the same copies with the same
+* mismatch draws, undisturbed
+.param qon = 1
+.param iq1 = {qon*0.345m}
+.param iq3 = {qon*0.40m}
 .param tq = {6*tper}
-.param tqp = {8.25*tper}
-iq1pa 0 op1 pulse(0 {iq1} {tq} 0.1n 0.1n 0.8n {tqp} 4)
-iq1pb 0 op1 pulse(0 {-iq1} {tq+4.125*tper} 0.1n 0.1n 0.8n {tqp} 4)
-iq1na 0 on1 pulse(0 {iq1} {tq} 0.1n 0.1n 0.8n {tqp} 4)
-iq1nb 0 on1 pulse(0 {-iq1} {tq+4.125*tper} 0.1n 0.1n 0.8n {tqp} 4)
-iq3pa 0 op3 pulse(0 {iq3} {tq} 0.1n 0.1n 0.8n {tqp} 4)
-iq3pb 0 op3 pulse(0 {-iq3} {tq+4.125*tper} 0.1n 0.1n 0.8n {tqp} 4)
-iq3na 0 on3 pulse(0 {iq3} {tq} 0.1n 0.1n 0.8n {tqp} 4)
-iq3nb 0 on3 pulse(0 {-iq3} {tq+4.125*tper} 0.1n 0.1n 0.8n {tqp} 4)
+.param tqp = {2.125*tper}
+iq1pp 0 op1 pulse(0 {iq1} {tq} 0.1n 0.1n 0.8n {tqp} 8)
+iq1pn 0 on1 pulse(0 {iq1} {tq} 0.1n 0.1n 0.8n {tqp} 8)
+iq3pp 0 op3 pulse(0 {iq3} {tq} 0.1n 0.1n 0.8n {tqp} 8)
+iq3pn 0 on3 pulse(0 {iq3} {tq} 0.1n 0.1n 0.8n {tqp} 8)
+iq1np 0 op1n pulse(0 {-iq1} {tq} 0.1n 0.1n 0.8n {tqp} 8)
+iq1nn 0 on1n pulse(0 {-iq1} {tq} 0.1n 0.1n 0.8n {tqp} 8)
+iq3np 0 op3n pulse(0 {-iq3} {tq} 0.1n 0.1n 0.8n {tqp} 8)
+iq3nn 0 on3n pulse(0 {-iq3} {tq} 0.1n 0.1n 0.8n {tqp} 8)
 
-.tran 0.1n {37*tper} 0 0.5n
+.tran 0.1n {23*tper} 0 0.5n
 
 .control
-save v(op1) v(on1) v(op3) v(on3) v(op1r) v(on1r) v(op3r) v(on3r)
+save v(op1) v(on1) v(op3) v(on3) v(op1n) v(on1n) v(op3n) v(on3n)
 run
 set wr_singlescale
 set wr_vecnames
 let cm1 = (v(op1) + v(on1))/2
 let cm3 = (v(op3) + v(on3))/2
-let cm1r = (v(op1r) + v(on1r))/2
-let cm3r = (v(op3r) + v(on3r))/2
-wrdata cm.txt cm1 cm3 cm1r cm3r
+let cm1n = (v(op1n) + v(on1n))/2
+let cm3n = (v(op3n) + v(on3n))/2
+wrdata cm.txt cm1 cm3 cm1n cm3n
 .endc
 .end

@@ -7,16 +7,24 @@ korq_ota differential step settling in the two integrating configurations
 .include $ROOT/spice/korq_tg.spice
 .include $ROOT/spice/korq_clkgen.spice
 
-* supply and bias
+* Gear integration, a tight reltol and a junction gmin of 1e-13 S, as in
+* ota_cm_tran.cir: with the defaults the first time steps of this deck
+* stalled on a bias node at some corners
+.option method=gear reltol=1e-4 gmin=1e-13
 vdd vdd 0 {vdd}
-ib vdd ibias 10u
-rib vdd ibias 10meg
-* wiring of the bias input pin; without it the first time steps can stall on that node
-cib ibias 0 100f
-xbias ibias vbp vbpc vbnc vbn vcm vcmr vcmh vcmi vdd 0 korq_bias
 .param tper = {1/fclk}
 * the clock period as a node, for the measures
 vtper tper 0 {tper}
+
+* each OTA has its own bias, as in ota_cm_tran.cir
+ib1 vdd ibias1 10u
+rib1 vdd ibias1 10meg
+cib1 ibias1 0 100f
+xb1 ibias1 vbp1 vbpc1 vbnc1 vbn1 vcm1 vcmr1 vcmh1 vcmi1 vdd 0 korq_bias
+ib2 vdd ibias2 10u
+rib2 vdd ibias2 10meg
+cib2 ibias2 0 100f
+xb2 ibias2 vbp2 vbpc2 vbnc2 vbn2 vcm2 vcmr2 vcmh2 vcmi2 vdd 0 korq_bias
 
 * refresh clocks from korq_clkgen, its clock through 200 ohm with 1 ns edges,
 * rst (both refresh phases on) through 1 kohm for the first 2 clocks
@@ -25,42 +33,53 @@ rclk clk_src clk 200
 vrst rst_src 0 pwl(0 {vdd} {2*tper} {vdd} {2*tper+1n} 0)
 rrst rst_src rst 1k
 xclk clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db r1 r1b r2 r2b vdd 0 korq_clkgen
+* the reset gates' drive, the same reset through 1 kohm
+vrt rt_src 0 pwl(0 {vdd} {2*tper} {vdd} {2*tper+1n} 0)
+rrt rt_src rt 1k
+vrtb rtb_src 0 pwl(0 0 {2*tper} 0 {2*tper+1n} {vdd})
+rrtb rtb_src rtb 1k
 
-* one OTA per integrating configuration; the output starts at -0.25 V differential
-.subckt dut vcm vcmh vcmi vbp vbpc vbnc vbn vdd sh shb ch chb gp gn op on voff=0
+* one OTA per integrating configuration
+.subckt dut vcm vcmh vcmi vbp vbpc vbnc vbn vdd sh shb ch chb rt rtb gp gn op on
 xota gp gn op on vbp vbpc vbnc vbn vcm vcmh sh shb ch chb vdd 0 korq_ota
-* differential DC set by a servo through 1e6 H: it fixes the operating point, and over
-* the run it moves the summing-node charge by under 1e-19 C; 1e12 H is not used
-* because L/dt near 1e24 loses the branch equation to rounding
-bsp dsp 0 v = v(vcmi) - 0.5*(v(op) - v(on) - voff)
-bsn dsn 0 v = v(vcmi) + 0.5*(v(op) - v(on) - voff)
-lsp dsp gp 1e6
-lsn dsn gn 1e6
+* reset as in the filter: the summing nodes held at vcmi by 2 um NMOS
+* switches, and both outputs tied to vcmr by 40 um gates, whose junctions
+* load them as the filter's reset gates do; after release the integrating
+* capacitors hold zero differential until the first charge packet
+xrgp gp rt vcmi 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrgn gn rt vcmi 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtp op vcm rt rtb vdd 0 korq_tg wn=40 wp=40
+xtn on vcm rt rtb vdd 0 korq_tg wn=40 wp=40
 .ends dut
 
-* charge packet: each side's bottom plates step by a from vcm +- a/2 with a 1 ns edge,
-* 4 ns into the integrating phase (phi2 for OTA1 at 6 clocks, phi1 for OTA2
-* half a clock later), where the bottom-plate switches close in the filter;
-* the output rises 0.5 V differential, and falls back 4 clocks later
+* charge packets on each side's bottom plates, with 1 ns edges, 4 ns into the
+* integrating phase (phi2 for OTA1, phi1 for OTA2 half a clock later), where
+* the bottom-plate switches close in the filter. At 3 clocks they leave vcm
+* for vcm +- a/2, which takes the output from zero to -0.25 V differential
+* (a tied start at -0.25 V would be off by the reset gates' drop, up to 30 mV
+* at ss_cold); at 6 clocks they step by a, the output rising 0.5 V
+* differential, and they step back 4 clocks later
 * a = 0.25 V times feedback over sampling capacitance: (CI1 + Cq)/(Cin + Ca), CI2/Cb
 .param a1 = 0.3551
 .param a2 = 0.9295
 .param t1 = {6*tper + 4n}
 .param t2 = {6.5*tper + 4n}
 .param tw = {4*tper}
+.param t01 = {t1 - 3*tper}
+.param t02 = {t2 - 3*tper}
 
 * OTA1 recharges its refresh capacitors while it integrates (phi2), OTA2 too (phi1)
-xd1 vcmr vcmh vcmi vbp vbpc vbnc vbn vdd r1 r1b r2 r2b gp1 gn1 op1 on1 dut voff=-0.25
-xl1p op1 gn1 vcm vcmi vdd 0 dp1 load_int1
-xl1n on1 gp1 vcm vcmi vdd 0 dn1 load_int1
-vdp1 dp1 vcm dc {0.5*a1} pulse({0.5*a1} {-0.5*a1} {t1} 1n 1n {tw-1n} {2*tw})
-vdn1 dn1 vcm dc {-0.5*a1} pulse({-0.5*a1} {0.5*a1} {t1} 1n 1n {tw-1n} {2*tw})
+xd1 vcmr1 vcmh1 vcmi1 vbp1 vbpc1 vbnc1 vbn1 vdd r1 r1b r2 r2b rt rtb gp1 gn1 op1 on1 dut
+xl1p op1 gn1 vcm1 vcmi1 vdd 0 dp1 load_int1
+xl1n on1 gp1 vcm1 vcmi1 vdd 0 dn1 load_int1
+vdp1 dp1 vcm1 pwl(0 0 {t01} 0 {t01+1n} {0.5*a1} {t1} {0.5*a1} {t1+1n} {-0.5*a1} {t1+tw} {-0.5*a1} {t1+tw+1n} {0.5*a1})
+vdn1 dn1 vcm1 pwl(0 0 {t01} 0 {t01+1n} {-0.5*a1} {t1} {-0.5*a1} {t1+1n} {0.5*a1} {t1+tw} {0.5*a1} {t1+tw+1n} {-0.5*a1})
 
-xd2 vcmr vcmh vcmi vbp vbpc vbnc vbn vdd r2 r2b r1 r1b gp2 gn2 op2 on2 dut voff=-0.25
-xl2p op2 gn2 vcm vcmi vdd 0 dp2 load_int2
-xl2n on2 gp2 vcm vcmi vdd 0 dn2 load_int2
-vdp2 dp2 vcm dc {0.5*a2} pulse({0.5*a2} {-0.5*a2} {t2} 1n 1n {tw-1n} {2*tw})
-vdn2 dn2 vcm dc {-0.5*a2} pulse({-0.5*a2} {0.5*a2} {t2} 1n 1n {tw-1n} {2*tw})
+xd2 vcmr2 vcmh2 vcmi2 vbp2 vbpc2 vbnc2 vbn2 vdd r2 r2b r1 r1b rt rtb gp2 gn2 op2 on2 dut
+xl2p op2 gn2 vcm2 vcmi2 vdd 0 dp2 load_int2
+xl2n on2 gp2 vcm2 vcmi2 vdd 0 dn2 load_int2
+vdp2 dp2 vcm2 pwl(0 0 {t02} 0 {t02+1n} {0.5*a2} {t2} {0.5*a2} {t2+1n} {-0.5*a2} {t2+tw} {-0.5*a2} {t2+tw+1n} {0.5*a2})
+vdn2 dn2 vcm2 pwl(0 0 {t02} 0 {t02+1n} {-0.5*a2} {t2} {-0.5*a2} {t2+1n} {0.5*a2} {t2+tw} {0.5*a2} {t2+tw+1n} {-0.5*a2})
 
 .tran 0.05n {11.2*tper} 0 0.05n
 

@@ -3,7 +3,9 @@ Korq design review
 
 The plan was reviewed twice by reading, before any circuit was drawn, and
 once more after the first landing (R10 to R18, from its sign-off run, its
-waveforms and a reading of the revised common-mode plan). Each finding below
+waveforms and a reading of the revised common-mode plan), and after the
+third landing (R19 onward, from a whole run on a clean clone, the extracted
+OTA and its waveforms, and a fresh clone tried as a new user would). Each finding below
 held for the design as it stood then. The table gives the failing case,
 its severity, the fix taken into the design and the bench or test that shows
 it. Status is kept in ``doc/review.md``.
@@ -170,4 +172,45 @@ it. Status is kept in ``doc/review.md``.
      - medium
      - Units unchanged; the crossings with low and high passives are run
        to show the function rows and the trim range.
+     - make crossings (doc/crossings_table.md)
+   * - R19
+     - A 100 mV common-mode disturbance at a share opening leaves about 2 mV
+       on avg of the drawn OTA (charge partition, with 27 fF of ap/an
+       wiring to fixed nets); cm_settle reads the whole window at tt.
+     - high
+     - ap/an and sp/sn as short stubs under their Cs, the refresh switches
+       beside them, a balance MIM from avg to vss (Cgr/Cor near Cgd/Cod),
+       Cs 90 fF; refresh PMOS in a vcmh well so that the switches follow a
+       fast disturbance at ss_cold; share switches sized by 2 Ron Cs.
+     - ota_cm at every corner and sample on the re-extracted OTA; tg_ron
+       (rc_share_ns, rc_charge_ns, stretch rows r19)
+   * - R20
+     - ota_cm never applies a negative disturbance at a phase end, and a
+       window can hold the tail of the disturbance before it.
+     - medium
+     - Both signs at every position, on a positive and a negative copy of
+       each load case; pulses 2 1/8 clocks apart so each window ends before
+       the next pulse; the bench fails where a drift ahead of a window could
+       enter it.
+     - ota_cm; tests/test_disturbance.py
+   * - R21
+     - The comparison pair is drawn AABB with no dummies; ap/an and sp/sn
+       are unequal and couple differentially to the outputs.
+     - medium
+     - Comparison pair as a common centroid (ABBAABBA) with dummies; the
+       refresh nets mirrored about the cell's centre.
+     - ota_ac vocm over 16 samples; the extracted netlist (design notes)
+   * - R29
+     - `make ringdown` stops in a fresh clone: the extracted OTA is not
+       built by the target.
+     - medium
+     - The targets that simulate the drawn OTA build it when it is missing
+       or older than its sources; plots and records say what to run first.
+     - a fresh clone with an empty HOME (README, Use)
+   * - R32
+     - ota_settle and model_q's settling deck stopped at their first time
+       step at fast devices, 1.9 V, -40 C, high passives.
+     - low
+     - The deck starts as the clocked ota_ac deck does (reset as in the
+       filter, no servo, a bias each); the crossing is added.
      - make crossings (doc/crossings_table.md)

@@ -18,19 +18,20 @@ DEV = {
     "MKP": ("n", 60, 0.5, 15), "MKN": ("n", 60, 0.5, 15),
     "MBP": ("n", 108, 1.5, 18), "MBN": ("n", 108, 1.5, 18),
     "MGP": ("n", 24, 0.5, 6), "MGN": ("n", 24, 0.5, 6),
-    "MSPN": ("n", 2, 0.15, 1), "MAPN": ("n", 1, 0.15, 1), "MSNN": ("n", 2, 0.15, 1), "MANN": ("n", 1, 0.15, 1),
-    "MCPN": ("n", 2, 0.15, 1), "MHPN": ("n", 2, 0.15, 1), "MCNN": ("n", 2, 0.15, 1), "MHNN": ("n", 2, 0.15, 1),
-    "MSPP": ("p", 2, 0.15, 2), "MAPP": ("p", 1, 0.15, 1), "MSNP": ("p", 2, 0.15, 2), "MANP": ("p", 1, 0.15, 1),
-    "MCPP": ("p", 2, 0.15, 2), "MHPP": ("p", 2, 0.15, 2), "MCNP": ("p", 2, 0.15, 2), "MHNP": ("p", 2, 0.15, 2),
+    "MSPN": ("n", 2, 0.15, 1), "MAPN": ("n", 1, 0.15, 2), "MSNN": ("n", 2, 0.15, 1), "MANN": ("n", 1, 0.15, 2),
+    "MCPN": ("n", 2, 0.15, 1), "MHPN": ("n", 1, 0.15, 2), "MCNN": ("n", 2, 0.15, 1), "MHNN": ("n", 1, 0.15, 2),
+    "MSPP": ("p", 2, 0.15, 2), "MAPP": ("p", 1, 0.15, 2), "MSNP": ("p", 2, 0.15, 2), "MANP": ("p", 1, 0.15, 2),
+    "MCPP": ("p", 2, 0.15, 2), "MHPP": ("p", 1, 0.15, 2), "MCNP": ("p", 2, 0.15, 2), "MHNP": ("p", 1, 0.15, 2),
     "MF": ("n", 10, 0.5, 1), "MR": ("n", 10, 0.5, 1),
     "MFS": ("n", 6, 1.5, 1), "MRS": ("n", 6, 1.5, 1),
     "MCT": ("p", 60, 1, 12),
-    "MC1": ("p", 20, 0.3, 2), "MC2": ("p", 20, 0.3, 2),
+    "MC1": ("p", 24, 0.3, 4), "MC2": ("p", 24, 0.3, 4),
     "MD": ("n", 12, 0.5, 3), "MDX": ("n", 12, 0.5, 3),
 }
 # Set the MIM units here: name: (w, l, top plate net, bottom plate net)
-CAP = {"XCSP": (5, 5, "ap", "sp"), "XCAP": (16, 16, "avg", "outp"),
-       "XCAN": (16, 16, "avg", "outn"), "XCSN": (5, 5, "an", "sn")}
+BAL = 5.3
+CAP = {"XCAP": (16, 16, "avg", "outp"), "XCSP": (6.5, 6.5, "ap", "sp"),
+       "XCSN": (6.5, 6.5, "an", "sn"), "XCAN": (16, 16, "avg", "outn"), "XCB": (BAL, BAL, "avg", "vss")}
 
 PORTS = "inp inn outp outn vbp vbpc vbnc vbn vcm vcmh sh shb ch chb vdd vss".split()
 INNER = ["avg", "x", "xr", "tail"]
@@ -219,8 +220,9 @@ def ring(x0, y0, x1, y1, kind, net, m1_all=True):
 S = {"A": "MP1", "B": "MP2"}
 mp = island("MP", "p", dummies(interleave("AABBBBAABBAAAABB", S, "tail", {"A": "fn", "B": "fp"},
                                           {"A": ("inp", "t"), "B": ("inn", "b")}), "tail"), "tail")
-mc = island("MC", "p", interleave("AABB", {"A": "MC1", "B": "MC2"}, "ct", {"A": "gx", "B": "g"},
-                                  {"A": ("x", "t"), "B": ("xr", "b")}), "ct")
+# Draw the comparison pair as a common centroid, its dummies tied to the x side's drain
+mc = island("MC", "p", dummies(interleave("ABBAABBA", {"A": "MC1", "B": "MC2"}, "ct", {"A": "gx", "B": "g"},
+                                          {"A": ("x", "t"), "B": ("xr", "b")}), "gx"), "ct")
 mf = island("MF", "n", ["x", finger("MF", "avg", "t"), "vdd"], "x")
 mr = island("MR", "n", ["vdd", finger("MR", "vcmh", "b"), "xr"], "xr")
 VBN = {"A": ("vbn", "t"), "B": ("vbn", "t")}
@@ -235,37 +237,68 @@ mk = []
 for i, letter in enumerate("ABBAABBAAB"):
     dev, s, d = ("MKP", "fp", "outp") if letter == "A" else ("MKN", "fn", "outn")
     mk.append(island(f"MK{i}", "n", [s, finger(dev, "vbnc"), d, finger(dev, "vbnc"), s, finger(dev, "vbnc"), d], "vss"))
-# The avg-side share switches are 1 um wide, the charge switches 2 um: three islands, mirrored about vcmh
-nsw_ap = island("NSWap", "n", ["avg", finger("MAPN", "sh", "t"), "ap"], "vss")
-nsw_h = island("NSWh", "n", ["ap", finger("MHPN", "ch", "t"), "vcmh", finger("MHNN", "ch", "t"), "an"], "vss")
-nsw_an = island("NSWan", "n", ["an", finger("MANN", "sh", "t"), "avg"], "vss")
-nsw_out = island("NSWo", "n", ["outp", finger("MSPN", "sh", "t"), "sp", finger("MCPN", "ch", "t"), "vcm",
-                               finger("MCNN", "ch", "t"), "sn", finger("MSNN", "sh", "t"), "outn"], "vss")
 mg = island("MG", "n", interleave("ABBAABBAABBA", {"A": "MGP", "B": "MGN"}, "vss", {"A": "fp", "B": "fn"},
                                   {"A": ("g", "t"), "B": ("g", "t")}), "vss")
 mct = island("MCT", "p", interleave("T" * 12, {"T": "MCT"}, "vdd", {"T": "ct"}, {"T": ("vbp", "t")}), "vdd")
-psw = []
-for mid, (s1, d1, d2, t1, t2) in {"P1": ("sp", "outp", "vcm", "MSPP", "MCPP"), "P2": ("ap", "avg", "vcmh", "MAPP", "MHPP"),
-                                   "P3": ("sn", "outn", "vcm", "MSNP", "MCNP"), "P4": ("an", "avg", "vcmh", "MANP", "MHNP")}.items():
-    # Start on the drain when the first device has odd nf, so that the two devices meet on s1
-    toks = [s1 if DEV[t1][3] % 2 == 0 else d1]
-    assert DEV[t2][3] % 2 == 0, "the second device of a switch island needs even nf"
-    for dev, d, gate in [(t1, d1, "shb")] * DEV[t1][3] + [(t2, d2, "chb")] * DEV[t2][3]:
-        toks += [finger(dev, gate), d if toks[-1] == s1 else s1]
-    psw.append(island(mid, "p", toks, "vdd"))
 mcc = []
 for i, letter in enumerate("ABBAABBAAB"):
     dev, s, d = ("MCP", "cp", "outp") if letter == "A" else ("MCN", "cn", "outn")
     mcc.append(island(f"MC{i}", "p", [s, finger(dev, "vbpc"), d, finger(dev, "vbpc"), s, finger(dev, "vbpc"), d], "vdd"))
+
+# Refresh switches, p side then its mirror: output-side gates share their sp strips, and each
+# avg-side finger shares its ap strip with a charge finger, so that ap and sp stay short stubs
+REFRESH = {
+    "n": (["outp", finger("MSPN", "sh"), "sp", finger("MCPN", "ch"), "vcm"],
+          ["vcmh", finger("MHPN", "ch"), "ap", finger("MAPN", "sh"), "avg", finger("MAPN", "sh"), "ap",
+           finger("MHPN", "ch"), "vcmh"]),
+    "p": (["outp", finger("MSPP", "shb"), "sp", finger("MCPP", "chb"), "vcm", finger("MCPP", "chb"), "sp",
+           finger("MSPP", "shb"), "outp"],
+          ["vcmh", finger("MHPP", "chb"), "ap", finger("MAPP", "shb"), "avg", finger("MAPP", "shb"), "ap",
+           finger("MHPP", "chb"), "vcmh"]),
+}
+MIRROR = {"outp": "outn", "sp": "sn", "ap": "an", "MSPN": "MSNN", "MCPN": "MCNN", "MHPN": "MHNN", "MAPN": "MANN",
+          "MSPP": "MSNP", "MCPP": "MCNP", "MHPP": "MHNP", "MAPP": "MANP"}
+XMID = 24.5     # mirror line of the refresh switches and capacitors, midway between trunk slots 15 and 16
+
+
+def mirrored(tokens):
+    # Swap the p side's nets and devices for the n side's, in reverse order
+    out = []
+    for tok in reversed(tokens):
+        if isinstance(tok, dict):
+            out.append(dict(tok, dev=MIRROR.get(tok["dev"], tok["dev"])))
+        else:
+            out.append(MIRROR.get(tok, tok))
+    return out
+
+
+def refresh_row(kind, parts=("ap", "out"), body=None):
+    # Place the refresh islands of one device type about XMID, avg strips innermost
+    body = body or ("vss" if kind == "n" else "vdd")
+    out_toks, ap_toks = REFRESH[kind]
+    pap = island(f"R{kind}ap", kind, ap_toks, body)
+    pout = island(f"R{kind}sp", kind, out_toks, body)
+    nap = island(f"R{kind}an", kind, mirrored(ap_toks), body)
+    nout = island(f"R{kind}sn", kind, mirrored(out_toks), body)
+    gap, mid = 1.0, 0.65
+    xap = XMID - mid - width_of(pap)
+    placed = {"ap": [(pap, xap), (nap, XMID + mid)],
+              "out": [(pout, xap - gap - width_of(pout)), (nout, XMID + mid + width_of(nap) + gap)]}
+    return [(isl, round(x, 3)) for part in parts for isl, x in placed[part]]
+
+
 ms = island("MS", "p", interleave("A" + "BBAA" * 7 + "B", {"A": "MSP", "B": "MSN"}, "vdd", {"A": "cp", "B": "cn"},
                                   {"A": ("vbp", "t"), "B": ("vbp", "t")}), "vdd")
 mt = island("MT", "p", dummies(interleave("T" * 30, {"T": "MT"}, "vdd", {"T": "tail"}, {"T": ("vbp", "t")}), "vdd"), "vdd")
 
-# Order the met3 trunks left to right: clocks far from avg, plate nets under their caps, avg between
-# the Cc units with two short trunks (inp, vbpc) beside it
-TRUNKS = ("sh shb sp ch chb vcm ap vss g inp avg vbpc x outp tail fp cp vbp vdd outn cn fn inn xr gx vbn "
-          "vbnc an vcmh sn ct").split()
-TX = {net: 1.25 + 1.5 * i for i, net in enumerate(TRUNKS)}
+# Give each net's met3 trunk a slot, 1.5 um apart. The refresh nets live only in the top rows,
+# so they share slots with nets whose trunks end below them; slots 15 and 16 stay empty on
+# both sides of the avg trunk, which runs on met4 between them
+SLOTS = ("inp inn vbpc fp tail fn cp vss outp vbnc cn vbn vbp - - - - g ct gx x vcmh vdd outn xr").split()
+TOP_SLOTS = {"vcm": 9, "sh": 11, "sp": 12, "ch": 13, "ap": 14, "an": 17, "shb": 18, "sn": 19, "chb": 20}
+TX = {net: 1.25 + 1.5 * i for i, net in enumerate(SLOTS) if net != "-"}
+TX.update({net: 1.25 + 1.5 * i for net, i in TOP_SLOTS.items()})
+TX["avg"] = 24.5
 M4TRUNK = {"avg"}    # trunks drawn on met4: avg, for a low wiring capacitance
 XA, XB = 0.0, 48.5     # inner edges of the row rings
 
@@ -276,21 +309,27 @@ ROWS = [
     {"name": "A", "ring": ("p", "vss"), "islands": [(mba, 6.75)], "tracks": ["fp", "fn", "vss"]},
     {"name": "B", "ring": ("p", "vss"), "islands": [(mbb, 0.6), (mfs, 36.4), (md, 41.5)],
      "tracks": "g gx vss x xr fp fn".split()},
-    {"name": "C", "ring": ("p", "vss"),
-     "islands": [(nsw_ap, 0.6), (nsw_h, 1.9), (nsw_an, 3.77)] + [(m, 5.1 + 3.98 * i) for i, m in enumerate(mk)],
-     "tracks": "avg ap vcmh an outp outn fp fn vss".split()},
-    {"name": "D", "ring": ("p", "vss"), "islands": [(nsw_out, 0.6), (mg, 18.0)],
-     "tracks": "outp sp vcm sn outn fp fn vss".split()},
-    {"name": "F", "ring": ("n", "vdd"), "islands": [(p, 0.6 + 5.6 * i) for i, p in enumerate(psw)] + [(mct, 29.0)],
-     "tracks": "outp vcm ap sp avg ct vcmh sn outn an vdd".split()},
+    {"name": "C", "ring": ("p", "vss"), "islands": [(m, 5.1 + 3.98 * i) for i, m in enumerate(mk)],
+     "tracks": "outp outn fp fn vss".split()},
+    {"name": "D", "ring": ("p", "vss"), "islands": [(mg, 18.0)], "tracks": "fp fn vss".split()},
+    {"name": "F", "ring": ("n", "vdd"), "islands": [(mct, 29.0)], "tracks": "ct vdd".split()},
     {"name": "G", "ring": ("n", "vdd"), "islands": [(m, 4.3 + 3.98 * i) for i, m in enumerate(mcc)],
      "tracks": "cp cn outp outn vdd".split()},
     {"name": "H", "ring": ("n", "vdd"), "islands": [(ms, 1.3)], "tracks": ["cp", "cn", "vdd"]},
     {"name": "I", "ring": ("n", "vdd"), "islands": [(mt, 1.3)], "tracks": ["vdd", "tail"]},
+    # the refresh switches under Cs, gates on top and the source/drain tracks below the short
+    # islands; p- and n-side nets share a track height where their spans do not meet
+    # the refresh PMOS in a well of their own at vcmh, near their source and drain
+    # voltages: without the back bias of a vdd well they conduct at 0.9 V, ss_cold
+    {"name": "J", "ring": ("n", "vcmh"), "islands": refresh_row("p", body="vcmh"), "hmin": 3.8,
+     "tracks": "vcm ap|an vcmh avg sp|sn outp|outn".split()},
+    {"name": "K", "ring": ("p", "vss"), "islands": refresh_row("n"), "hmin": 3.8,
+     "tracks": "vcm ap|an vcmh avg sp|sn outp|outn vss".split()},
 ]
 
 trunk_y = {}     # net: the y of each landing on its trunk
 via3_at = set()  # (net, y) of the landings that have their via3 already
+m4_only = set()  # (net, y) of met4 trunk landings made on met4 itself
 
 
 def land(net, y):
@@ -339,7 +378,7 @@ def build_row(row, yrb):
         pieces, dn = iso_block()
         row["islands"] = pieces
     isls = [i for i, _ in row["islands"]]
-    wmax = max(i["W"] for i in isls)
+    wmax = max([i["W"] for i in isls] + [row.get("hmin", 0)])
     gnets = {"t": [], "b": []}
     for isl in isls:
         for g in isl["tokens"][1::2]:
@@ -375,30 +414,32 @@ def build_row(row, yrb):
                         xs.append(xt)
             track(net, y, xs)
     # Run the met2 source/drain tracks and drop vias from the strips and ring sides
-    for k, net in enumerate(row["tracks"]):
+    for k, entry in enumerate(row["tracks"]):
         y = dt - 0.2 - TP * k
-        assert y > dt - wmax + 0.15, (row["name"], net)
-        xs = []
-        for isl in isls:
-            for n in isl["nodes"]:
-                if n["net"] != net:
-                    continue
-                if isl["has_b"]:
-                    assert isl["y0"] + 0.15 < y, (isl["name"], net)
-                add("m1", n["x"] - 0.145, min(n["y0"], y - 0.16), n["x"] + 0.145, max(n["y1"], y + 0.16), net)
-                cut("via1", n["x"], y, net)
-                xs.append(n["x"])
-        for rg in sides:
-            if rg["net"] == net:
-                for xc in rg["xs"]:
-                    cut("via1", xc, y, net)
-                    xs.append(xc)
-        assert xs, (row["name"], net)
-        track(net, y, xs)
+        assert y > dt - wmax + 0.15, (row["name"], entry)
+        for net in entry.split("|"):
+            xs = []
+            for isl in isls:
+                for n in isl["nodes"]:
+                    if n["net"] != net:
+                        continue
+                    if isl["has_b"]:
+                        assert isl["y0"] + 0.15 < y, (isl["name"], net)
+                    add("m1", n["x"] - 0.145, min(n["y0"], y - 0.16), n["x"] + 0.145, max(n["y1"], y + 0.16), net)
+                    cut("via1", n["x"], y, net)
+                    xs.append(n["x"])
+            for rg in sides:
+                if rg["net"] == net:
+                    for xc in rg["xs"]:
+                        cut("via1", xc, y, net)
+                        xs.append(xc)
+            assert xs, (row["name"], net)
+            track(net, y, xs)
+    names = {net for entry in row["tracks"] for net in entry.split("|")}
     for isl in isls:
         for n in isl["nodes"]:
             add("m1", n["x"] - 0.145, n["y0"], n["x"] + 0.145, n["y1"], n["net"])
-            assert n["net"] in row["tracks"], (isl["name"], n["net"])
+            assert n["net"] in names, (isl["name"], n["net"])
     row.update(yrb=yrb, yrt=yrt, dt=dt)
     return yrt
 
@@ -439,39 +480,67 @@ def iso_wells(row, ybb, ytb, dn):
 
 
 CGAP = 1.7     # space between MIM units: capm.11 wants 1.34 from the next bottom plate
+SGAP = 3.0     # space between the two Cs: the balance unit's vss strap passes 1.34 from both
 
 
-def caps(ybase):
-    # Draw the MIM units side by side, top plates on met4, bottom plates on met3 (Cs, Cc, Cc, Cs)
-    order = ["XCSP", "XCAP", "XCAN", "XCSN"]
-    total = sum(CAP[c][0] for c in order) + CGAP * (len(order) - 1)
-    x = (XA + XB) / 2 - total / 2
-    ym4 = ybase - 2.0
-    tops = {}
-    for name in order:
+def mim(name, x0, y0):
+    # Draw one MIM unit: bottom plate on met3, top plate on met4 through the cap vias
+    w, l, top, bot = CAP[name]
+    x1, y1 = x0 + w, y0 + l
+    add("capm", x0, y0, x1, y1)
+    add("m3", x0 - 0.3, y0 - 0.3, x1 + 0.3, y1 + 0.3, bot)
+    add("m4", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1, top)
+    n = int((w - 1.0) / 0.8) + 1
+    for i in range(n):
+        for j in range(n):
+            cut("capvia", x0 + w / 2 + (i - (n - 1) / 2) * 0.8, y0 + l / 2 + (j - (n - 1) / 2) * 0.8, top)
+    return (x0 + x1) / 2
+
+
+def caps(ybase, yring):
+    # Draw Cc, Cs, Cs, Cc side by side about XMID, and the balance unit above the two Cs
+    order = ["XCAP", "XCSP", "XCSN", "XCAN"]
+    gaps = [CGAP, SGAP, CGAP, 0]
+    total = sum(CAP[c][0] for c in order) + sum(gaps)
+    x = XMID - total / 2
+    ym4 = ybase - 2.0      # Cs top plates come down to their trunks here
+    yavg = ybase - 3.2     # the avg bus, below them
+    legs = {}
+    for name, gap in zip(order, gaps):
         w, l, top, bot = CAP[name]
-        x0, y0, x1, y1 = x, ybase, x + w, ybase + l
-        add("capm", x0, y0, x1, y1)
-        add("m3", x0 - 0.3, y0 - 0.3, x1 + 0.3, y1 + 0.3, bot)
-        add("m4", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1, top)
-        n = int((w - 1.0) / 0.8) + 1
-        for i in range(n):
-            for j in range(n):
-                cut("capvia", x0 + w / 2 + (i - (n - 1) / 2) * 0.8, y0 + l / 2 + (j - (n - 1) / 2) * 0.8, top)
-        assert x0 + 0.5 < TX[bot] < x1 - 0.5, name
-        land(bot, y0 + 1.0)
-        # Bring the top plate down to the met4 bus
-        xc = (x0 + x1) / 2
-        add("m4", xc - 0.5, ym4 - 0.3, xc + 0.5, y0 + 0.5, top)
-        tops.setdefault(top, []).append(xc)
-        x = x1 + CGAP
-    for top, xs in tops.items():
+        xc = mim(name, x, ybase)
+        assert x + 0.5 < TX[bot] < x + w - 0.5, name
+        land(bot, ybase + 1.0)
+        legs.setdefault(top, []).append(xc)
+        x += w + gap
+    # Hang the balance unit above the Cs pair: its avg plate comes down the gap between them on
+    # met4, its vss plate on a met3 strap to the ring of the row below
+    wb, lb, _, _ = CAP["XCB"]
+    yb = ybase + CAP["XCSP"][1] + CGAP
+    mim("XCB", XMID - wb / 2, yb)
+    legs["avg"].append(XMID)
+    add("m3", XMID - 0.15, yring - 0.15, XMID + 0.15, yb, "vss")
+    add("m3", XMID - 0.2, yring - 0.2, XMID + 0.2, yring + 0.2, "vss")
+    add("m2", XMID - 0.3, yring - 0.15, XMID + 0.3, yring + 0.15, "vss")
+    cut("via2", XMID, yring, "vss")
+    cut("via1", XMID, yring, "vss")
+    # Bring each top plate down on met4: Cs to a via onto its own short trunk, Cc and the
+    # balance unit onto the avg bus, which the avg trunk (met4) joins
+    for top, xs in legs.items():
+        yb_top = yavg if top == "avg" else ym4
+        for xc in xs:
+            ytop = ybase + 0.5 if xc != XMID else yb + 0.5
+            half = 0.25 if xc == XMID else 0.5
+            add("m4", xc - half, yb_top - 0.3, xc + half, ytop, top)
         xt = TX[top]
-        add("m4", min(xs + [xt]) - 0.5, ym4 - 0.3, max(xs + [xt]) + 0.5, ym4 + 0.3, top)
-        cut("via3", xt, ym4, top)
-        via3_at.add((top, ym4))
-        land(top, ym4)
-    return ybase + max(CAP[c][1] for c in order) + 0.3
+        add("m4", min(xs + [xt]) - 0.5, yb_top - 0.3, max(xs + [xt]) + 0.5, yb_top + 0.3, top)
+        if top in M4TRUNK:
+            m4_only.add((top, yb_top))
+        else:
+            cut("via3", xt, yb_top, top)
+            via3_at.add((top, yb_top))
+        land(top, yb_top)
+    return yb + lb + 0.3
 
 
 def check_spice():
@@ -547,16 +616,18 @@ def main():
     y = 0.0
     for i, row in enumerate(ROWS):
         if i and row["ring"] != ROWS[i - 1]["ring"]:
-            y += TW + 0.7
+            # n-wells on different nets keep 1.27 um apart
+            y += TW + 0.7 + (1.3 if row["ring"][0] == ROWS[i - 1]["ring"][0] == "n" else 0)
         y = build_row(row, y)
         print(f"  row {row['name']}: y {row['yrb']:.2f} to {row['yrt'] + TW:.2f}")
     ytop = y + TW
     # Cover the p-channel rows with one n-well
-    prow = [r for r in ROWS if r["ring"][0] == "n"]
-    add("nwell", XA - TW - 0.3, prow[0]["yrb"] - 0.3, XB + TW + 0.3, prow[-1]["yrt"] + TW + 0.3)
+    for net in ("vdd", "vcmh"):
+        prow = [r for r in ROWS if r["ring"] == ("n", net)]
+        add("nwell", XA - TW - 0.3, prow[0]["yrb"] - 0.3, XB + TW + 0.3, prow[-1]["yrt"] + TW + 0.3)
     print("korq_ota: placing capacitors")
-    ycap = ytop + 3.0
-    caps(ycap)
+    ycap = ytop + 4.2
+    caps(ycap, ytop - TW / 2)
     print("korq_ota: drawing trunks")
     for net, ys in trunk_y.items():
         w = 1.0 if net in ("vdd", "vss") else 0.4
@@ -568,6 +639,8 @@ def main():
             # Lift the trunk to met4, away from the substrate and the met3 trunks, with a via3 at each landing
             add("m4", xt - w / 2, lo, xt + w / 2, hi, net)
             for y in ys:
+                if (net, y) in m4_only:
+                    continue
                 add("m3", xt - 0.2, y - 0.3, xt + 0.2, y + 0.6, net)
                 if (net, y) not in via3_at:
                     cut("via3", xt, y + 0.3, net)

@@ -36,42 +36,53 @@ MGN fn g vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=1.74
 
 * linear output average, top plates on avg; 524 fF a side keeps the switch
 * junctions, the follower's gate and the wiring to a few % of the capacitance
-* on avg, and dilutes the refresh switches' charge (a 100 mV common-mode
-* disturbance caught as they open leaves 0.3 mV on the schematic, 297 fF
-* left 1.5 mV; about 2 mV remains on the extracted layout)
+* on avg
 XCAP avg outp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCAN avg outn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* refresh capacitors, 54 fF a side: the average's DC error falls about 9% a
-* clock (Cs/(Cs + Cc)); 35 fF recovered too slowly from a disturbance caught
-* as the sharing switches open
-XCSP ap sp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCSN an sn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* refresh capacitors, 90 fF a side: the average's DC error falls about 15% a
+* clock (Cs/(Cs + Cc)) where the switches settle, and a larger Cs needs less
+* balance on avg (below)
+XCSP ap sp sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XCSN an sn sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 
-* refresh switches, mid-rail transmission gates with 1 um PMOS fingers (their
-* lower |Vt| conducts at 1 V, ss_cold): 2 um halves; the avg side has 1 um
-* halves, since their channel charge, which moves with avg, lands on avg
+* balance of the share opening: a disturbance caught as the share switches
+* open leaves avg a charge of about dV (Cgr Cod - Cor Cgd)/(Ctot (Cor + Cgr)),
+* with Cor and Cod avg's and ap/an's capacitance to the outputs (Cc, Cs) and
+* Cgr and Cgd theirs to fixed nets (ap/an: the switch junctions). This unit
+* sets Cgr/Cor near Cgd/Cod, so that avg and the leaving Cs plates move alike
+XCB avg vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+
+* refresh switches, mid-rail transmission gates, every PMOS in an n-well at
+* vcmh, near the voltages it switches: in a vdd well a 0.5 um gate hardly
+* conducts at 0.9 V, ss_cold (1 Mohm against 0.2 Mohm), and a 2 um output-side
+* gate let sp lag a fast output step by tens of mV there, which the opening
+* then left on avg. The output side keeps 2 um halves (PMOS as 1 um fingers).
+* The ap/an side is as small as 2 Ron Cs <= 15 ns allows at ss_cold (tg_ron's
+* rc_share_ns: 14.9 ns with 1 um avg-side halves, 26 ns with 0.5 um), each
+* half two 0.5 um fingers that share their ap strips with the 1 um charge
+* halves, since every fF of junction on ap/an must be balanced on avg
 * share phase (sh): Cs across outp and avg
 MSPN outp sh sp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-MSPP outp shb sp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-MAPN avg sh ap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-MAPP avg shb ap vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+MSPP outp shb sp vcmh sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.29 pd=5.16 ps=2.58
+MAPN avg sh ap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.21 as=0.42 pd=1.84 ps=3.68
+MAPP avg shb ap vcmh sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=2 ad=0.21 as=0.42 pd=1.84 ps=3.68
 * share phase, outn side, matched to the outp side
 MSNN outn sh sn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-MSNP outn shb sn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-MANN avg sh an vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-MANP avg shb an vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+MSNP outn shb sn vcmh sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.29 pd=5.16 ps=2.58
+MANN avg sh an vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.21 as=0.42 pd=1.84 ps=3.68
+MANP avg shb an vcmh sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=2 ad=0.21 as=0.42 pd=1.84 ps=3.68
 * charge phase (ch): Cs from vcm (output side) to vcmh (avg side); the vcm
 * pin takes the quiet copy vcmr in the filter
 MCPN vcm ch sp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-MCPP vcm chb sp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-MHPN vcmh ch ap vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-MHPP vcmh chb ap vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+MCPP vcm chb sp vcmh sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+MHPN vcmh ch ap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
+MHPP vcmh chb ap vcmh sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
 * charge phase, outn side, matched to the outp side
 MCNN vcm ch sn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-MCNP vcm chb sn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-MHNN vcmh ch an vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-MHNP vcmh chb an vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+MCNP vcm chb sn vcmh sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+MHNN vcmh ch an vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
+MHNP vcmh chb an vcmh sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * sense follower in an isolated p-well tied to x, 10 uA at 1 uA/um for headroom
 MF vdd avg x x sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -85,12 +96,13 @@ MRS xr vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps
 
 * comparison pair tail, 12 bias units, 120 uA
 MCT ct vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=12 ad=8.7 as=10.15 pd=3.48 ps=14.06
-* comparison pair in its own n-well, x side into a dummy diode; W sets the
-* common-mode loop gain: 20 um gives 64 deg with OTA2 holding and 26 ns 1%
-* settling integrating (tt); 30 um gave 59.6 deg, 15 um slow settling
-MC1 gx x ct ct sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* comparison pair in its own n-well, x side into a dummy diode, drawn as a
+* common centroid; W sets the common-mode loop gain: 24 um wins back the
+* crossover that the balance unit on avg takes; 36 um settled faster but left
+* 59 deg with OTA2 holding (tt, extracted)
+MC1 gx x ct ct sky130_fd_pr__pfet_01v8 w=24 l=0.3 nf=4 ad=5.22 as=3.48 pd=37.74 ps=25.16
 * comparison pair, x_ref side feeds the diode
-MC2 g xr ct ct sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+MC2 g xr ct ct sky130_fd_pr__pfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=3.48 pd=25.16 ps=25.16
 * diode setting g, 60 uA at balance, L 0.5 for a low-impedance gate node
 MD g g vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=5.16 ps=5.16
 

@@ -72,3 +72,22 @@ def test_block_in_the_netlist_is_not_included_twice(tmp_path, monkeypatch):
     assert f".include {tmp_path}/spice/korq_tg.spice" not in text
     assert "* korq_tg comes from signoff's netlist" in text
     assert f".include {tmp_path}/spice/korq_bias.spice" in text
+
+
+def test_changes_replace_a_line(tmp_path, monkeypatch):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "param.cir").write_text("param\n.param k = 1\nv1 a 0 {k}\nr1 a 0 1k\n"
+                                       ".control\nop\nlet va = v(a)\necho \"va_v = $&va\"\n.endc\n.end\n")
+    monkeypatch.setattr(deckrun, "ROOT", str(tmp_path))
+    figures = deckrun.run("param.cir", "param", str(tmp_path), env(tmp_path), {".param k = 1": ".param k = 0.25"})
+    assert figures["va_v"] == [pytest.approx(0.25)]
+
+
+def test_change_of_a_missing_line_fails(tmp_path, monkeypatch):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "param.cir").write_text("param\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    monkeypatch.setattr(deckrun, "ROOT", str(tmp_path))
+    with pytest.raises(RuntimeError):
+        deckrun.run("param.cir", "param", str(tmp_path), env(tmp_path), {".param k = 1": ".param k = 0"})

@@ -77,3 +77,26 @@ def test_worst_of_two_in_both_orders(t, order):
 def test_no_disturbance_to_judge_fails(t):
     with pytest.raises(ValueError):
         waves.worst_disturbance(t, clocked(t), clocked(t), [], 2 * PERIOD, 1e-3)
+
+
+def test_tail_drift_reads_a_known_slope(t):
+    # 0.1 mV a clock of drift ahead of the disturbance, on the clocked ripple
+    value = clocked(t) + 1e-4 * t / PERIOD
+    drift = waves.tail_drift(t, value, clocked(t), 6 * PERIOD, PERIOD)
+    assert drift == pytest.approx(1e-4, rel=0.01)
+
+
+def test_tail_drift_keeps_its_sign(t):
+    value = clocked(t) - 2e-4 * t / PERIOD
+    assert waves.tail_drift(t, value, clocked(t), 6 * PERIOD, PERIOD) == pytest.approx(-2e-4, rel=0.01)
+
+
+def test_tail_drift_ignores_a_settled_offset(t):
+    # a residue left well before the clock ahead is an offset, not a drift
+    value = disturbed(t, 1 * PERIOD, 5e-9, residue=0.5e-3)
+    assert abs(waves.tail_drift(t, value, clocked(t), 6 * PERIOD, PERIOD)) < 1e-6
+
+
+def test_tail_drift_outside_the_record_fails(t):
+    with pytest.raises(waves.WaveError):
+        waves.tail_drift(t, clocked(t), clocked(t), 0.5 * PERIOD, PERIOD)

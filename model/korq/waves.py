@@ -152,3 +152,22 @@ def worst_disturbance(time, value, reference, starts, window, tolerance):
     results = [disturbance_settle(time, value, reference, start, window, tolerance) for start in starts]
     worst = max(range(len(starts)), key=lambda index: results[index][0])
     return results[worst][0], starts[worst], min(peak for _, peak in results)
+
+
+def tail_drift(time, value, reference, start, period, before=5e-9):
+    """How far the disturbed-minus-reference difference moved over the clock
+    before start: its mean over the before seconds ahead of start less the
+    same mean one period earlier. A clocked difference repeats each period,
+    so this is the drift that a disturbance before start still leaves.
+    """
+    time = np.asarray(time, dtype=float)
+    difference = np.asarray(value, dtype=float) - np.asarray(reference, dtype=float)
+    if start - period - before < time[0] or start > time[-1]:
+        raise WaveError(f"the clock before {start:.4g} s lies outside the simulated time")
+    means = []
+    for end in (start - period, start):
+        ahead = (time >= end - before) & (time < end)
+        if ahead.sum() < 2:
+            raise WaveError("too few points ahead of the disturbance")
+        means.append(difference[ahead].mean())
+    return float(means[1] - means[0])

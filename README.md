@@ -45,7 +45,7 @@ in `signoff/pending`.
 
 | block | file | what it is |
 |---|---|---|
-| korq_ota | spice/korq_ota.spice, layout/korq_ota.py | PMOS-input folded cascode; common mode sensed by a linear MIM average (Cc) and one source follower, compared with a replica follower at vcmh, steering the folding sinks; the average's DC level is refreshed by Cs a side, charged between vcm and vcmh while the OTA integrates and shared with Cc while it holds |
+| korq_ota | spice/korq_ota.spice, layout/korq_ota.py | PMOS-input folded cascode; common mode sensed by a linear MIM average (Cc) and one source follower, compared with a replica follower at vcmh, steering the folding sinks; the average's DC level is refreshed by Cs a side, charged between vcm and vcmh while the OTA integrates and shared with Cc while it holds; a balance MIM on the average makes a disturbance caught as the share opens leave no charge |
 | korq_bias | spice/korq_bias.spice | wide-swing cascode bias from 10 uA; vcm (bottom plates), vcmr (the refresh's quiet copy), vcmh and vcmi references with MIM decoupling |
 | korq_clkgen | spice/korq_clkgen.spice | NAND non-overlap two-phase generator, delayed phases, complements and drivers; the OTAs' refresh clocks with matched complements |
 | korq_tg | spice/korq_tg.spice | bottom-plate transmission gate, sized per branch |
@@ -139,18 +139,27 @@ signoff/korq_ota.toml`); area has no limit.
 
 ## Use
 
-    make ringdown   # the main job: typical ring-down at the mid trim codes, its fitted
-                    # f0 and Q, the picked trim codes and the trimmed ring-down
-    make layout     # build/gds/korq_ota.gds from layout/korq_ota.py
-    make test       # unit tests (pytest), then `signoff run` on every configuration in signoff/
-    make crossings  # the corner crossings, outside CI (crossings/korq_crossings.toml)
-    make ctrl       # korq_ctrl's self-checking bench and reset test in Icarus
-    make ctrl-flow  # korq_ctrl through the sky130hd flow: slack, DRC markers, antennas
-    make plots      # the datasheet's curves from a sign-off run (RUN=build/signoff/korq)
-    make records    # the model's f0 and Q at every trim code (doc/model_codes.md)
+Run these from the project's root. Each target builds the Python
+environment (`make venv`) when it is missing; the tools they run are listed
+under "Tools the project needs".
+
+| command | what it does | what it needs first |
+|---|---|---|
+| `make ringdown` | the main job: typical ring-down at the mid trim codes, its fitted f0 and Q, the picked trim codes and the trimmed ring-down (about 5 minutes) | nothing: it draws and extracts korq_ota when build/extracted/korq_ota_merged.spice is missing or older than its sources |
+| `make layout` | build/gds/korq_ota.gds from layout/korq_ota.py | nothing (KLayout's Python module in $PYTHON_EXE) |
+| `make test` | unit tests (pytest), then `signoff run` on every configuration in signoff/ (close to an hour) | nothing: it draws and extracts korq_ota afresh |
+| `make crossings` | the corner crossings, outside CI (crossings/korq_crossings.toml), into doc/crossings_table.md (long) | nothing: it draws and extracts korq_ota when needed, as `make ringdown` does |
+| `make ctrl` | korq_ctrl's self-checking bench and reset test in Icarus | nothing |
+| `make ctrl-flow` | korq_ctrl through the sky130hd flow: slack, DRC markers, antennas (a few minutes) | FLOW_HOME and PDK_ROOT set |
+| `make plots` | the datasheet's curves into doc/ from a sign-off run | a whole sign-off run of signoff/korq.toml: run `make test` first, which writes build/signoff/korq, or give another run's folder as RUN=DIR |
+| `make records` | the model's f0 and Q at every trim code (doc/model_codes.md) | the same run as `make plots` |
 
 `make ringdown` prints f0_untrimmed_hz, q_untrimmed, q_code, f_code,
-f0_err_pct and q_err_pct; its runs stay in build/signoff/.
+f0_err_pct and q_err_pct; its runs stay in
+build/signoff/korq.sim.filter_trim/. `make layout` always draws korq_ota
+afresh, and `make extract` draws and extracts it afresh. `make plots` and
+`make records` stop and say what to run first when RUN lacks a file they
+read.
 
 ## Tools the project needs
 

@@ -278,18 +278,17 @@ signoff simulates that netlist (`extracted` in both configurations) and
 checks that it matches the schematic. ota_ac at tt then took about 2.5
 minutes with the machine loaded.
 
-### A common-mode disturbance at a phase end, on the extracted OTA (open)
+### A common-mode disturbance at a phase end, on the extracted OTA (closed in the fourth landing)
 Failure: ota_cm on the extracted netlist, tt run: the disturbance that lands
 on a refresh opening leaves about 2 mV (0.3 mV on the schematic), and the
 case at the start of phi2 for OTA2 settles in 42.8 ns. The row of 40 ns is
 missed; away from the phase ends every position settles in 25 to 35 ns.
-Cause, by reading the waveforms: while the 1 ns charge pulse is on, the
-current into Cs through the share switches (some 5 uA) puts tens of mV
-across them, so Cs is cut off holding a charge that is off by that lag, and
-the extracted wiring on avg and on Cs's plates adds to it.
-Kept open after the four attempts of the previous note; the next step is a
-share switch that opens in two steps (the avg side first, with a dummy
-half-size device for its charge).
+Cause as first written here, and wrong: the share switches' lag while the
+1 ns charge pulse is on. The two-step opening planned from it would not
+have removed the residue. The cause is charge partition at the opening and
+the charge that ap/an pick up while they are held, both set by their
+capacitance to fixed and to moving nets; see "The residue at a share
+opening and at a share start" under the fourth landing.
 
 ### First time step of the clocked ota_ac deck
 Failure: whole runs stopped ota_ac's clocked transient at its first time
@@ -418,3 +417,124 @@ check took 1709 s and the three faults 299 s. Tried and not adopted:
 Neither brings the run near 30 minutes. The benches and sample counts that
 the time comes from are the specification's (16 samples for the OTA rows, 6
 for the resonator rows, every corner for the 12 MHz row).
+
+## Fourth landing: common-mode settling on the redrawn OTA
+
+"tt run" below means `signoff sim signoff/korq.toml BENCH --corner tt
+--samples 0` on 2026-12-24 or 25 with the design as it stood at that step,
+on the extracted OTA unless said otherwise. ota_cm's residue is the
+disturbed copy's common mode less the undisturbed copy's, 60 ns after the
+pulse, against its mean over the 5 ns before it.
+
+### The residue at a share opening and at a share start
+Failure: on the OTA drawn in the third landing, ota_cm at tt left 2.15 mV
+(OTA1, disturbance at 0.000 of a clock, its share opening) and 2.34 mV
+(OTA2, 0.500) after 60 ns, 1.8 mV at 240 ns, so cm_settle read the whole
+250 ns window; at the other phase end (the share start) 0.67 and 0.84 mV.
+Cause, from the extracted netlist and the waveforms of avg, ap and sp
+against the undisturbed copy, two terms:
+1. At the opening, charge partition. With dVo the output common-mode error
+   at the opening, Cor and Cgr avg's capacitance to the outputs (2 Cc and
+   wiring) and to fixed nets, Cod and Cgd the leaving Cs plate's to the
+   outputs (Cs) and to fixed nets (switch junctions and wiring), avg keeps
+   dVo (Cgr Cod - Cor Cgd) / (Ctot (Cor + Cgr)), which the refresh removes
+   at Cs/(Cs + Cc) a clock. ap/an carried 27.4 fF of wiring to fixed nets
+   (ap 9.5, an 17.9 fF; an to vcmh alone 6.4 fF). The same deck with that
+   wiring taken out of the netlist left 0.68 and 0.86 mV; with 100 fF more
+   from avg to vss as well, 0.17 and 0.38 mV, and with 200 fF, -0.24 mV:
+   the balance Cgr/Cor = Cgd/Cod nulls it.
+2. At the share start, ap/an are held at vcmh by the charge switches while
+   the disturbance moves avg and the outputs; their coupling to those nets
+   (10 fF over both sides, an to outp 4.56 fF and ap to avg 2.11 fF the
+   largest) takes a charge of about that times dVo, which enters avg when
+   the share closes: 1.07 mV on Cs for +100 mV in the probe run. No balance
+   removes it; only short ap/an stubs do (0.08 mV with 0.3 fF left).
+
+Attempts, each an ota_cm run of the design at that step:
+1. Layout: the refresh switches moved from rows C, D and F to two rows
+   under the Cs units, which sit side by side at the cell's centre between
+   the two Cc units, mirrored about it; ap/an and sp/sn are stubs of their
+   own trunk slots, the clocks short gate tracks above the islands. On the
+   re-extracted OTA ap and an have 3.2 and 3.1 fF to fixed nets and 1.37 fF
+   each to avg.
+2. Balance: a 5.3 um MIM (XCB, about 60 fF) from avg to vss, and Cs from 54
+   to 90 fF, which halves the Cgr needed. Avg-side switches of 0.5 um:
+   all positions at tt within 23 ns, but the common-mode margin with OTA2
+   holding fell to 59.3 deg with the comparison pair at 36 um; 24 um gives
+   66 deg (tt) and 29.2 ns.
+3. ss_cold: with the PMOS of the 0.5 um avg-side gates in the vdd well, ap
+   stood 53 mV from avg through a whole share phase (probe run of the
+   ss_cold deck): the gate hardly conducts at 0.93 V with 1.7 V and -40 C,
+   and a positive disturbance inside the share phase left 1.4 mV. Fix: the
+   refresh PMOS in an n-well of their own at vcmh, which the switched nodes
+   stay within about 0.1 V of (about five times the conductance at 0.9 V,
+   ss_cold). With the output-side PMOS still in the vdd well, sp lagged a
+   fast output step by 90 mV at 0.5 ns (probe), and the OTA2 share opening
+   at ss_cold left 1.35 mV, whatever the balance unit or switch widths;
+   with the output-side PMOS in the vcmh well too, 0.38 mV.
+4. The share path's Ron Cs at ss_cold read 26 ns with 0.5 um avg-side gates
+   (tg_ron's rc_share_ns) against the plan's 15 ns; 1 um gates read
+   14.9 ns and are kept. Final tt runs at the four corners (both signs at
+   every position): 28.8 ns (tt), 32.8 ns (ss_cold), 35.8 ns (ss_hot),
+   31.6 ns (ff_hot), every residue within 0.6 mV at 60 ns; cm_pm at least
+   66.4 deg.
+
+The aim of 32 ns is not reached at ss_hot (35.8 ns). What remains there is
+the loop's own speed with OTA2 integrating (crossover 17 MHz at ss_hot),
+not a residue; a wider comparison pair speeds it (36 um: 29.3 ns at
+ss_hot) but costs the margin with OTA2 holding (59.3 deg at tt, under the
+row's 60 deg).
+
+### Runs outside signoff disagree at ss_cold
+Running a copy of signoff's ota_cm deck directly in ngspice, with only
+num_threads set, gave +0.36 mV where signoff's run gave -1.38 mV (ss_cold,
+OTA2, 0.250 of a clock, the design of attempt 2). signoff's .spiceinit sets
+ngbehavior=hsa, which changes how the devices are read. Every figure above
+comes from runs with signoff's settings; the schematic trials made without
+them were repeated before any size was kept.
+
+### ota_cm's first clock edges at ss_hot
+Failure: on the new OTA the ota_cm transient at ss_hot stopped with
+"timestep too small ... trouble with node rst" (and, on a variant, "clk")
+at a clock edge just after rst. The deck's options were Gear, reltol 1e-4
+and gmin 1e-13. With abstol 1e-11 A and vntol 10 uV it runs at every
+corner (chgtol 1e-15 or a 0.25 ns largest step also did, with more time
+points). 10 uV is 1% of the 1 mV that the row judges.
+
+### Both signs at every position (R20)
+The bench applied positive disturbances at 0, 1/4, 1/2 and 3/4 of a clock
+and negative ones in between, and a window could carry the tail of the
+disturbance before it. Tried: one copy per disturbance in one run (34 OTAs
+with their loads and biases): the run did not finish in signoff's 30
+minutes; eight runs of six copies, one position each: about three times
+the old transient's CPU. Kept: for each load case two disturbed copies, one
+taking a positive train and one a negative train of eight pulses 2 1/8
+clocks apart, so that the pulses fall T/8 apart and each 2-clock window
+ends before the next pulse; 23 clocks in all (37 before). What a residue
+still carries into the next window is measured ahead of it (the difference
+one clock apart, at the same clock phase), and the bench fails where that
+drift over the window exceeds a quarter of the tolerance.
+That check failed every mismatch sample of the first version (tt run with
+16 samples): there each copy has its own mismatch draw, and after the reset
+the copies' common modes stood up to 134 mV apart and converged at about
+11% a clock, so the reference copy drifted 13 mV a clock against the
+disturbed one at the first window. The old bench subtracted only the mean
+ahead of each window and so judged slopes of about 25 mV over a window in
+its samples. Fix: no reference copy; the deck runs a second time with the
+pulses off (qon = 0), and each copy is judged against itself from that run:
+with the header's fixed seed the draws are the same, and the two runs agree
+to 0.00 uV before the first pulse (tt sample 1). Largest drift ahead of a
+window, four corners and two samples: 0.060 mV a clock.
+
+### The OTA settling deck's start (R32)
+The review saw ota_settle and model_q's settling deck stop at their first
+time step at fast devices, 1.9 V, -40 C, high passives. The unchanged deck
+ran at that crossing here every way tried (schematic and extracted OTA), so
+the failure was not reproduced. The deck now starts as the clocked ota_ac
+deck does: no 1e6 H servos; each OTA's summing nodes held at vcmi and its
+outputs tied to vcmr through the filter's reset gates for 2 clocks, each
+OTA with its own bias; the -0.25 V starting output comes from a charge
+packet at 3 clocks. Settling moved by 0.2 to 0.3 ns (the tie gates'
+junctions) and the start is within 3 mV of -0.25 V at every corner (it
+drifted to -0.279 V at ff_hot with the servo). The crossing is in `make
+crossings`.
