@@ -473,8 +473,8 @@ Attempts, each an ota_cm run of the design at that step:
    at ss_cold left 1.35 mV, whatever the balance unit or switch widths;
    with the output-side PMOS in the vcmh well too, 0.38 mV.
 4. The share path's Ron Cs at ss_cold read 26 ns with 0.5 um avg-side gates
-   (tg_ron's rc_share_ns) against the plan's 15 ns; 1 um gates read
-   14.9 ns and are kept. Final tt runs at the four corners (both signs at
+   (tg_ron's rc_share_ns, ss_cold run) against the plan's 15 ns; 1 um gates
+   read 12.6 ns and are kept. Final tt runs at the four corners (both signs at
    every position): 28.8 ns (tt), 32.8 ns (ss_cold), 35.8 ns (ss_hot),
    31.6 ns (ff_hot), every residue within 0.6 mV at 60 ns; cm_pm at least
    66.4 deg.

@@ -1,12 +1,14 @@
 # Korq review table
 
 The status of each finding of the design reviews (R1 to R9 on the plan, S1
-and S2 on the first circuit, R10 to R18 on the first landing) in this
-landing, with the bench or test that covers it. The findings themselves are
-in doc/design_review.rst. Unless said otherwise, figures come from the
-.ci/run of commit 4dab6c5 on a clean clone with ../shared beside it
-(2026-12-24, both configurations whole, the OTA's rows on its extracted
-netlist), whose table is the README's and the datasheet's table of results. "tt run" means
+and S2 on the first circuit, R10 to R18 on the first landing, R19 onward on
+the third) in this landing, with the bench or test that covers it. The
+findings themselves are in doc/design_review.rst. Unless said otherwise,
+figures come from the .ci/run of commit d1d775c on a clean clone with
+../shared beside it (2026-12-25, both configurations whole, the OTA's rows
+on its extracted netlist), whose table is the README's and the datasheet's
+table of results. R20 to R32 that are not listed here are open and belong
+to later landings. "tt run" means
 `signoff sim signoff/korq.toml BENCH --corner tt --samples 0` on 2026-12-24.
 
 | Case | Covered by | Status |
@@ -16,8 +18,8 @@ netlist), whose table is the README's and the datasheet's table of results. "tt 
 | R3 input-pair tail headroom | ota_ac tail_vsd_v | 0.375 V at ss_cold |
 | R4 reset without switches across CI | filter_trim reset_sum_err_mv, release_cm_err_mv | summing nodes within 0.87 mV of vcmi; the output common mode one clock after release is 12.7 to 17.6 mV from vcm at tt, ss_hot and ff_hot but 72 mV at ss_cold (stretch row missed; see R11) |
 | R5 swings of V1 and V2 | filter_trim swing1_v, swing2_v | 0.241 and 0.319 V at worst (ss_cold), inside 0.35 V |
-| R6 margins in both phases | ota_ac dm_pm_deg, ota_cm cm_pm_deg, four load cases | dm_pm at least 85.5 deg; cm_pm at least 67.0 deg (ss_cold), 68.7 deg over the samples that ran |
-| R7 settling at ss_hot; clock gaps | ota_settle; clkgen | t_settle 42.9 ns at ss_hot (39.2 ns before the larger Cc), 35.0 ns over samples; gap 3.05 ns and window 59.4 ns at ss_hot |
+| R6 margins in both phases | ota_ac dm_pm_deg, ota_cm cm_pm_deg, four load cases | dm_pm at least 85.6 deg; cm_pm at least 66.4 deg (ff_hot), 65.4 deg over 16 samples (67.0 and 68.7 deg on the OTA drawn before; the wider comparison pair costs the margin with OTA2 holding) |
+| R7 settling at ss_hot; clock gaps | ota_settle; clkgen | t_settle 43.1 ns at ss_hot, 34.9 ns over samples; gap 3.05 ns and window 59.4 ns at ss_hot |
 | R8 fit and trim pick | tests/test_fit.py, tests/test_trim.py | pass (pytest) |
 | R9 CI time | .ci/run prints its total time | open: the .ci/run of commit 4dab6c5 took the time given in the README, over the 30-minute aim; the co-simulated korq_ctrl makes one ring-down about 140 s of CPU at tt, and model_q adds a ring-down and block runs at every corner and sample (design notes, CI time) |
 | S1 joined followers are a maximum detector | ota_ac vocm_v at zero and full swing | 0.928 and 0.930 V at tt |
@@ -25,9 +27,14 @@ netlist), whose table is the README's and the datasheet's table of results. "tt 
 | R10 no DC state of the average | startup at every corner; ota_ac vocm_v with the refresh clocked | fixed by the clocked refresh; power-up 2.8 to 4.8 us (ff_hot worst, limit 5 us) |
 | R11 reset state against the refresh's steady state | filter_trim cm1_op_v, cm2_op_v, cm1_release_v, cm2_release_v | open: rst ties the shorted outputs to vcmr, which holds them near vcm at tt (release error 15.6 mV), but at ss_cold the tie's gate conducts poorly and the release error is 72 mV (100 mV before korq_ctrl drove rst), decaying at the refresh's 9% a clock. The ring-down's f0 and Q rows are met at every corner |
 | R12 small-signal aid | ota_ac and ota_cm use the DC-law aid only; ota_ac prints cm_sense_err_mv from the clocked transient; the planted refresh-reference slip | aid clamped to the rails (design notes); cm_sense_err -2 to -26 mV, under the stretch row's 10 mV in half the samples: part of it is the reset state's remainder; the planted slip moves vocm_v to 1.16 V at ff_hot (tt run of ota_ac on a patched copy); a second planted slip (the vbnc diode 0.15 um long) drops the OTA gain that the model takes, and the gain row of ota_ac catches it (faults check, 3 of 3 caught) |
-| R13 refresh opening on a settled common mode | ota_cm, disturbance swept across one clock, worst judged; clkgen refresh_skew_ns, refresh_lead_ns | refresh clocks open 0.87 to 1.17 ns before the bottom plates, complements within 0.08 ns. Open: a disturbance at a phase end leaves about 2 mV on the extracted OTA, so cm_settle reads the whole 250 ns window at tt, ss_hot and ff_hot (pending, four attempts in the design notes) |
+| R13 refresh opening on a settled common mode | ota_cm, both signs at every eighth of a clock, worst judged; clkgen refresh_skew_ns, refresh_lead_ns | refresh clocks open 0.87 to 1.17 ns before the bottom plates, complements within 0.08 ns. Closed with R19: cm_settle 25.5 to 35.8 ns over the corners (ss_hot worst), 24.7 to 30.4 ns over 16 samples |
 | R14 extracted names | signoff/korq_ota.toml lvs and pex; benches probe avg, x, xr, tail | DRC clean (KLayout and Magic), LVS match, avg, x, xr and tail keep their names; the extracted OTA meets row 1 at every corner (63.8 dB at ss_hot) |
 | R15 vcmh | bias delta_v; stretch row r15_delta | 0.062 (ss_cold) to 0.140 V (ff_hot) |
 | R16 bottom-plate kicks | filter_trim kick_mv, cm_sample_err_mv; stretch row r16_cm_sample | measured, not reduced, and not yet split into junction and edge shares: peak kick 115 to 180 mV; the common-mode error at the sampling instants is 4.3 to 46 mV, the worst at ss_cold (69 mV before korq_ctrl drove rst), where the reset remainder of R11 adds to it |
 | R17 trim margin | filter_trim f0_untrimmed_hz, f0_err_pct, q_err_pct | the fixed integrating arrays lost one unit: untrimmed f0 496.9 kHz at tt (was 490.7); after trim f0 within -0.13 to +0.60% and Q within -1.46 to +1.12% over the corners and samples (limits 1% and 3%) |
 | R18 ratios of unequal units | make crossings (doc/crossings_table.md, commit 333050c, the OTA as a schematic) | units unchanged; the untrimmed Q reads 4.82 (fast devices, high passives) to 5.36 (slow devices, low passives), inside 4.4 to 5.6, and f0 and Q after trim are met at all four crossings (within -0.06 to +0.59% and -1.23 to +1.25%). The same crossings miss cm_settle at slow devices with low passives (46.4 ns), and their ota_ac run at fast devices, 1.7 V, 125 C stopped on a first time step, since mended by nodesets (a rerun of that deck alone read vocm_v 0.875 V). The model takes every capacitor as the same run draws it (ngspice's `show c`, perimeter included) and the trim pick uses the model's steps: model_q's Q within -0.03 to +0.27% of the ring-down over the corners and +0.02 to +0.15% over six samples |
+| R19 residue at a share opening | ota_cm at every corner and sample on the re-extracted OTA; tg_ron rc_share_ns, rc_charge_ns | met: every position and sign within 1% in 35.8 ns at worst (ss_hot; 28.8 ns at tt), 30.4 ns over 16 samples, against 250 ns before; the aim of 32 ns is missed at ss_hot (design notes). ap/an to fixed nets 3.2 and 3.1 fF (27.4 fF before). Refresh paths 12.6 ns at ss_cold against the plan's 15 ns (tt runs of tg_ron after the .ci/run) |
+| R20 both signs at every position | ota_cm; tests/test_disturbance.py, tests/test_deckrun.py | both signs at eight positions, each judged against the same copy run undisturbed; the bench fails where a drift ahead of a window could enter it (largest 0.06 mV a clock) |
+| R21 comparison pair and refresh nets unmatched | the layout; ota_ac vocm over 16 samples | common centroid with dummies; vocm over 16 samples 0.890 to 0.938 V, sigma 10.9 mV, against 0.906 to 0.960 V, sigma 14.7 mV on the OTA drawn before (tt runs with 16 samples before and after the redraw) |
+| R29 the main job from a fresh clone | fresh clones with an empty HOME | `make ringdown` draws and extracts the OTA and ends in 269 s (a fresh clone of the previous commit with this landing's Makefile); layout, ctrl and ctrl-flow pass; plots and records stop with what to run first |
+| R32 OTA decks at fast devices, 1.9 V, -40 C | ota_settle at the four corners; make crossings | not reproduced here; ota_settle starts as the filter resets and meets row 2 at every corner and sample; the crossing is in crossings/korq_crossings.toml (not yet run on the redrawn OTA) |
