@@ -1,4 +1,4 @@
-korq_tg worst on-resistance over 0.5 to 1.4 V, four design sizes
+korq_tg worst on-resistance over 0.5 to 1.4 V, four design sizes, and korq_ota's refresh gates over their own ranges
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 venb enb 0 0
@@ -19,20 +19,38 @@ xcq a bcq en enb vdd 0 korq_tg wn=47 wp=47
 * second integrator input Cb 0.65 pF
 xcb a bcb en enb vdd 0 korq_tg wn=99 wp=99
 
-* korq_ota's refresh gates, each PMOS in its well at vcmh, which stays within
-* about 0.1 V of every node it switches (its well is the swept node here):
-* the share path, a 2 um output-side gate and a 1 um avg-side gate in
-* series, and the charge path, a 2 um vcm-side and a 1 um vcmh-side gate
-vsh bsh a 0.001
-xsho1 a vdd sh1 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsho2 a 0 sh1 a sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.29 pd=5.16 ps=2.58
-xsha1 sh1 vdd bsh 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.21 as=0.42 pd=1.84 ps=3.68
-xsha2 sh1 0 bsh a sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=2 ad=0.21 as=0.42 pd=1.84 ps=3.68
-vch bch a 0.001
-xcho1 a vdd ch1 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcho2 a 0 ch1 a sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xchh1 ch1 vdd bch 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xchh2 ch1 0 bch a sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* bias and references at the corner, fed as in the filter; at ss_hot and
+* ff_hot every sweep point falls back to gmin stepping, which korq_bias's
+* operating point needs there
+ib vdd ibias 10u
+rib vdd ibias 10meg
+cib ibias 0 100f
+xb ibias vbp vbpc vbnc vbn vcm vcmr vcmh vcmi vdd 0 korq_bias
+
+* korq_ota's refresh gates, each alone with 1 mV across it, every PMOS in its
+* n-well at vcmh as drawn; each gate's node is its reference plus a swept
+* offset (the loop of probe and gate closes on itself, so only the junctions
+* draw on the bias nodes)
+* share phase, output-side gate (outp to sp) about vcm
+vso no vcm 0
+vpo po no 0.001
+xsn no vdd po 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp no 0 po vcmh sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.29 pd=5.16 ps=2.58
+* share phase, avg-side gate (avg to ap) about vcmh
+vsa na vcmh 0
+vpa pa na 0.001
+xan na vdd pa 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.21 as=0.42 pd=1.84 ps=3.68
+xap na 0 pa vcmh sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=2 ad=0.21 as=0.42 pd=1.84 ps=3.68
+* charge phase, vcm-side gate (vcm pin, on vcmr in the filter, to sp)
+vsc nc vcmr 0
+vpc pc nc 0.001
+xcn nc vdd pc 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcp nc 0 pc vcmh sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+* charge phase, vcmh-side gate (vcmh to ap)
+vsh nh vcmh 0
+vph ph nh 0.001
+xhn nh vdd ph 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xhp nh 0 ph vcmh sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 .control
 dc va 0.5 1.4 0.005
@@ -55,15 +73,26 @@ echo "rc_max_ca_ns = $&rc_max_ca_ns"
 echo "rc_max_cq_ns = $&rc_max_cq_ns"
 echo "rc_max_cb_ns = $&rc_max_cb_ns"
 
-* refresh paths against Cs (6.5 um MIM, 0.09 pF) over 0.8 to 1.1 V, the
-* outputs' common mode and vcmh with a 0.1 V disturbance
-let rsh = 0.001/abs(i(vsh))
-let rch = 0.001/abs(i(vch))
-meas dc ron_share_ohm max rsh from=0.8 to=1.1
-meas dc ron_charge_ohm max rch from=0.8 to=1.1
-let rc_share_ns = ron_share_ohm * 0.09 / 1000
-let rc_charge_ns = ron_charge_ohm * 0.09 / 1000
+* refresh gates against Cs (6.5 um MIM, 0.09 pF), each over its own range:
+* output side vcm +- 0.4 V (0.3 V swing, 0.1 V disturbance), the others
+* their reference +- 0.1 V
+dc vso -0.4 0.4 0.004
+let rpo = 0.001/abs(i(vpo))
+meas dc ron_share_out_ohm max rpo
+set pshare = $curplot
+dc vsa -0.1 0.1 0.002
+let rpa = 0.001/abs(i(vpa))
+meas dc ron_share_avg_ohm max rpa
+let rc_share_ns = ({$pshare}.ron_share_out_ohm + ron_share_avg_ohm) * 0.09 / 1000
 echo "rc_share_ns = $&rc_share_ns"
+dc vsc -0.1 0.1 0.002
+let rpc = 0.001/abs(i(vpc))
+meas dc ron_charge_vcm_ohm max rpc
+set pcharge = $curplot
+dc vsh -0.1 0.1 0.002
+let rph = 0.001/abs(i(vph))
+meas dc ron_charge_vcmh_ohm max rph
+let rc_charge_ns = ({$pcharge}.ron_charge_vcm_ohm + ron_charge_vcmh_ohm) * 0.09 / 1000
 echo "rc_charge_ns = $&rc_charge_ns"
 .endc
 .end
