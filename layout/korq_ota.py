@@ -293,11 +293,16 @@ mt = island("MT", "p", dummies(interleave("T" * 30, {"T": "MT"}, "vdd", {"T": "t
 
 # Give each net's met3 trunk a slot, 1.5 um apart. The refresh nets live only in the top rows,
 # so they share slots with nets whose trunks end below them; slots 15 and 16 stay empty on
-# both sides of the avg trunk, which runs on met4 between them
-SLOTS = ("inp inn vbpc fp tail fn cp vss outp vbnc cn vbn vbp - - - - g ct gx x vcmh vdd outn xr").split()
+# both sides of the avg trunk, which runs on met4 between them. outp and outn, and cp and cn,
+# sit in slots mirrored about XMID, with no supply trunk beside the outputs
+SLOTS = ("inp inn vbpc fp tail fn cp - outp vbnc - vbn vbp - - - - g ct gx x vcmh - outn xr cn").split()
 TOP_SLOTS = {"vcm": 9, "sh": 11, "sp": 12, "ch": 13, "ap": 14, "an": 17, "shb": 18, "sn": 19, "chb": 20}
+# the supply trunks at the cell's edges, mirrored about XMID; vss shares its slot with inn,
+# whose trunk ends below it
+EDGE_SLOTS = {"vss": 1, "vdd": 30}
 TX = {net: 1.25 + 1.5 * i for i, net in enumerate(SLOTS) if net != "-"}
 TX.update({net: 1.25 + 1.5 * i for net, i in TOP_SLOTS.items()})
+TX.update({net: 1.25 + 1.5 * i for net, i in EDGE_SLOTS.items()})
 TX["avg"] = 24.5
 M4TRUNK = {"avg"}    # trunks drawn on met4: avg, for a low wiring capacitance
 XA, XB = 0.0, 48.5     # inner edges of the row rings
@@ -309,12 +314,13 @@ ROWS = [
     {"name": "A", "ring": ("p", "vss"), "islands": [(mba, 6.75)], "tracks": ["fp", "fn", "vss"]},
     {"name": "B", "ring": ("p", "vss"), "islands": [(mbb, 0.6), (mfs, 36.4), (md, 41.5)],
      "tracks": "g gx vss x xr fp fn".split()},
+    # rows C and G: each output track between the other output's and its own half's
     {"name": "C", "ring": ("p", "vss"), "islands": [(m, 5.1 + 3.98 * i) for i, m in enumerate(mk)],
-     "tracks": "outp outn fp fn vss".split()},
+     "tracks": "vss fp outp outn fn".split()},
     {"name": "D", "ring": ("p", "vss"), "islands": [(mg, 18.0)], "tracks": "fp fn vss".split()},
     {"name": "F", "ring": ("n", "vdd"), "islands": [(mct, 29.0)], "tracks": "ct vdd".split()},
     {"name": "G", "ring": ("n", "vdd"), "islands": [(m, 4.3 + 3.98 * i) for i, m in enumerate(mcc)],
-     "tracks": "cp cn outp outn vdd".split()},
+     "tracks": "vdd cp outp outn cn".split()},
     {"name": "H", "ring": ("n", "vdd"), "islands": [(ms, 1.3)], "tracks": ["cp", "cn", "vdd"]},
     {"name": "I", "ring": ("n", "vdd"), "islands": [(mt, 1.3)], "tracks": ["vdd", "tail"]},
     # the refresh switches under Cs, gates on top and the source/drain tracks below the short
@@ -543,6 +549,25 @@ def caps(ybase, yring):
     return yb + lb + 0.3
 
 
+# Shield beside outp, one slot out: (net, first row, last row) of each piece
+OUT_SHIELD = [("vss", "C", "D"), ("vdd", "F", "F"), ("vcmh", "H", "J"), ("vss", "K", "K")]
+
+
+def out_shield():
+    # Equal wiring on outp and outn so that a differential swing couples no common mode:
+    # outn's outer side is open to the substrate and wells, outp's faces the tail and cp
+    # trunks. The pieces are sized so that both see the same to vdd, to vss and in all
+    rows = {r["name"]: r for r in ROWS}
+    x = TX["outp"] - 1.5
+    for net, first, last in OUT_SHIELD:
+        y0 = max(rows[first]["yrb"] + TW, min(trunk_y["outp"]) - 0.2)
+        y1 = rows[last]["yrt"]
+        add("m3", x - 0.2, y0, x + 0.2, y1, net)
+        for y in trunk_y[net]:
+            if y0 + 0.2 < y < y1 - 0.2:
+                cut("via2", x, y, net)
+
+
 def check_spice():
     # Compare the table and every finger's terminals with the schematic
     text = open(SPICE).read().replace("\n+", " ")
@@ -646,6 +671,7 @@ def main():
                     cut("via3", xt, y + 0.3, net)
         else:
             add("m3", xt - w / 2, lo, xt + w / 2, hi, net)
+    out_shield()
     for net in PORTS + INNER:
         assert net in trunk_y, net
     problems = check_spice() + check_shorts()
