@@ -23,16 +23,18 @@ MKP outp vbnc fp vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=15 ad=9.28 as=9.28 pd
 * NMOS cascodes, matched to MKP
 MKN outn vbnc fn vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=15 ad=9.28 as=9.28 pd=8.64 ps=8.64
 
-* fixed sink share, 18 bias units, 180 uA, long for output resistance
-MBP fp vbn vss vss sky130_fd_pr__nfet_01v8 w=108 l=1.5 nf=18 ad=15.66 as=17.4 pd=5.22 ps=17.8
+* fixed sink share, 16 bias units, 160 uA, long for output resistance
+MBP fp vbn vss vss sky130_fd_pr__nfet_01v8 w=96 l=1.5 nf=16 ad=13.92 as=15.66 pd=4.64 ps=17.22
 * fixed sink share, matched to MBP
-MBN fn vbn vss vss sky130_fd_pr__nfet_01v8 w=108 l=1.5 nf=18 ad=15.66 as=17.4 pd=5.22 ps=17.8
-* common-mode sink share, twice the diode MD, 120 uA at balance: a large
-* share gives the common-mode loop its gain (crossover 14-16 MHz at 60 uA was
-* too slow for 1% in 40 ns); L 0.5 keeps its gate pole far out
-MGP fp g vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=1.74 ps=10.32
+MBN fn vbn vss vss sky130_fd_pr__nfet_01v8 w=96 l=1.5 nf=16 ad=13.92 as=15.66 pd=4.64 ps=17.22
+* common-mode sink share, the diode MD's size, 140 uA at balance: with the
+* comparison pair near weak inversion the loop's transconductance is about
+* this current over n Ut, so the share sets the loop's speed (120 uA was
+* too slow at ss_hot with the outputs held 0.3 V a side); L 0.5 keeps its
+* gate pole far out
+MGP fp g vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=7 ad=4.64 as=4.64 pd=6.32 ps=6.32
 * common-mode sink share, matched to MGP
-MGN fn g vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=1.74 ps=10.32
+MGN fn g vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=7 ad=4.64 as=4.64 pd=6.32 ps=6.32
 
 * linear output average, top plates on avg; 524 fF a side keeps the switch
 * junctions, the follower's gate and the wiring to a few % of the capacitance
@@ -94,19 +96,23 @@ MR vdd vcmh xr xr sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=2
 * replica follower sink, matched to MFS
 MRS xr vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* comparison pair tail, 12 bias units, 120 uA
-MCT ct vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=12 ad=8.7 as=10.15 pd=3.48 ps=14.06
+* comparison pair tail, 28 bias units, 280 uA: each side carries the common-mode
+* share's current, so the diode can be as large as the share (below)
+MCT ct vbp vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=1 nf=28 ad=20.3 as=21.75 pd=8.12 ps=18.7
 * comparison pair in its own n-well, x side into a dummy diode, drawn as a
-* common centroid; W sets the common-mode loop gain: 24 um wins back the
-* crossover that the balance unit on avg takes; 36 um settled faster but left
-* 59 deg with OTA2 holding (tt, extracted)
-MC1 gx x ct ct sky130_fd_pr__pfet_01v8 w=24 l=0.3 nf=4 ad=5.22 as=3.48 pd=37.74 ps=25.16
+* common centroid; 80 um keeps it near weak inversion at 140 uA, where its
+* gm per unit current is highest (36 um at 60 uA, with the diode half the
+* share, settled faster than 24 um but left 59 deg with OTA2 holding)
+MC1 gx x ct ct sky130_fd_pr__pfet_01v8 w=80 l=0.3 nf=8 ad=14.5 as=11.6 pd=102.9 ps=82.32
 * comparison pair, x_ref side feeds the diode
-MC2 g xr ct ct sky130_fd_pr__pfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=3.48 pd=25.16 ps=25.16
-* diode setting g, 60 uA at balance, L 0.5 for a low-impedance gate node
-MD g g vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=5.16 ps=5.16
+MC2 g xr ct ct sky130_fd_pr__pfet_01v8 w=80 l=0.3 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32
+* diode setting g, 140 uA at balance, the share's own size: the pole at g
+* is gm(MD) over the gates of MD, MGP and MGN, about 1.7 times higher than
+* with a diode of half the share's size at a third of the current, which buys
+* the margin with OTA2 holding; L 0.5 for a low-impedance gate node
+MD g g vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=7 ad=4.64 as=4.64 pd=6.32 ps=6.32
 
 * dummy diode, matches the drain voltages of the comparison pair
-MDX gx gx vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=5.16 ps=5.16
+MDX gx gx vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=7 ad=4.64 as=4.64 pd=6.32 ps=6.32
 
 .ends korq_ota
