@@ -16,17 +16,17 @@ DEV = {
     "MSP": ("p", 75, 1, 15), "MSN": ("p", 75, 1, 15),
     "MCP": ("p", 75, 0.5, 15), "MCN": ("p", 75, 0.5, 15),
     "MKP": ("n", 60, 0.5, 15), "MKN": ("n", 60, 0.5, 15),
-    "MBP": ("n", 108, 1.5, 18), "MBN": ("n", 108, 1.5, 18),
-    "MGP": ("n", 24, 0.5, 6), "MGN": ("n", 24, 0.5, 6),
+    "MBP": ("n", 96, 1.5, 16), "MBN": ("n", 96, 1.5, 16),
+    "MGP": ("n", 28, 0.5, 7), "MGN": ("n", 28, 0.5, 7),
     "MSPN": ("n", 2, 0.15, 1), "MAPN": ("n", 1, 0.15, 2), "MSNN": ("n", 2, 0.15, 1), "MANN": ("n", 1, 0.15, 2),
     "MCPN": ("n", 2, 0.15, 1), "MHPN": ("n", 1, 0.15, 2), "MCNN": ("n", 2, 0.15, 1), "MHNN": ("n", 1, 0.15, 2),
     "MSPP": ("p", 2, 0.15, 2), "MAPP": ("p", 1, 0.15, 2), "MSNP": ("p", 2, 0.15, 2), "MANP": ("p", 1, 0.15, 2),
     "MCPP": ("p", 2, 0.15, 2), "MHPP": ("p", 1, 0.15, 2), "MCNP": ("p", 2, 0.15, 2), "MHNP": ("p", 1, 0.15, 2),
     "MF": ("n", 10, 0.5, 1), "MR": ("n", 10, 0.5, 1),
     "MFS": ("n", 6, 1.5, 1), "MRS": ("n", 6, 1.5, 1),
-    "MCT": ("p", 60, 1, 12),
-    "MC1": ("p", 24, 0.3, 4), "MC2": ("p", 24, 0.3, 4),
-    "MD": ("n", 12, 0.5, 3), "MDX": ("n", 12, 0.5, 3),
+    "MCT": ("p", 140, 1, 28),
+    "MC1": ("p", 80, 0.3, 8), "MC2": ("p", 80, 0.3, 8),
+    "MD": ("n", 28, 0.5, 7), "MDX": ("n", 28, 0.5, 7),
 }
 # Set the MIM units here: name: (w, l, top plate net, bottom plate net)
 BAL = 5.3
@@ -221,25 +221,28 @@ S = {"A": "MP1", "B": "MP2"}
 mp = island("MP", "p", dummies(interleave("AABBBBAABBAAAABB", S, "tail", {"A": "fn", "B": "fp"},
                                           {"A": ("inp", "t"), "B": ("inn", "b")}), "tail"), "tail")
 # Draw the comparison pair as a common centroid, its dummies tied to the x side's drain
-mc = island("MC", "p", dummies(interleave("ABBAABBA", {"A": "MC1", "B": "MC2"}, "ct", {"A": "gx", "B": "g"},
+mc = island("MC", "p", dummies(interleave("ABBAABBAABBAABBA", {"A": "MC1", "B": "MC2"}, "ct", {"A": "gx", "B": "g"},
                                           {"A": ("x", "t"), "B": ("xr", "b")}), "gx"), "ct")
 mf = island("MF", "n", ["x", finger("MF", "avg", "t"), "vdd"], "x")
 mr = island("MR", "n", ["vdd", finger("MR", "vcmh", "b"), "xr"], "xr")
 VBN = {"A": ("vbn", "t"), "B": ("vbn", "t")}
-mba = island("MBa", "n", interleave("ABBAABBAABBAABBAAB", {"A": "MBP", "B": "MBN"}, "vss",
+mba = island("MBa", "n", interleave("ABBAABBAABBAABBA", {"A": "MBP", "B": "MBN"}, "vss",
                                     {"A": "fp", "B": "fn"}, VBN), "vss")
-mbb = island("MBb", "n", interleave("BAABBAABBAABBAABBA", {"A": "MBP", "B": "MBN"}, "vss",
+mbb = island("MBb", "n", interleave("BAABBAABBAABBAAB", {"A": "MBP", "B": "MBN"}, "vss",
                                     {"A": "fp", "B": "fn"}, VBN), "vss")
 mfs = island("MFS", "n", ["x", finger("MFS", "vbn"), "vss", finger("MRS", "vbn"), "xr"], "vss")
-md = island("MD", "n", ["g", finger("MD", "g"), "vss", finger("MD", "g"), "g", finger("MD", "g"), "vss",
-                        finger("MDX", "gx"), "gx", finger("MDX", "gx"), "vss", finger("MDX", "gx"), "gx"], "vss")
+# Place the diode and the dummy diode side by side, sharing the middle vss strip
+md_toks = []
+for i, node in enumerate(["g", "vss"] * 4 + ["gx", "vss"] * 3):
+    md_toks += [node, finger("MD", "g") if i < 7 else finger("MDX", "gx")]
+md = island("MD", "n", md_toks + ["gx"], "vss")
 mk = []
 for i, letter in enumerate("ABBAABBAAB"):
     dev, s, d = ("MKP", "fp", "outp") if letter == "A" else ("MKN", "fn", "outn")
     mk.append(island(f"MK{i}", "n", [s, finger(dev, "vbnc"), d, finger(dev, "vbnc"), s, finger(dev, "vbnc"), d], "vss"))
-mg = island("MG", "n", interleave("ABBAABBAABBA", {"A": "MGP", "B": "MGN"}, "vss", {"A": "fp", "B": "fn"},
+mg = island("MG", "n", interleave("ABBAABBAABBAAB", {"A": "MGP", "B": "MGN"}, "vss", {"A": "fp", "B": "fn"},
                                   {"A": ("g", "t"), "B": ("g", "t")}), "vss")
-mct = island("MCT", "p", interleave("T" * 12, {"T": "MCT"}, "vdd", {"T": "ct"}, {"T": ("vbp", "t")}), "vdd")
+mct = island("MCT", "p", interleave("T" * 28, {"T": "MCT"}, "vdd", {"T": "ct"}, {"T": ("vbp", "t")}), "vdd")
 mcc = []
 for i, letter in enumerate("ABBAABBAAB"):
     dev, s, d = ("MCP", "cp", "outp") if letter == "A" else ("MCN", "cn", "outn")
@@ -311,14 +314,13 @@ XA, XB = 0.0, 48.5     # inner edges of the row rings
 ROWS = [
     {"name": "E", "ring": ("p", "vss"), "iso": True,
      "tracks": "tail fn fp ct gx g vdd x xr vss".split()},
-    {"name": "A", "ring": ("p", "vss"), "islands": [(mba, 6.75)], "tracks": ["fp", "fn", "vss"]},
-    {"name": "B", "ring": ("p", "vss"), "islands": [(mbb, 0.6), (mfs, 36.4), (md, 41.5)],
-     "tracks": "g gx vss x xr fp fn".split()},
+    {"name": "A", "ring": ("p", "vss"), "islands": [(mba, 0.6), (mfs, 36.4)], "tracks": "fp fn vss x xr".split()},
+    {"name": "B", "ring": ("p", "vss"), "islands": [(mbb, 0.6), (md, 33.0)], "tracks": "g gx vss fp fn".split()},
     # rows C and G: each output track between the other output's and its own half's
     {"name": "C", "ring": ("p", "vss"), "islands": [(m, 5.1 + 3.98 * i) for i, m in enumerate(mk)],
      "tracks": "vss fp outp outn fn".split()},
     {"name": "D", "ring": ("p", "vss"), "islands": [(mg, 18.0)], "tracks": "fp fn vss".split()},
-    {"name": "F", "ring": ("n", "vdd"), "islands": [(mct, 29.0)], "tracks": "ct vdd".split()},
+    {"name": "F", "ring": ("n", "vdd"), "islands": [(mct, 4.2)], "tracks": "ct vdd".split()},
     {"name": "G", "ring": ("n", "vdd"), "islands": [(m, 4.3 + 3.98 * i) for i, m in enumerate(mcc)],
      "tracks": "vdd cp outp outn cn".split()},
     {"name": "H", "ring": ("n", "vdd"), "islands": [(ms, 1.3)], "tracks": ["cp", "cn", "vdd"]},
