@@ -107,6 +107,27 @@ crossings: venv $(OTA_EXTRACTED)
 	  echo; cat build/crossings/spec/table.md; } > doc/crossings_table.md; \
 	echo "wrote doc/crossings_table.md"; exit $$status
 
+# records outside CI on the drawn and extracted korq_ota: ota_cm at ss_hot
+# with 16 mismatch samples, and ota_cm's disturbances in the filter's loads
+# switched by the clock generator's phases at the four corners; each record is
+# written even when a row misses, because the misses are what it records
+CM_MISMATCH = signoff sim signoff/korq.toml ota_cm --corner ss_hot --samples 16 --out build/records/cm_mismatch
+CM_CLOCKED = signoff sim records/korq_records.toml ota_cm_clocked --samples 0 --out build/records/cm_clocked
+
+.PHONY: cm-mismatch cm-clocked
+cm-mismatch: venv $(OTA_EXTRACTED)
+	$(CM_MISMATCH); status=$$?; \
+	$(PYTHON) scripts/record_runs.py build/records/cm_mismatch ota_cm doc/ota_cm_mismatch_ss_hot.md \
+	  "$(CM_MISMATCH)" cm_settle_ns:max cm_peak_mv:min cm_overshoot_pct:max cm_pm_deg:min || exit 2; \
+	exit $$status
+
+cm-clocked: venv $(OTA_EXTRACTED)
+	$(CM_CLOCKED); status=$$?; \
+	$(PYTHON) scripts/record_runs.py build/records/cm_clocked ota_cm_clocked doc/ota_cm_clocked.md \
+	  "$(CM_CLOCKED)" cm_clocked_settle_ns:max cm_clocked_event_settle_ns:max cm_clocked_late_error_mv:max \
+	  cm_clocked_peak_mv:min cm_clocked_overshoot_hold_pct:max cm_clocked_overshoot_int_pct:max || exit 2; \
+	exit $$status
+
 # korq_ota layout: build/gds/korq_ota.gds from layout/korq_ota.py (KLayout's Python)
 PYTHON_EXE ?= /opt/eda/bin/python
 

@@ -12,21 +12,51 @@ import numpy as np  # noqa: E402
 import deckrun  # noqa: E402
 from korq import waves  # noqa: E402
 
-CASES = (1, 3)
 TOLERANCE = 1e-3
-# ota_cm_tran.cir's disturbance trains, in clocks: first pulse, spacing, count;
-# the copy cmN takes them positive, cmNn negative, and each is judged against
-# itself in the deck's second run, undisturbed (qon = 0): a mismatch sample
-# draws every copy apart, and two copies drift apart after the reset
-FIRST, SPACING, PULSES = 6, 2.125, 8
-SIGNS = {"": "+", "n": "-"}
-# each disturbance is judged over two clocks against the undisturbed copy
+# every disturbance must reach this, or the stimulus is wrong
+LEAST_PEAK = 0.1
+# ota_cm_tran.cir's disturbance trains, in clocks: first pulse, spacing and
+# count. The spacing puts consecutive pulses T/8 apart in the clock, so that
+# eight pulses visit every eighth of it; the signs alternate, and the second
+# eight take the opposite sign at each position
+FIRST, SPACING, PULSES = 12, 2.125, 16
+POSITIONS = 8
+EDGE, WIDTH = 0.1e-9, 0.8e-9
+# pulse amplitude (mA) for OTA1 and OTA2, each sized for its load
+AMPLITUDE = {1: 0.40, 2: 0.45}
+# each disturbance is judged over two clocks
 WINDOW = 2
 # the drift that the disturbance before may still carry into a window, as a
 # share of the tolerance; more fails the bench, since the window is not clear
 TAIL_SHARE = 0.25
-UNDISTURBED = {".param qon = 1": ".param qon = 0",
-               "wrdata cm.txt cm1 cm3 cm1n cm3n": "wrdata cm_ref.txt cm1 cm3 cm1n cm3n"}
+# the differential output (V) of each run of ota_cm_tran.cir, with words for
+# the log; a held level more than HELD_SLACK away fails the bench. Each run
+# holds one pair of OTAs, since ngspice's time a copy grows with the size of
+# the circuit
+LEVELS = {"rest": (0.0, "at rest"), "high": (0.6, "+0.3 V a side"), "low": (-0.6, "-0.3 V a side")}
+HELD_SLACK = 0.05
+
+
+def sign(pulse):
+    return -1 if (pulse + pulse // POSITIONS) % 2 else 1
+
+
+def starts(period):
+    return [(FIRST + SPACING * pulse) * period for pulse in range(PULSES)]
+
+
+def train(ota, period, amplitude):
+    """The PWL source line of one OTA's disturbance waveform (1 V a mA), with
+    one amplitude (mA) or one for each eighth of a clock."""
+    if np.isscalar(amplitude):
+        amplitude = [amplitude] * POSITIONS
+    points = [(0.0, 0.0)]
+    for pulse, start in enumerate(starts(period)):
+        level = sign(pulse) * amplitude[pulse % POSITIONS]
+        points += [(start, 0.0), (start + EDGE, level), (start + EDGE + WIDTH, level),
+                   (start + 2 * EDGE + WIDTH, 0.0)]
+    text = " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
+    return f"vq{ota} wq{ota} 0 pwl({text})"
 
 
 def loop_gain(env, workdir):
@@ -34,31 +64,45 @@ def loop_gain(env, workdir):
 
 
 def settling(env, workdir):
-    deckrun.run("ota_cm_tran.cir", "ota_cm_tran", workdir, env)
-    deckrun.run("ota_cm_tran.cir", "ota_cm_tran_ref", workdir, env, UNDISTURBED)
     period = 1.0 / float(env["SIGNOFF_FCLK"])
-    data = waves.read_wrdata(os.path.join(workdir, "cm.txt"))
-    undisturbed = waves.read_wrdata(os.path.join(workdir, "cm_ref.txt"))
-    starts = [(FIRST + SPACING * pulse) * period for pulse in range(PULSES)]
-    for case in CASES:
-        settles, peaks = [], []
-        for copy, sign in SIGNS.items():
-            name = f"cm{case}{copy}"
-            value = data[name]
-            reference = np.interp(data["time"], undisturbed["time"], undisturbed[name])
-            drift = max(abs(waves.tail_drift(data["time"], value, reference, start, period)) for start in starts)
-            if drift * WINDOW > TAIL_SHARE * TOLERANCE:
-                raise waves.WaveError(f"case {case}, {sign}: the disturbance before drifts {1e3 * drift:.3g} mV "
-                                      "a clock into the next window")
-            settle, start, peak = waves.worst_disturbance(data["time"], value, reference, starts,
-                                                          WINDOW * period, TOLERANCE)
-            print(f"case {case}, {sign}: worst disturbance at {(start / period) % 1:.3f} of a clock, "
-                  f"{1e9 * settle:.3g} ns; largest drift ahead of a window {1e3 * drift:.3g} mV a clock",
-                  file=sys.stderr, flush=True)
-            settles.append(settle)
-            peaks.append(peak)
-        print(f"cm_settle_ns = {1e9 * max(settles):.4g}")
-        print(f"cm_peak_mv = {1e3 * min(peaks):.4g}")
+    trains = {f"vq{ota} wq{ota} 0 0": train(ota, period, AMPLITUDE[ota]) for ota in AMPLITUDE}
+    window = WINDOW * period
+    peaks, rebounds, failures = [], [], []
+    for name, (level, held) in LEVELS.items():
+        changes = dict(trains)
+        changes[".param voff = 0"] = f".param voff = {level}"
+        changes["wrdata cm.txt cm1 cm2 dm1 dm2"] = f"wrdata cm_{name}.txt cm1 cm2 dm1 dm2"
+        deckrun.run("ota_cm_tran.cir", f"ota_cm_tran_{name}", workdir, env, changes)
+        data = waves.read_wrdata(os.path.join(workdir, f"cm_{name}.txt"))
+        time = data["time"]
+        for ota in AMPLITUDE:
+            differential = data[f"dm{ota}"][time >= FIRST * period]
+            if np.abs(differential - level).max() > HELD_SLACK:
+                failures.append(f"OTA{ota} {held}: the differential output reached {differential.min():.4g} "
+                                f"to {differential.max():.4g} V, outside {level} +- {HELD_SLACK} V")
+            value = data[f"cm{ota}"]
+            settles = []
+            for pulse, start in enumerate(starts(period)):
+                reference, drift = waves.own_reference(time, value, start, period, window)
+                settle, peak = waves.disturbance_settle(time, value, reference, start, window, TOLERANCE)
+                rebound = waves.overshoot(time, value, reference, start, window)
+                where = f"OTA{ota} {held}, {'+' if sign(pulse) > 0 else '-'} at {(start / period) % 1:.3f} of a clock"
+                print(f"{where}: {1e9 * settle:.3g} ns, peak {1e3 * peak:.4g} mV, overshoot {100 * rebound:.3g}%, "
+                      f"drift ahead {1e3 * drift:.3g} mV a clock", file=sys.stderr, flush=True)
+                if abs(drift) * WINDOW > TAIL_SHARE * TOLERANCE:
+                    failures.append(f"{where}: the disturbance before drifts {1e3 * drift:.3g} mV a clock "
+                                    "into the window")
+                if peak < LEAST_PEAK:
+                    failures.append(f"{where}: the disturbance reached {1e3 * peak:.4g} mV, "
+                                    f"under {1e3 * LEAST_PEAK:.0f} mV")
+                settles.append(settle)
+                peaks.append(peak)
+                rebounds.append(rebound)
+            print(f"cm_settle_ns = {1e9 * max(settles):.4g}")
+    print(f"cm_peak_mv = {1e3 * min(peaks):.4g}")
+    print(f"cm_overshoot_pct = {100 * max(rebounds):.4g}")
+    if failures:
+        raise waves.WaveError("; ".join(failures))
 
 
 def main():

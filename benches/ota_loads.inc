@@ -86,3 +86,56 @@ XTA2 ba vcm vdd vss vdd vss korq_tg wn=343 wp=343
 XCA t1 ba sky130_fd_pr__cap_mim_m3_1 w=33.39 l=33.39
 XT1S t1 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends load_hold2
+
+* OTA1 clocked as in the filter: integrates on phi2 (CI1 + Cq feedback, Cin
+* and Ca dumping, Cb sampling the output), holds on phi1 (Cin, Ca and Cq
+* sampling, the next stage's input branch on the output). in is what Cin
+* samples (the filter's input); Ca's input, V2, is at rest (vcm). Wire
+* estimates as in korq_top
+.subckt load_clk1 out sum vcm vcmi vdd vss in phi1 phi1d phi1db phi2 phi2d phi2db
+XCI sum out sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+XTOP sum phi2 t1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRST t1 phi1 vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCIN t1 bin sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+XTIN1 bin in phi1d phi1db vdd vss korq_tg wn=122 wp=122
+XTIN2 bin vcm phi2d phi2db vdd vss korq_tg wn=122 wp=122
+XCA t1 ba sky130_fd_pr__cap_mim_m3_1 w=33.39 l=33.39
+XTA1 ba vcm phi1d phi1db vdd vss korq_tg wn=343 wp=343
+XTA2 ba vcm phi2d phi2db vdd vss korq_tg wn=343 wp=343
+XCQ t1 bq sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
+XTQ1 bq vcm phi1d phi1db vdd vss korq_tg wn=47 wp=47
+XTQ2 bq out phi2d phi2db vdd vss korq_tg wn=47 wp=47
+XCB t2 bb sky130_fd_pr__cap_mim_m3_1 w=17.88 l=17.88
+XTB1 bb out phi2d phi2db vdd vss korq_tg wn=99 wp=99
+XTB2 bb vcm phi1d phi1db vdd vss korq_tg wn=99 wp=99
+XT2R t2 phi2 vcmi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XT2S t2 phi1 vcmi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTN1 out nx phi1d phi1db vdd vss korq_tg wn=122 wp=122
+XTN2 nx vcm phi2d phi2db vdd vss korq_tg wn=122 wp=122
+XCN tn nx sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+XTNR tn vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+cw_sum sum vss 5f
+cw_out out vss 30f
+cw_ba ba vss 50f
+cw_bin bin vss 20f
+.ends load_clk1
+
+* OTA2 clocked as in the filter: integrates on phi1 (CI2 feedback, Cb
+* dumping, Ca sampling the output), holds on phi2 (Cb sampling in, V1 in the
+* filter, junctions only on the output)
+.subckt load_clk2 out sum vcm vcmi vdd vss in phi1 phi1d phi1db phi2 phi2d phi2db
+XCI sum out sky130_fd_pr__cap_mim_m3_1 w=34.49 l=34.49
+XTOP sum phi1 t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRST t2 phi2 vcmi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCB t2 bb sky130_fd_pr__cap_mim_m3_1 w=17.88 l=17.88
+XTB1 bb in phi2d phi2db vdd vss korq_tg wn=99 wp=99
+XTB2 bb vcm phi1d phi1db vdd vss korq_tg wn=99 wp=99
+XTA1 out ba phi1d phi1db vdd vss korq_tg wn=343 wp=343
+XTA2 ba vcm phi2d phi2db vdd vss korq_tg wn=343 wp=343
+XCA t1 ba sky130_fd_pr__cap_mim_m3_1 w=33.39 l=33.39
+XT1R t1 phi2 vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT1S t1 phi1 vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+cw_sum sum vss 5f
+cw_out out vss 30f
+cw_ba ba vss 50f
+.ends load_clk2

@@ -100,12 +100,12 @@ MRS xr vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps
 * share's current, so the diode can be as large as the share (below)
 MCT ct vbp vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=1 nf=28 ad=20.3 as=21.75 pd=8.12 ps=18.7
 * comparison pair in its own n-well, x side into a dummy diode, drawn as a
-* common centroid; 80 um keeps it near weak inversion at 140 uA, where its
-* gm per unit current is highest (36 um at 60 uA, with the diode half the
-* share, settled faster than 24 um but left 59 deg with OTA2 holding)
-MC1 gx x ct ct sky130_fd_pr__pfet_01v8 w=80 l=0.3 nf=8 ad=14.5 as=11.6 pd=102.9 ps=82.32
+* common centroid; 60 um puts it near weak inversion at 140 uA, where its gm
+* per unit current is highest; 80 um settled faster but its gate and drain
+* capacitance left 63 deg with OTA2 holding (extracted)
+MC1 gx x ct ct sky130_fd_pr__pfet_01v8 w=60 l=0.3 nf=8 ad=10.875 as=8.7 pd=77.9 ps=62.32
 * comparison pair, x_ref side feeds the diode
-MC2 g xr ct ct sky130_fd_pr__pfet_01v8 w=80 l=0.3 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32
+MC2 g xr ct ct sky130_fd_pr__pfet_01v8 w=60 l=0.3 nf=8 ad=8.7 as=8.7 pd=62.32 ps=62.32
 * diode setting g, 140 uA at balance, the share's own size: the pole at g
 * is gm(MD) over the gates of MD, MGP and MGN, about 1.7 times higher than
 * with a diode of half the share's size at a third of the current, which buys

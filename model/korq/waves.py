@@ -141,19 +141,6 @@ def disturbance_settle(time, value, reference, start, window, tolerance, before=
     return float(last - start), peak
 
 
-def worst_disturbance(time, value, reference, starts, window, tolerance):
-    """The slowest of several disturbances: (settle, start, smallest peak).
-
-    Each start is judged by disturbance_settle; the smallest peak shows
-    whether every disturbance was as large as intended.
-    """
-    if len(starts) == 0:
-        raise ValueError("no disturbance to judge")
-    results = [disturbance_settle(time, value, reference, start, window, tolerance) for start in starts]
-    worst = max(range(len(starts)), key=lambda index: results[index][0])
-    return results[worst][0], starts[worst], min(peak for _, peak in results)
-
-
 def tail_drift(time, value, reference, start, period, before=5e-9):
     """How far the disturbed-minus-reference difference moved over the clock
     before start: its mean over the before seconds ahead of start less the
@@ -171,3 +158,83 @@ def tail_drift(time, value, reference, start, period, before=5e-9):
             raise WaveError("too few points ahead of the disturbance")
         means.append(difference[ahead].mean())
     return float(means[1] - means[0])
+
+
+def own_reference(time, value, start, period, window, before=5e-9):
+    """An undisturbed reference for a disturbance at start, made from the
+    waveform itself: the clock ahead of start, repeated across the window,
+    with the drift that it carries (tail_drift) extrapolated one step a clock.
+
+    A clocked waveform repeats each period once a disturbance has settled, so
+    the clock ahead of a disturbance stands for the undisturbed waveform.
+    Returns (reference, drift): the reference equals value outside
+    [start - before, start + window], and drift is in volts a clock.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    drift = tail_drift(time, value, np.zeros_like(value), start, period, before)
+    reference = value.copy()
+    inside = (time >= start - before) & (time <= start + window)
+    clocks = np.floor((time[inside] - start) / period) + 1
+    reference[inside] = np.interp(time[inside] - clocks * period, time, value) + clocks * drift
+    return reference, drift
+
+
+def overshoot(time, value, reference, start, window, before=5e-9):
+    """The largest excursion against the sign of a disturbance's peak, after
+    the peak, as a share of the peak (0 when the error never crosses over).
+    The error is taken as in disturbance_settle."""
+    time = np.asarray(time, dtype=float)
+    difference = np.asarray(value, dtype=float) - np.asarray(reference, dtype=float)
+    ahead = (time >= start - before) & (time < start)
+    inside = (time >= start) & (time <= start + window)
+    if ahead.sum() < 2 or inside.sum() < 10:
+        raise WaveError("too few points around the disturbance")
+    error = difference[inside] - difference[ahead].mean()
+    top = int(np.argmax(np.abs(error)))
+    peak = error[top]
+    if peak == 0:
+        raise WaveError("no disturbance in the window")
+    against = -np.sign(peak) * error[top:]
+    return float(max(against.max(), 0.0) / abs(peak))
+
+
+def event_settle(time, value, reference, start, window, tolerance, edges, before=5e-9):
+    """Settling of a disturbance in a clocked circuit whose phase starts kick
+    the waveform: each phase start (edges) after which the error had already
+    settled is judged as an event of its own, from that edge.
+
+    The error is taken as in disturbance_settle. The window is cut at every
+    edge where the error stayed within tolerance over the before seconds
+    ahead of it; an edge reached while the error is still large does not cut,
+    so a slow disturbance is judged from its start. Returns the longest
+    settling time of the pieces, each from its own start; an error still
+    above tolerance in the last tenth of the window gives the whole window.
+    """
+    time = np.asarray(time, dtype=float)
+    difference = np.asarray(value, dtype=float) - np.asarray(reference, dtype=float)
+    if start - before < time[0] or start + window > time[-1]:
+        raise WaveError(f"the window {start - before:.4g} to {start + window:.4g} s lies outside the simulated time")
+    ahead = (time >= start - before) & (time < start)
+    if ahead.sum() < 2:
+        raise WaveError("too few points ahead of the disturbance")
+    error = difference - difference[ahead].mean()
+    cuts, first = [], start
+    for edge in sorted(edge for edge in edges if start < edge < start + window):
+        near = (time >= edge - before) & (time < edge)
+        if near.any() and np.abs(error[near]).max() <= tolerance:
+            cuts.append((first, edge))
+            first = edge
+    cuts.append((first, start + window))
+    worst = 0.0
+    for low, high in cuts:
+        final = high == start + window
+        inside = (time >= low) & ((time <= high) if final else (time < high))
+        large = np.nonzero(np.abs(error[inside]) > tolerance)[0]
+        if large.size == 0:
+            continue
+        last = time[inside][large[-1]]
+        if final and last > start + 0.9 * window:
+            return float(window)
+        worst = max(worst, float(last - low))
+    return worst
