@@ -17,8 +17,8 @@ from korq import waves  # noqa: E402
 # pulse amplitude (mA) at each eighth of a clock: OTA1 holds from 0.625 to
 # 0.000 of a clock, OTA2 from 0.125 to 0.500, and a holding OTA drives a
 # load several times lighter than while it integrates
-AMPLITUDE = {1: [0.2, 0.42, 0.42, 0.42, 0.42, 0.2, 0.2, 0.2],
-             2: [0.45, 0.085, 0.085, 0.085, 0.085, 0.45, 0.45, 0.45]}
+AMPLITUDE = {1: [0.24, 0.42, 0.42, 0.42, 0.42, 0.24, 0.24, 0.24],
+             2: [0.45, 0.1, 0.1, 0.1, 0.1, 0.45, 0.45, 0.45]}
 # the phase in which each OTA holds
 HOLDS = {1: "phi1", 2: "phi2"}
 

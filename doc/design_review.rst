@@ -214,3 +214,39 @@ it. Status is kept in ``doc/review.md``.
      - The deck starts as the clocked ota_ac deck does (reset as in the
        filter, no servo, a bias each); the crossing is added.
      - make crossings (doc/crossings_table.md)
+   * - R33
+     - Row 3 is never judged with the outputs carrying signal: with every
+       copy's differential at 0.6 V, ss_hot reads 38.9 ns (35.8 ns at rest),
+       1.1 ns inside the limit and less than the mismatch spread.
+     - high
+     - ota_cm judges each OTA at rest and held 0.3 V a side in both
+       polarities. The common-mode share is 140 uA with a diode of its own
+       size on a 280 uA comparison tail and a 60 um pair, so the loop is
+       faster and its margin with OTA2 holding higher.
+     - ota_cm at every corner and sample; ``make cm-mismatch``
+       (doc/ota_cm_mismatch_ss_hot.md)
+   * - R34
+     - Only the integrating loads are disturbed: the share edges are judged
+       on a load the OTA does not have then, and a tt probe with OTA2's
+       holding load rang back 21%.
+     - medium
+     - Copies in the filter's loads switched by korq_clkgen's phases, judged
+       against an undisturbed run, outside CI for its time; the holding
+       case's ringing is traced to the floating summing nodes (design
+       notes).
+     - ``make cm-clocked`` (doc/ota_cm_clocked.md)
+   * - R35
+     - doc/crossings_table.md predates the redraw and shows row 3 missed at
+       slow devices with low passives (46.43 ns).
+     - medium
+     - ``make crossings`` on the drawn OTA, ota_cm as in CI.
+     - doc/crossings_table.md
+   * - R36
+     - The 1 mV tolerance is held but the disturbance's size is not (99.48 mV
+       at ss_hot), and a one-sign train's residue reads as an opposite error
+       in the next window.
+     - medium
+     - The bench stops under 100 mV; signs alternate within a train; each
+       window is judged against the copy's own clock ahead with its drift
+       extrapolated.
+     - ota_cm; tests/test_disturbance.py

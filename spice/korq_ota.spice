@@ -61,7 +61,8 @@ XCB avg vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 * gate let sp lag a fast output step by tens of mV there, which the opening
 * then left on avg. The output side keeps 2 um halves (PMOS as 1 um fingers).
 * The ap/an side is as small as 2 Ron Cs <= 15 ns allows at ss_cold (tg_ron's
-* rc_share_ns: 12.6 ns with 1 um avg-side halves, 26 ns with 0.5 um), each
+* rc_share_ns: 14.2 ns with 1 um avg-side halves, wells at vcmh; 0.5 um
+* halves read 26 ns on a bench that put the well on the switched node), each
 * half two 0.5 um fingers that share their ap strips with the 1 um charge
 * halves, since every fF of junction on ap/an must be balanced on avg
 * share phase (sh): Cs across outp and avg

@@ -155,6 +155,8 @@ under "Tools the project needs".
 | `make layout` | build/gds/korq_ota.gds from layout/korq_ota.py | nothing (KLayout's Python module in $PYTHON_EXE) |
 | `make test` | unit tests (pytest), then `signoff run` on every configuration in signoff/ (close to an hour) | nothing: it draws and extracts korq_ota afresh |
 | `make crossings` | the corner crossings, outside CI (crossings/korq_crossings.toml), into doc/crossings_table.md (long) | nothing: it draws and extracts korq_ota when needed, as `make ringdown` does |
+| `make cm-mismatch` | ota_cm at ss_hot with 16 mismatch samples, outside CI, into doc/ota_cm_mismatch_ss_hot.md (about 20 minutes on 8 cores) | nothing, as `make crossings` |
+| `make cm-clocked` | ota_cm's disturbances in the filter's clocked loads at the four corners, each against an undisturbed run, outside CI (records/korq_records.toml), into doc/ota_cm_clocked.md (about 20 minutes on 8 cores) | nothing, as `make crossings` |
 | `make ctrl` | korq_ctrl's self-checking bench and reset test in Icarus | nothing |
 | `make ctrl-flow` | korq_ctrl through the sky130hd flow: slack, DRC markers, antennas (a few minutes) | FLOW_HOME and PDK_ROOT set |
 | `make plots` | the datasheet's curves into doc/ from a sign-off run | a whole sign-off run of signoff/korq.toml: run `make test` first, which writes build/signoff/korq, or give another run's folder as RUN=DIR |
@@ -187,8 +189,13 @@ read.
 
 - doc/datasheet.md: pins, operating conditions, every row with its source,
   the trim procedure and the curves.
-- doc/design_review.rst: the review table, each finding (R1 to R18, S1, S2)
-  with its failing case, severity, fix and the bench or test that shows it.
+- doc/design_review.rst: the review table, each finding (R1 to R21, R29,
+  R32 to R36, S1, S2) with its failing case, severity, fix and the bench or
+  test that shows it.
 - doc/review.md: the status of each finding in this landing, with figures.
 - doc/design-notes.md: each design failure met, with its cause and fix.
 - doc/crossings_table.md: the corner crossings (`make crossings`).
+- doc/ota_cm_mismatch_ss_hot.md: ota_cm at ss_hot with 16 mismatch samples
+  (`make cm-mismatch`).
+- doc/ota_cm_clocked.md: ota_cm's disturbances in the filter's loads switched
+  by the clock generator's phases, at the four corners (`make cm-clocked`).

@@ -455,8 +455,9 @@ Attempts, each an ota_cm run of the design at that step:
    under the Cs units, which sit side by side at the cell's centre between
    the two Cc units, mirrored about it; ap/an and sp/sn are stubs of their
    own trunk slots, the clocks short gate tracks above the islands. On the
-   re-extracted OTA ap and an have 3.2 and 3.1 fF to fixed nets and 1.37 fF
-   each to avg.
+   re-extracted OTA ap and an have 3.2 and 3.1 fF to fixed nets and 1.605 fF
+   each to avg (an earlier version of this note gave 1.37 fF, a misreading
+   of the extracted netlist).
 2. Balance: a 5.3 um MIM (XCB, about 60 fF) from avg to vss, and Cs from 54
    to 90 fF, which halves the Cgr needed. Avg-side switches of 0.5 um:
    all positions at tt within 23 ns, but the common-mode margin with OTA2
@@ -474,7 +475,9 @@ Attempts, each an ota_cm run of the design at that step:
    with the output-side PMOS in the vcmh well too, 0.38 mV.
 4. The share path's Ron Cs at ss_cold read 26 ns with 0.5 um avg-side gates
    (tg_ron's rc_share_ns, ss_cold run) against the plan's 15 ns; 1 um gates
-   read 12.6 ns and are kept. Final tt runs at the four corners (both signs at
+   read 12.6 ns and are kept. That bench put each PMOS well on the swept node;
+   with the wells at vcmh as drawn and each node over its own range it reads
+   14.2 ns (below, The refresh switches as drawn). Final tt runs at the four corners (both signs at
    every position): 28.8 ns (tt), 32.8 ns (ss_cold), 35.8 ns (ss_hot),
    31.6 ns (ff_hot), every residue within 0.6 mV at 60 ns; cm_pm at least
    66.4 deg.
@@ -538,3 +541,113 @@ packet at 3 clocks. Settling moved by 0.2 to 0.3 ns (the tie gates'
 junctions) and the start is within 3 mV of -0.25 V at every corner (it
 drifted to -0.279 V at ff_hot with the servo). The crossing is in `make
 crossings`.
+
+## Fourth landing, completed: row 3 with the outputs swinging
+
+"Run" below means `signoff sim signoff/korq.toml BENCH --corner CORNER
+--samples 0` on 2026-12-25 on the extracted OTA, with the design as it
+stood at that step; "schematic run" adds --schematic.
+
+### ota_cm judged as the filter uses the OTA (R33, R36)
+ota_cm now runs one pair of OTAs (OTA1 and OTA2, each in its integrating
+load, its refresh clocked) three times: at rest, and with the outputs held
+0.3 V a side in both polarities (differential servo at +-0.6 V, the
+operating point's aid). Each OTA takes 16 pulses, 2 1/8 clocks apart: the
+first eight alternate in sign over the eight eighths of a clock, the second
+eight take the opposite sign at each position, so every position has both
+signs and no train has one sign. The bench stops where a disturbance
+reaches less than 100 mV, where a held output leaves its level by more than
+50 mV, or where the drift ahead of a window is larger than before.
+
+The second, undisturbed run is gone. Each disturbance is judged against
+the copy's own waveform one clock ahead of it, repeated across the window,
+with the drift of that clock extrapolated one step a clock
+(waves.own_reference). On a six-copy form of the deck at tt, run disturbed
+and undisturbed, the two references gave every one of the 96 settling times
+within 0.2 ns. The run starts from an operating point whose average obeys
+the refresh's DC law (the aid of the loop-gain deck, through 1e6 H), not
+from rst: a forced refresh opens the loop and left the copies of a mismatch
+sample tens of mV apart. What is left of the start decays at the refresh's
+rate, so the first pulse comes at 12 clocks: at 10 clocks the ss_cold run
+read 0.136 mV a clock ahead of the first window, over the 0.125 mV the
+bench allows. The deck runs at ngspice's default reltol (every settling
+time within 0.1% of reltol 1e-4 at tt, with 45% fewer time points), and a
+pair a run: ngspice's time a copy grows with the size of the circuit (one
+pair for 44 clocks took 118 s of CPU at tt, six copies in one run 383 s).
+
+### Row 3 missed with the swing on the OTA as landed
+Failure: with the bench above, the OTA as landed in the fourth landing's
+first part read 41.3 ns at ss_hot (OTA2, -0.3 V side at 0.45 V, negative
+disturbances), 37.5 ns at rest; 29.6 ns at tt, 32.9 ns at ff_hot. The slow
+cases are negative disturbances with the swing, which take the low output
+to vcm - 0.4 V; the loop-gain deck's case at 0.5 V differential is within
+1% of its case at rest in crossover and margin, so the swing costs the
+loop large-signal speed, not small-signal margin.
+Cause: the loop's speed. With OTA2 integrating the common-mode loop crossed
+over at 16.3 MHz at ss_hot. The comparison pair (24 um at 60 uA) sits near
+weak inversion, where the loop's transconductance from x to the folding
+nodes is at most I_G / (n Ut), I_G the common-mode share's current
+(120 uA): a wider pair alone approaches that bound and no more. What limits
+a faster loop is the margin with OTA2 holding, whose light load puts the
+crossover near 130 MHz. A schematic probe of that case at tt (loop broken
+at the replica's gate, each stage's phase at the 158 MHz crossover) read
+-16.2 deg from the pair into the diode (the pole at g, gm(MD) over the
+gates of MD, MGP and MGN, near 550 MHz), -4.6 deg in the follower and
++2.5 deg through the folding nodes: the diode's node is the lever.
+Attempts (loop-gain deck, crossover of OTA2 integrating and margin of OTA2
+holding):
+1. Pair 30 um (schematic run, tt): crossover +7%, margin -1.9 deg; 36 um had
+   left 59.3 deg extracted (fourth landing).
+2. Diode the share's size on a doubled tail (240 uA), pair 60 to 80 um
+   (schematic runs, tt): at equal speed the margin rose by 5 to 7 deg, the
+   pole at g 1.7 times higher.
+3. Share 140 uA (MGP, MGN 28 um; fixed sinks 160 uA), diode 28 um at 140 uA
+   on a 280 uA tail, pair 80 um: schematic tt crossover 22.2 to 28.2 MHz,
+   margin 71.6 to 70.3 deg, gain -0.13 dB (schematic runs of ota_ac at
+   ss_hot, ff_hot and ss_cold). Drawn and extracted: ota_cm 27.1 ns at
+   ss_hot with the swing, but cm_pm 63.2 deg at ff_hot, the pair's gate
+   and drain capacitance costing 4 deg more than on the schematic.
+4. Kept: attempt 3 with the pair at 60 um. Extracted runs: cm_settle
+   21.2 ns (tt), 24.1 ns (ss_cold), 31.75 ns (ss_hot, -0.3 V side), 23.2 ns
+   (ff_hot); at rest 27.1 ns at ss_hot; cm_pm 67.7 to 69.1 deg (was 66.4 to
+   67.9 deg); crossover with OTA2 integrating 19.5 MHz at ss_hot; ota_settle
+   43.1 ns at ss_hot (unchanged); the OTA draws 160 uA more. korq_ota.toml
+   ends SIGNOFF PASS on the redrawn cell (DRC, LVS, gain 63.65 dB at
+   ss_hot, the layout fault caught), whose size is unchanged.
+
+### The holding case's ringing (R34)
+Seen: a disturbance of the OTA holding rings back by far more than its
+common-mode margin implies. A tt run of OTA2 in its holding load on the
+drawn OTA (1 ns, 0.1 mA pulses a side): 150 mV peak, swinging back 54 mV
+(36%) 4 ns later. A two-pole loop with the measured crossover and margin
+(146 MHz, 68.1 deg) rings back 2.0% for the same pulse.
+Cause: in the holding load the summing nodes float, tied only to CI2, so
+the input common mode follows the output's: 148 mV of the 150 mV in the
+same run. That step drives the input pair's tail node, whose n-well is tied
+to it, and the displacement current through the tail's capacitance leaves
+the pair's drains, so the folding nodes see a common-mode current that does
+not pass through the loop. The same run with 20 pF from each summing node to
+vcmi rang back 1.3%. In the filter a holding OTA's summing nodes float the
+same way; the next phase start connects them to the input branches, which
+take the input common mode back to vcmi.
+
+### The refresh switches as drawn (R19)
+tg_ron now keeps every refresh PMOS well at vcmh from korq_bias and sweeps
+each gate over its own node's range: the output-side gates over vcm +-
+0.4 V (0.3 V swing and 0.1 V disturbance), the others over their reference
++- 0.1 V. rc_share_ns and rc_charge_ns read 14.2 ns at ss_cold (12.6 ns on
+the bench before), 1.5 to 1.6 ns at tt and ss_hot, 0.7 ns at ff_hot (runs
+of tg_ron at the four corners). The 1 um avg-side gates are weakest about
+50 mV under vcmh at ss_cold (107 kohm), 9.6 ns of the 14.2 ns. With outp at
+vcm + 0.4 V the output-side PMOS junctions sit 0.26 to 0.34 V forward of
+their vcmh well: about 17 nA a gate at ss_hot, into vcmh.
+
+### Output balance
+outp had 27.75 fF to fixed nets against outn's 30.19 fF (to vdd 4.15 against
+10.28 fF), so a differential swing coupled into the common mode. The supply
+trunks moved to the cell's edges, cn's trunk is mirrored with cp's, each
+output's track in rows C and G lies beside its own half's track, and a
+strip on fixed nets beside outp makes up the rest. On the redrawn cell
+outp and outn see 24.53 and 24.44 fF to fixed nets, 3.68 and 3.77 fF to vdd,
+10.40 and 10.57 fF to vss (the extraction of make extract); ap/an, sp/sn
+and their coupling to avg are unchanged.

@@ -33,8 +33,12 @@ to later landings. "tt run" means
 | R16 bottom-plate kicks | filter_trim kick_mv, cm_sample_err_mv; stretch row r16_cm_sample | measured, not reduced, and not yet split into junction and edge shares: peak kick 115 to 180 mV; the common-mode error at the sampling instants is 4.3 to 46 mV, the worst at ss_cold (69 mV before korq_ctrl drove rst), where the reset remainder of R11 adds to it |
 | R17 trim margin | filter_trim f0_untrimmed_hz, f0_err_pct, q_err_pct | the fixed integrating arrays lost one unit: untrimmed f0 496.9 kHz at tt (was 490.7); after trim f0 within -0.13 to +0.60% and Q within -1.46 to +1.12% over the corners and samples (limits 1% and 3%) |
 | R18 ratios of unequal units | make crossings (doc/crossings_table.md, commit 333050c, the OTA as a schematic) | units unchanged; the untrimmed Q reads 4.82 (fast devices, high passives) to 5.36 (slow devices, low passives), inside 4.4 to 5.6, and f0 and Q after trim are met at all four crossings (within -0.06 to +0.59% and -1.23 to +1.25%). The same crossings miss cm_settle at slow devices with low passives (46.4 ns), and their ota_ac run at fast devices, 1.7 V, 125 C stopped on a first time step, since mended by nodesets (a rerun of that deck alone read vocm_v 0.875 V). The model takes every capacitor as the same run draws it (ngspice's `show c`, perimeter included) and the trim pick uses the model's steps: model_q's Q within -0.03 to +0.27% of the ring-down over the corners and +0.02 to +0.15% over six samples |
-| R19 residue at a share opening | ota_cm at every corner and sample on the re-extracted OTA; tg_ron rc_share_ns, rc_charge_ns | met: every position and sign within 1% in 35.8 ns at worst (ss_hot; 28.8 ns at tt), 30.4 ns over 16 samples, against 250 ns before; the aim of 32 ns is missed at ss_hot (design notes). ap/an to fixed nets 3.2 and 3.1 fF (27.4 fF before). Refresh paths 12.6 ns at ss_cold against the plan's 15 ns (tt runs of tg_ron after the .ci/run) |
+| R19 residue at a share opening | ota_cm at every corner and sample on the re-extracted OTA; tg_ron rc_share_ns, rc_charge_ns | met: every position and sign within 1% in 35.8 ns at worst (ss_hot; 28.8 ns at tt), 30.4 ns over 16 samples, against 250 ns before; the aim of 32 ns is missed at ss_hot (design notes). ap/an to fixed nets 3.2 and 3.1 fF (27.4 fF before). Refresh paths 14.2 ns at ss_cold against the plan's 15 ns with each PMOS well at vcmh and each gate over its own node's range (12.6 ns on the bench that put the well on the swept node; runs of tg_ron at the four corners, design notes) |
 | R20 both signs at every position | ota_cm; tests/test_disturbance.py, tests/test_deckrun.py | both signs at eight positions, each judged against the same copy run undisturbed; the bench fails where a drift ahead of a window could enter it (largest 0.06 mV a clock) |
 | R21 comparison pair and refresh nets unmatched | the layout; ota_ac vocm over 16 samples | common centroid with dummies; vocm over 16 samples 0.890 to 0.938 V, sigma 10.9 mV, against 0.906 to 0.960 V, sigma 14.7 mV on the OTA drawn before (tt runs with 16 samples before and after the redraw) |
 | R29 the main job from a fresh clone | fresh clones with an empty HOME | `make ringdown` draws and extracts the OTA and ends in 269 s (a fresh clone of the previous commit with this landing's Makefile); layout, ctrl and ctrl-flow pass; plots and records stop with what to run first |
 | R32 OTA decks at fast devices, 1.9 V, -40 C | ota_settle at the four corners; make crossings | not reproduced here; ota_settle starts as the filter resets and meets row 2 at every corner and sample; the crossing is in crossings/korq_crossings.toml (not yet run on the redrawn OTA) |
+| R33 row 3 with the outputs carrying signal | ota_cm at rest and held 0.3 V a side in both polarities, both signs at every eighth of a clock; make cm-mismatch | the OTA as landed read 41.3 ns at ss_hot with the swing (37.5 ns at rest); with the common-mode share at 140 uA, a diode of its size and a 60 um pair, 31.75 ns at ss_hot with the swing, 27.1 ns at rest, 21.2 to 24.1 ns at the other corners, cm_pm 67.7 to 69.1 deg (was 66.4 to 67.9), gain 63.65 dB at ss_hot (runs of the design notes); ss_hot with 16 samples in doc/ota_cm_mismatch_ss_hot.md |
+| R34 loads switched as in the filter | make cm-clocked (doc/ota_cm_clocked.md); the holding case's ringing (design notes) | recorded outside CI, not met: disturbances at a sampling instant or in the holding phase leave errors at later phase starts, from charge on the floating summing nodes and the sampling capacitors; with OTA2 holding a disturbance rings back about 30%, traced to its summing nodes following the output into the input pair's tail (1.3% with them held by 20 pF), where the two-pole loop of the measured cm_pm implies 2%; open in signoff/pending |
+| R35 crossings on the redrawn OTA | make crossings (doc/crossings_table.md) | run on the drawn OTA at this landing; see the table |
+| R36 the bench's judgement | ota_cm; tests/test_disturbance.py | every disturbance at least 100 mV or the bench stops (111.9 mV smallest, ss_hot); alternating signs; each window against the copy's own clock ahead with its drift extrapolated, which gave every settling time within 0.2 ns of an undisturbed run at tt |
