@@ -7,8 +7,9 @@ korq_ota common-mode settling in the filter's clocked loads
 .include $ROOT/spice/korq_tg.spice
 .include $ROOT/spice/korq_clkgen.spice
 
-* Gear integration and a junction gmin of 1e-13 S, as in ota_cm_tran.cir
-.option method=gear gmin=1e-13
+* Gear integration, a junction gmin of 1e-13 S, abstol 1e-11 A and vntol
+* 10 uV, as in ota_cm_tran.cir
+.option method=gear gmin=1e-13 abstol=1e-11 vntol=1e-5
 
 vdd vdd 0 {vdd}
 .param tper = {1/fclk}

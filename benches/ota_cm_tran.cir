@@ -9,8 +9,10 @@ korq_ota common-mode settling after a common-mode charge on the outputs
 
 * Gear integration and a junction gmin of 1e-13 S: with the trapezoidal
 * rule and the default gmin the first transient steps of several OTAs, each
-* with its own bias, were marginal at ss_hot and ff_hot
-.option method=gear gmin=1e-13
+* with its own bias, were marginal at ss_hot and ff_hot. abstol 1e-11 A and
+* vntol 10 uV: with the defaults the step control stalled on a clock edge at
+* ss_hot in some mismatch samples; 10 uV is 1% of the tolerance judged
+.option method=gear gmin=1e-13 abstol=1e-11 vntol=1e-5
 
 vdd vdd 0 {vdd}
 .param tper = {1/fclk}

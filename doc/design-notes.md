@@ -571,8 +571,10 @@ sample tens of mV apart. What is left of the start decays at the refresh's
 rate, so the first pulse comes at 12 clocks: at 10 clocks the ss_cold run
 read 0.136 mV a clock ahead of the first window, over the 0.125 mV the
 bench allows. The deck runs at ngspice's default reltol (every settling
-time within 0.1% of reltol 1e-4 at tt, with 45% fewer time points), and a
-pair a run: ngspice's time a copy grows with the size of the circuit (one
+time within 0.1% of reltol 1e-4 at tt, with 45% fewer time points) with
+abstol 1e-11 A and vntol 10 uV: without these two, 10 of 16 mismatch
+samples at ss_hot stopped on a clock edge 17.5 clocks in ("timestep too
+small", first form of make cm-mismatch), and a pair a run: ngspice's time a copy grows with the size of the circuit (one
 pair for 44 clocks took 118 s of CPU at tt, six copies in one run 383 s).
 
 ### Row 3 missed with the swing on the OTA as landed
@@ -615,11 +617,45 @@ holding):
    ends SIGNOFF PASS on the redrawn cell (DRC, LVS, gain 63.65 dB at
    ss_hot, the layout fault caught), whose size is unchanged.
 
+### Row 3 in the clocked loads (R34, open)
+`make cm-clocked` (doc/ota_cm_clocked.md) runs ota_cm's pulses on a pair
+of OTAs in the filter's loads, switched by their own korq_clkgen as in
+korq_top, at rest and held 0.3 V a side, each disturbance judged against an
+undisturbed run of the same deck. The pulses are sized for each phase (a
+holding OTA's load is several times lighter); every disturbance reached
+108 to 124 mV. It runs outside CI: one corner takes six runs of a pair with
+its clock generator and all its switches.
+Seen, at every corner: the settling time reads the whole 250 ns window for
+some positions, and errors of 28 to 42 mV remain 40 ns after a disturbance.
+The largest late errors are steps at the following phase starts: a
+disturbance at the end of OTA1's integrating phase (0.500 of a clock) is
+sampled by Cq and Cb and stands on OTA1's floating summing nodes, and each
+later phase start, which connects those nodes to the input branches, steps
+the output common mode by up to 30 mV. The loop settles each such step
+within 15 ns. Judging each phase start that comes after the error had
+settled as a disturbance of its own (waves.event_settle) leaves 56 of the
+96 disturbances within 40 ns at tt (48 at ss_hot, 32 at ff_hot, 18 at
+ss_cold); the rest, worst an eighth of a clock after a phase start, carry a
+residue of 1 to 13 mV for more than a clock. For the same reason these
+copies cannot be judged against their own clock ahead, as ota_cm's are.
+Cause, as far as the record shows: no loop sets the summing nodes' common
+mode. Charge that a disturbance puts on them, directly while the OTA holds
+(its summing nodes follow the output through CI) or through the sampling
+capacitors, stays until the input branches' resets share it away, a part a
+clock, and the input pair turns it into output common-mode current at
+every phase start (below). The OTA's own loop is not the limit: in the
+integrating load the same pulses settle within 31.75 ns at ss_hot.
+Fix: none in this landing; the row stands judged on the integrating loads,
+and this stays open in signoff/pending. Candidates: hold the summing nodes'
+common mode (a reset of their average to vcmi in each holding phase), and
+the input pair's n-well on a supply rather than on its tail.
+
 ### The holding case's ringing (R34)
 Seen: a disturbance of the OTA holding rings back by far more than its
-common-mode margin implies. A tt run of OTA2 in its holding load on the
-drawn OTA (1 ns, 0.1 mA pulses a side): 150 mV peak, swinging back 54 mV
-(36%) 4 ns later. A two-pole loop with the measured crossover and margin
+common-mode margin implies: 32 to 35% in the clocked loads
+(doc/ota_cm_clocked.md), against under 1% while it integrates. A tt run of
+OTA2 in its static holding load on the drawn OTA (1 ns, 0.1 mA pulses a
+side): 150 mV peak, swinging back 54 mV (36%) 4 ns later. A two-pole loop with the measured crossover and margin
 (146 MHz, 68.1 deg) rings back 2.0% for the same pulse.
 Cause: in the holding load the summing nodes float, tied only to CI2, so
 the input common mode follows the output's: 148 mV of the 150 mV in the
