@@ -678,6 +678,20 @@ of tg_ron at the four corners). The 1 um avg-side gates are weakest about
 vcm + 0.4 V the output-side PMOS junctions sit 0.26 to 0.34 V forward of
 their vcmh well: about 17 nA a gate at ss_hot, into vcmh.
 
+### CI time on this state (open)
+ota_cm now costs about what it did: three runs of one pair for 46 clocks
+against two runs of four copies for 23 clocks; at tt, lightly loaded, 3 x
+118 s of CPU for the pairs against 374 s for the old bench (runs of both
+decks). Under a full machine every run takes about twice its CPU alone. The
+.ci/run of fbe545d read ota_ac 6.2 to 7.4 minutes a run, ota_settle 4.3 to
+5.0 and ota_cm about 13.5, and had not finished 55 minutes in, where the
+.ci/run of d1d775c took 36 minutes whole. The same ota_settle run on the
+OTA as landed and as resized, side by side during that run, took 4.7 and
+4.8 minutes of CPU, so the difference is in the machine, not in this
+change. KLU gave every ota_cm settling time within 0.01 ns at tt with 19%
+less CPU (a six-copy form of the deck); it is not used until it is shown at
+every corner.
+
 ### Output balance
 outp had 27.75 fF to fixed nets against outn's 30.19 fF (to vdd 4.15 against
 10.28 fF), so a differential swing coupled into the common mode. The supply
