@@ -31,11 +31,20 @@ test: unit signoff
 unit: venv
 	$(PYTHON) -m pytest tests -q
 
+# The configurations run side by side, each into its own log, printed when
+# both have ended: the drawn OTA's short run fills the cores that the long
+# run's last benches leave idle
 signoff: venv extract
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config (log: build/logs/$$(basename $$config .toml).log)"; \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # the main job: typical ring-down at the mid codes, the pick and the trimmed ring-down,
 # on the drawn and extracted korq_ota (built first if it is missing or out of date)
