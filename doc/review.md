@@ -38,7 +38,7 @@ to later landings. "tt run" means
 | R21 comparison pair and refresh nets unmatched | the layout; ota_ac vocm over 16 samples | common centroid with dummies; vocm over 16 samples 0.890 to 0.938 V, sigma 10.9 mV, against 0.906 to 0.960 V, sigma 14.7 mV on the OTA drawn before (tt runs with 16 samples before and after the redraw) |
 | R29 the main job from a fresh clone | fresh clones with an empty HOME | `make ringdown` draws and extracts the OTA and ends in 269 s (a fresh clone of the previous commit with this landing's Makefile); layout, ctrl and ctrl-flow pass; plots and records stop with what to run first |
 | R32 OTA decks at fast devices, 1.9 V, -40 C | ota_settle at the four corners; make crossings | not reproduced here; ota_settle starts as the filter resets and meets row 2 at every corner and sample; the crossing is in crossings/korq_crossings.toml (not yet run on the redrawn OTA) |
-| R33 row 3 with the outputs carrying signal | ota_cm at rest and held 0.3 V a side in both polarities, both signs at every eighth of a clock; make cm-mismatch | the OTA as landed read 41.3 ns at ss_hot with the swing (37.5 ns at rest); with the common-mode share at 140 uA, a diode of its size and a 60 um pair, 31.75 ns at ss_hot with the swing, 27.1 ns at rest, 21.2 to 24.1 ns at the other corners, cm_pm 67.7 to 69.1 deg (was 66.4 to 67.9), gain 63.65 dB at ss_hot (runs of the design notes); ss_hot with 16 samples in doc/ota_cm_mismatch_ss_hot.md: the six samples that ran read 31.25 to 32.07 ns and cm_pm 66.1 to 68.8 deg, and ten stopped on a clock edge before the decks took abstol and vntol (to be run again, signoff/pending) |
+| R33 row 3 with the outputs carrying signal | ota_cm at rest and held 0.3 V a side in both polarities, both signs at every eighth of a clock; make cm-mismatch | the OTA as landed read 41.3 ns at ss_hot with the swing (37.5 ns at rest); with the common-mode share at 140 uA, a diode of its size and a 60 um pair, 31.75 ns at ss_hot with the swing, 27.1 ns at rest, 21.2 to 24.1 ns at the other corners, cm_pm 67.7 to 69.1 deg (was 66.4 to 67.9), gain 63.65 dB at ss_hot (runs of the design notes); ss_hot with 16 samples in doc/ota_cm_mismatch_ss_hot.md: the 16 samples read 27.3 to 32.4 ns and cm_pm 65.9 to 68.8 deg, but in ten of them the -0.3 V run stopped on a clock edge before the decks took abstol and vntol, so those ten are judged at rest and at +0.3 V only (to be run again, signoff/pending) |
 | R34 loads switched as in the filter | make cm-clocked (doc/ota_cm_clocked.md); the holding case's ringing (design notes) | recorded outside CI, not met: disturbances at a sampling instant or in the holding phase leave errors at later phase starts, from charge on the floating summing nodes and the sampling capacitors; with OTA2 holding a disturbance rings back about 30%, traced to its summing nodes following the output into the input pair's tail (1.3% with them held by 20 pF), where the two-pole loop of the measured cm_pm implies 2%; open in signoff/pending |
 | R35 crossings on the redrawn OTA | make crossings (doc/crossings_table.md) | open: `make crossings` on the redrawn OTA was run while three other records shared the cores; its ota_cm and filter_trim runs went past signoff's 30- and 20-minute limits and gave no figure, so doc/crossings_table.md stays that of commit 333050c. The runs that finished read gain 63.0 dB at worst (fast devices, 1.7 V, 125 C), differential settling 38.5 ns there, dm_pm 86.0 deg and vocm 0.866 to 0.970 V over the five crossings; the ota_cm run at slow devices with low passives (46.4 ns on the schematic OTA of 333050c) printed 17.1 and 20.6 ns at rest and 16.6 and 19.3 ns at +0.3 V a side before the limit stopped it |
 | R36 the bench's judgement | ota_cm; tests/test_disturbance.py | every disturbance at least 100 mV or the bench stops (111.9 mV smallest, ss_hot); alternating signs; each window against the copy's own clock ahead with its drift extrapolated, which gave every settling time within 0.2 ns of an undisturbed run at tt |
