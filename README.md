@@ -72,13 +72,13 @@ it at rest and with the outputs held 0.3 V a side. The .ci/run of commit
 fbe545d on a clean clone (with ../shared beside it) did not finish inside
 the session that made it, so no whole run stands behind this state; the
 figures it had printed read: row 3 settling 31.75 ns at worst (ss_hot, the
-outputs at -0.3 V a side), 18.5 to 31.75 ns over the corners and 19.8 to
-21.5 ns over the mismatch samples it finished; cm_pm 67.7 deg at worst over
-the corners and 66.0 deg over those samples; every disturbance at least
+outputs at -0.3 V a side), 18.5 to 31.75 ns over the corners and 17.4 to
+22.35 ns over the 16 mismatch samples; cm_pm 67.7 deg at worst over the
+corners and 65.7 deg over the samples; every disturbance at least
 111.9 mV; after trim, f0 within -0.08 to +0.59% and Q within -1.37 to
 +1.09% over the four corners, and f0 +0.57 to +0.61% and Q -1.42 to
--1.30% over the first four samples (rows 4 and 5); supply current 2.51 mA at tt (row 6, 2.19 mA
-before). On the OTA as landed the same bench reads 41.3 ns at ss_hot
+-1.30% over the first four samples (rows 4 and 5); supply current
+2.51 mA at tt (row 6, 2.19 mA before). On the OTA as landed the same bench reads 41.3 ns at ss_hot
 (doc/design-notes.md). tg_ron's R19 rows, with the refresh wells at vcmh,
 read 14.2 ns at ss_cold (runs of tg_ron at the four corners).
 
