@@ -71,7 +71,9 @@ diode of its size, a 60 um comparison pair) and redrawn, and ota_cm judges
 it at rest and with the outputs held 0.3 V a side. The .ci/run of commit
 fbe545d on a clean clone (with ../shared beside it) did not finish inside
 the session that made it, so no whole run stands behind this state; the
-figures it had printed read: row 3 settling 31.75 ns at worst (ss_hot, the
+figures it had printed read: row 1 gain 63.66 dB at worst, row 2 settling
+43.1 ns at worst, output common mode 0.861 to 0.966 V, dm_pm at least
+86.0 deg (corners and samples); row 3 settling 31.75 ns at worst (ss_hot, the
 outputs at -0.3 V a side), 18.5 to 31.75 ns over the corners and 17.4 to
 22.35 ns over the 16 mismatch samples; cm_pm 67.7 deg at worst over the
 corners and 65.7 deg over the samples; every disturbance at least
