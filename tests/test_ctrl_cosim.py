@@ -118,8 +118,8 @@ def test_one_nanosecond_edges(run):
     assert t_release < high
 
 
-def test_fragment_names_its_elements_apart():
-    text, _ = ctrl_cosim.fragment(8, 4, FCLK, VDD, "/tmp/korq_ctrl.vvp")
+def test_fragment_names_its_elements_apart(tmp_path):
+    text, _ = ctrl_cosim.fragment(8, 4, FCLK, VDD, str(tmp_path / "korq_ctrl.vvp"))
     nodes = set()
     for line in text.splitlines():
         fields = line.split()
@@ -138,15 +138,16 @@ def test_fragment_names_its_elements_apart():
     assert "rctrl_rst ctrl_rst_v rst 1k" in text.splitlines()
 
 
-def test_fragment_start_clock_moves_the_release():
-    _, t_release = ctrl_cosim.fragment(8, 4, FCLK, VDD, "/tmp/korq_ctrl.vvp", start_clock=4)
+def test_fragment_start_clock_moves_the_release(tmp_path):
+    _, t_release = ctrl_cosim.fragment(8, 4, FCLK, VDD, str(tmp_path / "korq_ctrl.vvp"), start_clock=4)
     assert t_release == pytest.approx(rising(23))
 
 
-@pytest.mark.parametrize("arguments", [(16, 4, "/tmp/a.vvp", 0), (8, 8, "/tmp/a.vvp", 0),
-                                       (8, 4, "a.vvp", 0), (8, 4, "/tmp/a.vvp", -1), (8, 4, "/tmp/a.vvp", 1.5)])
-def test_fragment_refuses_bad_arguments(arguments):
-    q_code, f_code, vvp, start = arguments
+@pytest.mark.parametrize("arguments", [(16, 4, True, 0), (8, 8, True, 0),
+                                       (8, 4, False, 0), (8, 4, True, -1), (8, 4, True, 1.5)])
+def test_fragment_refuses_bad_arguments(arguments, tmp_path):
+    q_code, f_code, absolute, start = arguments
+    vvp = str(tmp_path / "a.vvp") if absolute else "a.vvp"
     with pytest.raises(ValueError):
         ctrl_cosim.fragment(q_code, f_code, FCLK, VDD, vvp, start_clock=start)
 
