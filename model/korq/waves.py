@@ -106,7 +106,7 @@ def settle_time(instants, values, tolerance, low, high, final=None):
 
 def disturbance_settle(time, value, reference, start, window, tolerance, before=5e-9):
     """Settling of a disturbance that starts at start, judged against an
-    undisturbed copy of the circuit run beside it.
+    undisturbed reference: a copy run undisturbed, or own_reference.
 
     A clocked circuit has no flat final value, and a copy never matches to the
     millivolt, so the error is (value - reference) less its mean over the
