@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from korq import capacitors, fit, trim, waves  # noqa: E402
-from ringdown import MID_CODES, Ringdown  # noqa: E402
+from ringdown import MID_CODES, MID_SAMPLES, Ringdown  # noqa: E402
 
 
 def main():
@@ -17,7 +17,8 @@ def main():
     fclk = float(env["SIGNOFF_FCLK"])
     f0_target = fclk / 16
 
-    mid = Ringdown(env, *MID_CODES).run(workdir)
+    # the mid codes' shorter record serves the pick and the function rows
+    mid = Ringdown(env, *MID_CODES, samples=MID_SAMPLES).run(workdir)
     print(f"f0_untrimmed_hz = {mid.fit.f0_hz:.6g}")
     print(f"q_untrimmed = {mid.fit.q:.5g}")
     print(f"peak_untrimmed_v = {mid.peak:.4g}")
@@ -47,6 +48,8 @@ def main():
     print(f"f0_err_pct = {f0_error:.4g}")
     print(f"q_err_pct = {q_error:.4g}")
     print(f"ringdowns = {len(runs)}")
+    for run in runs:
+        print(f"ringdown_peak_v = {run.peak:.4g}")
     print(f"swing1_v = {max(run.swing1 for run in runs):.4g}")
     print(f"swing2_v = {max(run.swing2 for run in runs):.4g}")
     print(f"glitch1_v = {max(run.glitch1 for run in runs):.4g}")

@@ -14,7 +14,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import deckrun  # noqa: E402
 from korq import blocks, capacitors, fit, resonator, waves  # noqa: E402
-from ringdown import MID_CODES, Ringdown  # noqa: E402
+from ringdown import MID_CODES, MID_SAMPLES, Ringdown  # noqa: E402
 
 NOISE_BAND = (400e3, 600e3)
 
@@ -38,7 +38,7 @@ def main():
                                         float(env["SIGNOFF_VDD"]), fclk)
 
     # the transistor ring-down, with its capacitors as this run draws them
-    ringdown = Ringdown(env, *MID_CODES).run(workdir)
+    ringdown = Ringdown(env, *MID_CODES, samples=MID_SAMPLES).run(workdir)
     parasitics = {"cn1": otas[0].parasitic, "cn2": otas[1].parasitic}
     arrays = capacitors.arrays(ringdown.capacitors, parasitics=parasitics)
     caps = arrays.at(MID_CODES)
@@ -68,6 +68,7 @@ def main():
     print(f"f0_model_hz = {f0_model:.6g}")
     print(f"q_ringdown = {ringdown.fit.q:.5g}")
     print(f"f0_ringdown_hz = {ringdown.fit.f0_hz:.6g}")
+    print(f"peak_ringdown_v = {ringdown.peak:.4g}")
     print(f"q_model_err_pct = {100 * (q_model / ringdown.fit.q - 1):.4g}")
     print(f"f0_model_err_pct = {100 * (f0_model / ringdown.fit.f0_hz - 1):.4g}")
     # an estimate: ngspice has no periodic noise analysis

@@ -8,10 +8,12 @@ korq_ota output common mode with the refresh clocked
 .include $ROOT/spice/korq_clkgen.spice
 
 * supply and bias
-* Gear integration, a tight reltol and a junction gmin of 1e-13 S, as in
-* ota_cm_tran.cir: with the defaults the first time steps of this deck
-* stalled on a bias node at some corners
-.option method=gear reltol=1e-4 gmin=1e-13
+* Gear integration and a junction gmin of 1e-13 S, as in ota_cm_tran.cir:
+* with the defaults the first time steps of this deck stalled on a bias node
+* at some corners. reltol stays at its default: 1e-4 took 1.8 times the
+* CPU and moved vocm_v by 0.11 mV and cm_sense_err_mv by 0.11 mV at most
+* over the four corners (design notes, "Fifth landing: CI time")
+.option method=gear gmin=1e-13
 vdd vdd 0 {vdd}
 
 * each OTA has its own bias, as in ota_cm_tran.cir
@@ -60,7 +62,9 @@ rrtb rtb_src rtb 1k
 xt0 vcmr0 vcmh0 vcmi0 vbp0 vbpc0 vbnc0 vbn0 vdd r1 r1b r2 r2b rt rtb opt0 ont0 dutt voff=0
 xt5 vcmr5 vcmh5 vcmi5 vbp5 vbpc5 vbnc5 vbn5 vdd r1 r1b r2 r2b rt rtb opt5 ont5 dutt voff=0.5
 
-.tran 0.1n 3u
+* a 0.5 ns largest step: 0.1 ns moved no figure by more than 0.2% (design
+* notes, "Fifth landing: CI time")
+.tran 0.5n 3u
 
 .control
 save v(vcm0) v(vcmh0) v(vcm5) v(vcmh5) v(opt0) v(ont0) v(opt5) v(ont5) v(xt0.xota.avg) v(xt5.xota.avg) v(xt0.xota.x) v(phi1) v(tper)

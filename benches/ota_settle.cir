@@ -7,10 +7,12 @@ korq_ota differential step settling in the two integrating configurations
 .include $ROOT/spice/korq_tg.spice
 .include $ROOT/spice/korq_clkgen.spice
 
-* Gear integration, a tight reltol and a junction gmin of 1e-13 S, as in
-* ota_cm_tran.cir: with the defaults the first time steps of this deck
-* stalled on a bias node at some corners
-.option method=gear reltol=1e-4 gmin=1e-13
+* Gear integration and a junction gmin of 1e-13 S, as in ota_cm_tran.cir:
+* with the defaults the first time steps of this deck stalled on a bias node
+* at some corners. reltol stays at its default: 1e-4 took 1.6 times the CPU
+* and moved each settling time by 0.015 ns and model_q's settling residues by
+* 1% at most over the four corners (design notes, "Fifth landing: CI time")
+.option method=gear gmin=1e-13
 vdd vdd 0 {vdd}
 .param tper = {1/fclk}
 * the clock period as a node, for the measures
@@ -81,7 +83,10 @@ xl2n on2 gp2 vcm2 vcmi2 vdd 0 dn2 load_int2
 vdp2 dp2 vcm2 pwl(0 0 {t02} 0 {t02+1n} {0.5*a2} {t2} {0.5*a2} {t2+1n} {-0.5*a2} {t2+tw} {-0.5*a2} {t2+tw+1n} {0.5*a2})
 vdn2 dn2 vcm2 pwl(0 0 {t02} 0 {t02+1n} {-0.5*a2} {t2} {-0.5*a2} {t2+1n} {0.5*a2} {t2+tw} {0.5*a2} {t2+tw+1n} {-0.5*a2})
 
-.tran 0.05n {11.2*tper} 0 0.05n
+* a 0.2 ns largest step: 0.05 ns took 1.4 times the CPU and moved each
+* settling time by 0.015 ns at most over the four corners (design notes,
+* "Fifth landing: CI time")
+.tran 0.05n {11.2*tper} 0 0.2n
 
 .control
 save v(op1) v(on1) v(op2) v(on2) v(phi1) v(phi2) v(vdd) v(tper)

@@ -14,7 +14,13 @@ import ctrl_cosim  # noqa: E402
 from korq import capacitors, fit, waves  # noqa: E402
 
 MID_CODES = (8, 4)
+# the trimmed ring-down's length (the 12 us of rows 4 and 5), and the shorter
+# record at the mid codes that the pick, the function rows and model_q read:
+# fitting the first 48 of every 96-sample record of a sign-off run of this
+# circuit (four corners, 12 MHz, six samples) moved f0 by 0.016% and Q by
+# 0.10% at most (design notes, "Fifth landing: CI time")
 SAMPLES = 96
+MID_SAMPLES = 48
 
 # differential input step for about 0.4 V peak at V1: 0.8 V gave 0.353 V at tt,
 # mid codes (ring-down of the first landing)
@@ -39,7 +45,11 @@ vinp_src vip vcm_in pwl(0 0 {t_step} 0 {t_step_end} {step_half})
 vinn_src vin vcm_in pwl(0 0 {t_step} 0 {t_step_end} {step_half_neg})
 
 .save v(voutp) v(voutn) v(xtop.v2p) v(xtop.v2n) v(xtop.phi1) v(xtop.phi2) v(xtop.vcm) v(xtop.vcmi) v(xtop.x1p) v(xtop.x1n)
-.tran 0.5n {t_stop}
+* a 1 ns largest step: 0.5 ns moved f0 by 0.004% and Q by 0.031% at most
+* over the four corners; KLU gives the same f0 within 0.001% and Q within
+* 0.012% at the four corners with 19% less CPU (design notes, "Fifth landing: CI time")
+.option klu
+.tran 1n {t_stop}
 .control
 * every capacitor as this run draws it, for the model, in a file of its own
 * so that no solver note lands inside the listing
@@ -59,8 +69,9 @@ wrdata {waves} v(voutp) v(voutn) v(xtop.v2p) v(xtop.v2n) v(xtop.phi1) v(xtop.phi
 class Ringdown:
     """One ring-down at given trim codes, run and measured."""
 
-    def __init__(self, env, q_code, f_code):
+    def __init__(self, env, q_code, f_code, samples=SAMPLES):
         self.q_code, self.f_code = q_code, f_code
+        self.count = samples
         self.fclk = float(env["SIGNOFF_FCLK"])
         self.vdd = float(env["SIGNOFF_VDD"])
         self.period = 1.0 / self.fclk
@@ -75,7 +86,7 @@ class Ringdown:
             header=self.env["SIGNOFF_HEADER"], netlist=self.env["SIGNOFF_NETLIST"], root=ROOT,
             vdd=self.vdd, logic=logic, control=ctrl_cosim.CONTROL,
             t_step=t_step, t_step_end=t_step + 1e-9, step_half=STEP_V / 2, step_half_neg=-STEP_V / 2,
-            t_stop=self.t_release + (SAMPLES + 1.5) * self.period,
+            t_stop=self.t_release + (self.count + 1.5) * self.period,
             waves=self.name + ".txt", caps=self.name + "_caps.txt",
         )
 
@@ -106,7 +117,7 @@ class Ringdown:
         data = waves.read_wrdata(path)
         t = data["time"]
         v1 = data["v(voutp)"] - data["v(voutn)"]
-        ends = waves.phase_ends(t, data["v(xtop.phi2)"], self.vdd, self.t_release, SAMPLES)
+        ends = waves.phase_ends(t, data["v(xtop.phi2)"], self.vdd, self.t_release, self.count)
 
         # V1 just before the top-plate switch opens at the end of phi2
         instants = ends - 1e-9
@@ -117,7 +128,7 @@ class Ringdown:
         # peak swing of each OTA output about vcm after release, settled: both
         # outputs taken 1 ns before every phase end (phi1 and phi2 falling),
         # where the next branch samples them
-        ends1 = waves.phase_ends(t, data["v(xtop.phi1)"], self.vdd, self.t_release, SAMPLES)
+        ends1 = waves.phase_ends(t, data["v(xtop.phi1)"], self.vdd, self.t_release, self.count)
         settled = np.sort(np.concatenate([ends, ends1])) - 1e-9
         vcm_settled = waves.sample(t, data["v(xtop.vcm)"], settled)
         self.swing1, self.swing2 = [

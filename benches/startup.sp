@@ -25,13 +25,14 @@ vinn_src vin vcm_in 0
 save v(voutp) v(voutn) v(xtop.v2p) v(xtop.v2n) v(xtop.phi2)
 set wr_singlescale
 set wr_vecnames
-* power-up from nothing: every node at zero
-tran 0.5n 8u uic
+* power-up from nothing: every node at zero; a 1 ns largest step (0.5 ns
+* gave the same t_ready_us at the four corners, design notes, "Fifth landing: CI time")
+tran 1n 8u uic
 wrdata startup.txt v(voutp) v(voutn) v(xtop.v2p) v(xtop.v2n) v(xtop.phi2)
 * reference: the same circuit settled from its operating point, clock running
 alterparam ramp_from=1
 reset
-tran 0.5n 8u
+tran 1n 8u
 wrdata reference.txt v(voutp) v(voutn) v(xtop.v2p) v(xtop.v2n) v(xtop.phi2)
 .endc
 .end

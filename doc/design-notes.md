@@ -701,3 +701,69 @@ strip on fixed nets beside outp makes up the rest. On the redrawn cell
 outp and outn see 24.53 and 24.44 fF to fixed nets, 3.68 and 3.77 fF to vdd,
 10.40 and 10.57 fF to vss (the extraction of make extract); ap/an, sp/sn
 and their coupling to avg are unchanged.
+
+## Fifth landing: CI time (R28)
+
+The .ci/run of 6def9d3 did not end inside CI's 120 minutes on a two-core
+machine: the review's .ci/run of 1a2b04e took 284.9 core-minutes, which two
+cores cannot finish in 120. On this machine (8 cores) every ngspice run
+takes two to three times what the review's run implies, so the figures below
+compare decks side by side, or against the same corner of the partial
+.ci/run of fbe545d (the same circuit), never across machines.
+
+### Where the time goes
+`rusage all` after each run (tt decks run directly in ngspice with
+signoff's start-up file): device evaluation ("load time") is 70 to 80% of
+every transient, the matrix factorisation 9 to 14% (SPARSE), the solve 4%.
+So a run's cost is its device count times its Newton iterations, and the
+iterations follow the time points that the clock edges and the local
+truncation error set, not the largest step alone:
+- ota_ac_tran (24 clocks): 23932 time points and 84296 iterations with
+  reltol 1e-4, 11858 and 43802 with the default;
+- ota_cm_tran (46 clocks, one pair): 19501 accepted of 23085 time points,
+  80070 iterations, 111 s;
+- the ring-down at ss_hot (117 clocks): 23008 accepted, 109259 iterations,
+  factorisation 57 s of 293 s with SPARSE, 32 s of 237 s with KLU.
+
+### What changed, and what each change moved
+Each change was run at the four corners (`signoff sim` into a folder of its
+own), its figures against the same corner of the partial .ci/run of fbe545d:
+- ota_ac_tran: the default reltol (was 1e-4) and a 0.5 ns largest step
+  (was 0.1 ns): vocm_v moved by 0.11 mV at most (ff_hot), cm_sense_err_mv by
+  0.11 mV (4.4% of 2.5 mV, a stretch figure with a 10 mV limit), vocm_drift_mv
+  by 0.012 mV. Side by side at tt: 144 s of CPU with reltol 1e-4 against
+  80 s with the default (both at 0.5 ns); the larger step alone saved 23%.
+- ota_settle.cir (also model_q's block run): the default reltol (was 1e-4)
+  and a 0.2 ns largest step (was 0.05 ns): each settling time moved by
+  0.015 ns at most (0.04%), model_q's settling residues by 1%. Side by side
+  at tt: 62 s of CPU against 99 s for the 0.2 ns step alone; that step
+  alone saved 30%.
+- startup.sp: a 1 ns largest step (was 0.5 ns): t_ready_us unchanged at the
+  four corners (2.938, 3.564, 3.313 and 3.813 us at ss_cold, ss_hot, tt and
+  ff_hot), the end errors within 0.5 mV of the 10 mV band; 10% less CPU.
+- the ring-down: a 1 ns largest step (was 0.5 ns) moved f0 by 0.004% and Q
+  by 0.031% at most, after trim f0_err_pct by 0.003 and q_err_pct by 0.015
+  points (tt, ss_hot); KLU then gave f0 within 0.001% and Q within 0.012% of
+  the 1 ns SPARSE run at each corner, with 19% less CPU.
+- The mid-code ring-down, which serves the pick, the function rows and
+  model_q, is 48 samples long (was 96); the trimmed ring-down of rows 4 and 5
+  stays 96 samples (12 us). Fitting the first 48 samples of every 96-sample
+  record of the partial run (four corners, 12 MHz at three, six samples, 36
+  records) gave f0 within 0.016% and Q within 0.10% of the whole record's
+  fit (sample 3, mid codes). The short record ends 48 clocks earlier, so a
+  mid-code ring-down costs about 60% of a whole one.
+
+### Tried and not used
+- KLU in ota_cm_tran: identical figures at tt and ff_hot, but at ss_cold a
+  settling time moved by 0.68 ns (20.56 to 21.24 ns, 3.3%), and the CPU fell
+  by 5% only.
+- A 1 ns largest step in ota_cm_tran (was 0.5 ns): settling times 0.3 to
+  0.4 ns shorter, no CPU saved (the edges set the steps), and at ss_cold the
+  -0.3 V run failed its drift check (-0.201 mV a clock).
+- The trapezoidal rule in ota_cm_tran: 106 s against 111 s at tt.
+- The three levels of ota_cm as three pairs in one deck, sharing one clock
+  generator: 341 s against 3 x 111 s; the iterations are the same and the
+  factorisation grows faster than the circuit.
+- ota_cm keeps its twelve clocks before the first pulse: the refresh's
+  start-up drift is still 0.15 to 0.25 mV a clock at clock 10, above the
+  0.125 mV a clock that the bench's drift check allows.
