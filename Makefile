@@ -123,7 +123,9 @@ crossings: venv $(OTA_EXTRACTED)
 CM_MISMATCH = signoff sim signoff/korq.toml ota_cm --corner ss_hot --samples 16 --out build/records/cm_mismatch
 CM_CLOCKED = signoff sim records/korq_records.toml ota_cm_clocked --samples 0 --out build/records/cm_clocked
 
-.PHONY: cm-mismatch cm-clocked
+LINEARITY = signoff sim records/korq_records.toml ringdown_linearity --samples 0 --out build/records/linearity
+
+.PHONY: cm-mismatch cm-clocked linearity
 cm-mismatch: venv $(OTA_EXTRACTED)
 	$(CM_MISMATCH); status=$$?; \
 	$(PYTHON) scripts/record_runs.py build/records/cm_mismatch ota_cm doc/ota_cm_mismatch_ss_hot.md \
@@ -135,6 +137,15 @@ cm-clocked: venv $(OTA_EXTRACTED)
 	$(PYTHON) scripts/record_runs.py build/records/cm_clocked ota_cm_clocked doc/ota_cm_clocked.md \
 	  "$(CM_CLOCKED)" cm_clocked_settle_ns:max cm_clocked_event_settle_ns:max cm_clocked_late_error_mv:max \
 	  cm_clocked_peak_mv:min cm_clocked_overshoot_hold_pct:max cm_clocked_overshoot_int_pct:max || exit 2; \
+	exit $$status
+
+# the mid-code ring-down at about 0.1 and 0.4 V peak at the four corners,
+# outside CI: f0 and Q against the amplitude (bottom-plate sampling)
+linearity: venv $(OTA_EXTRACTED)
+	$(LINEARITY); status=$$?; \
+	$(PYTHON) scripts/record_runs.py build/records/linearity ringdown_linearity doc/ringdown_linearity.md \
+	  "$(LINEARITY)" peak_small_v:max peak_large_v:max q_small:max q_large:max \
+	  f0_change_pct:max q_change_pct:max || exit 2; \
 	exit $$status
 
 # korq_ota layout: build/gds/korq_ota.gds from layout/korq_ota.py (KLayout's Python)

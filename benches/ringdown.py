@@ -69,14 +69,15 @@ wrdata {waves} v(voutp) v(voutn) v(xtop.v2p) v(xtop.v2n) v(xtop.phi1) v(xtop.phi
 class Ringdown:
     """One ring-down at given trim codes, run and measured."""
 
-    def __init__(self, env, q_code, f_code, samples=SAMPLES):
+    def __init__(self, env, q_code, f_code, samples=SAMPLES, step=STEP_V, name=None):
         self.q_code, self.f_code = q_code, f_code
         self.count = samples
+        self.step = step
         self.fclk = float(env["SIGNOFF_FCLK"])
         self.vdd = float(env["SIGNOFF_VDD"])
         self.period = 1.0 / self.fclk
         self.env = env
-        self.name = f"ringdown_q{q_code}_f{f_code}"
+        self.name = name or f"ringdown_q{q_code}_f{f_code}"
 
     def deck(self, vvp_path):
         logic, self.t_release = ctrl_cosim.fragment(self.q_code, self.f_code, self.fclk, self.vdd, vvp_path)
@@ -85,7 +86,7 @@ class Ringdown:
             q_code=self.q_code, f_code=self.f_code,
             header=self.env["SIGNOFF_HEADER"], netlist=self.env["SIGNOFF_NETLIST"], root=ROOT,
             vdd=self.vdd, logic=logic, control=ctrl_cosim.CONTROL,
-            t_step=t_step, t_step_end=t_step + 1e-9, step_half=STEP_V / 2, step_half_neg=-STEP_V / 2,
+            t_step=t_step, t_step_end=t_step + 1e-9, step_half=self.step / 2, step_half_neg=-self.step / 2,
             t_stop=self.t_release + (self.count + 1.5) * self.period,
             waves=self.name + ".txt", caps=self.name + "_caps.txt",
         )

@@ -1,7 +1,8 @@
 """Write a record of one bench's runs from a signoff sim folder.
 
 Generator of doc/ota_cm_mismatch_ss_hot.md (make cm-mismatch) and
-doc/ota_cm_clocked.md (make cm-clocked). It reads every run's command.log
+doc/ota_cm_clocked.md (make cm-clocked) and doc/ringdown_linearity.md (make
+linearity). It reads every run's command.log
 (a command bench) or run.log (a deck) under RUN/spec/BENCH/, takes the
 figures printed as "name = number", and writes one line a run with the worst
 of each figure asked for (NAME:max or NAME:min). Usage:
