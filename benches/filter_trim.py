@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from korq import capacitors, fit, trim, waves  # noqa: E402
-from ringdown import MID_CODES, MID_SAMPLES, Ringdown  # noqa: E402
+from ringdown import MID_CODES, MID_SAMPLES, Ringdown, sized  # noqa: E402
 
 
 def main():
@@ -28,7 +28,8 @@ def main():
     steps = trim.model_steps(capacitors.arrays(mid.capacitors))
     codes = trim.pick_codes(mid.fit.z, MID_CODES, fclk, f0_target=f0_target, q_target=5.0, steps=steps)
     runs = [mid]
-    trimmed = Ringdown(env, *codes).run(workdir)
+    # each trimmed ring-down's step is sized from the peak of the one before
+    trimmed = Ringdown(env, *codes, step=sized(mid.step, mid.peak)).run(workdir)
     runs.append(trimmed)
 
     # a second pick only after a miss
@@ -36,7 +37,7 @@ def main():
     q_error = 100 * (trimmed.fit.q / 5.0 - 1)
     if abs(f0_error) > 1 or abs(q_error) > 3:
         codes = trim.pick_codes(trimmed.fit.z, codes, fclk, f0_target=f0_target, q_target=5.0, steps=steps)
-        trimmed = Ringdown(env, *codes).run(workdir)
+        trimmed = Ringdown(env, *codes, step=sized(trimmed.step, trimmed.peak)).run(workdir)
         runs.append(trimmed)
         f0_error = 100 * (trimmed.fit.f0_hz / f0_target - 1)
         q_error = 100 * (trimmed.fit.q / 5.0 - 1)
@@ -49,6 +50,7 @@ def main():
     print(f"q_err_pct = {q_error:.4g}")
     print(f"ringdowns = {len(runs)}")
     for run in runs:
+        print(f"ringdown_step_v = {run.step:.4g}")
         print(f"ringdown_peak_v = {run.peak:.4g}")
     print(f"swing1_v = {max(run.swing1 for run in runs):.4g}")
     print(f"swing2_v = {max(run.swing2 for run in runs):.4g}")

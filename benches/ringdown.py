@@ -22,9 +22,18 @@ MID_CODES = (8, 4)
 SAMPLES = 96
 MID_SAMPLES = 48
 
-# differential input step for about 0.4 V peak at V1: 0.8 V gave 0.353 V at tt,
-# mid codes (ring-down of the first landing)
-STEP_V = 0.9
+# the planned ring-down amplitude: 0.4 V peak of V1, differential
+PEAK_V = 0.4
+# differential input step at the mid codes: 0.9 V gave 0.3913 V peak at tt
+# (filter_trim, tt run of this landing), so 0.92 V for 0.4 V; a trimmed
+# ring-down takes its step from the peak of the ring-down before it (sized)
+STEP_V = 0.92
+
+
+def sized(step, peak):
+    """The step that brings a ring-down of this peak at this step to PEAK_V
+    (the response is linear in the step: make linearity)."""
+    return step * PEAK_V / peak
 
 DECK = """korq ring-down q={q_code} f={f_code}
 .include {header}
