@@ -164,12 +164,13 @@ under "Tools the project needs".
 
 | command | what it does | what it needs first |
 |---|---|---|
-| `make ringdown` | the main job: typical ring-down at the mid trim codes, its fitted f0 and Q, the picked trim codes and the trimmed ring-down (about 5 minutes) | nothing: it draws and extracts korq_ota when build/extracted/korq_ota_merged.spice is missing or older than its sources |
+| `make ringdown` | the main job: typical ring-down at the mid trim codes (48 samples), its fitted f0 and Q, the picked trim codes and the trimmed ring-down (96 samples, 12 us), at 8 and at 12 MHz (about 5 minutes) | nothing: it draws and extracts korq_ota when build/extracted/korq_ota_merged.spice is missing or older than its sources |
 | `make layout` | build/gds/korq_ota.gds from layout/korq_ota.py | nothing (KLayout's Python module in $PYTHON_EXE) |
 | `make test` | unit tests (pytest), then `signoff run` on every configuration in signoff/ (close to an hour) | nothing: it draws and extracts korq_ota afresh |
 | `make crossings` | the corner crossings, outside CI (crossings/korq_crossings.toml), into doc/crossings_table.md (long) | nothing: it draws and extracts korq_ota when needed, as `make ringdown` does |
 | `make cm-mismatch` | ota_cm at ss_hot with 16 mismatch samples, outside CI, into doc/ota_cm_mismatch_ss_hot.md (about 20 minutes on 8 cores) | nothing, as `make crossings` |
 | `make cm-clocked` | ota_cm's disturbances in the filter's clocked loads at the four corners, each against an undisturbed run, outside CI (records/korq_records.toml), into doc/ota_cm_clocked.md (about 20 minutes on 8 cores) | nothing, as `make crossings` |
+| `make linearity` | the mid-code ring-down at about 0.1 and 0.4 V peak at the four corners, outside CI (records/korq_records.toml), into doc/ringdown_linearity.md (about 10 minutes on 8 cores) | nothing, as `make crossings` |
 | `make ctrl` | korq_ctrl's self-checking bench and reset test in Icarus | nothing |
 | `make ctrl-flow` | korq_ctrl through the sky130hd flow: slack, DRC markers, antennas (a few minutes) | FLOW_HOME and PDK_ROOT set |
 | `make plots` | the datasheet's curves into doc/ from a sign-off run | a whole sign-off run of signoff/korq.toml: run `make test` first, which writes build/signoff/korq, or give another run's folder as RUN=DIR |
@@ -212,3 +213,5 @@ read.
   (`make cm-mismatch`).
 - doc/ota_cm_clocked.md: ota_cm's disturbances in the filter's loads switched
   by the clock generator's phases, at the four corners (`make cm-clocked`).
+- doc/ringdown_linearity.md: f0 and Q of the mid-code ring-down at about 0.1
+  and 0.4 V peak, at the four corners (`make linearity`).
