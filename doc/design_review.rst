@@ -250,3 +250,26 @@ it. Status is kept in ``doc/review.md``.
        window is judged against the copy's own clock ahead with its drift
        extrapolated.
      - ota_cm; tests/test_disturbance.py
+   * - R26
+     - The ring-down's input step is fixed at 0.9 V, sized once at tt:
+       ss_cold rings to 0.305 to 0.310 V peak (24% low), a tt sample to
+       0.377 V, so rows 4 and 5 are judged below the planned 0.4 V where the
+       headroom is least.
+     - medium
+     - A 0.92 V step at the mid codes; each trimmed ring-down's step sized
+       from the peak of the ring-down before it; every step and peak
+       printed and held by stretch rows at 0.4 V +- 5%. The ss_cold
+       shortfall is the state the reset leaves (R22), not the step.
+     - filter_trim (ringdown_step_v, ringdown_peak_v, r26_peak); model_q
+       (peak_ringdown_v, r26_peak_model)
+   * - R31
+     - A clock slip that makes phiXd fall with phiX changes no figure of
+       the sign-off run (f0 and Q at tt move by 0.02% and 0.01%), so what
+       bottom-plate sampling buys is not visible.
+     - low
+     - clkgen's lag of each delayed phase behind its phase carries a
+       stretch row at the plan's value (0.5 to 1.5 ns); the mid-code
+       ring-down at about 0.1 and 0.4 V peak shows f0 and Q against the
+       amplitude.
+     - clkgen (delay_phi1_ns, delay_phi2_ns, r31_lag1, r31_lag2);
+       ``make linearity`` (doc/ringdown_linearity.md)

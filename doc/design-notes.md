@@ -767,3 +767,31 @@ own), its figures against the same corner of the partial .ci/run of fbe545d:
 - ota_cm keeps its twelve clocks before the first pulse: the refresh's
   start-up drift is still 0.15 to 0.25 mV a clock at clock 10, above the
   0.125 mV a clock that the bench's drift check allows.
+
+## Fifth landing: the ring-down's amplitude and bottom-plate sampling
+
+### The ring-down below its planned amplitude (R26)
+Failure: filter_trim's input step was fixed at 0.9 V, sized once at tt, so
+ss_cold rang to 0.310 V peak (24% low) and tt sample 2 to 0.381 V (partial
+.ci/run of fbe545d). Cause at ss_cold: the ring does not start from zero.
+During reset V1 reads 35 to 55 mV and V2 47 to 62 mV differential there
+(3 mV at tt), and the first sample after release reads 54 mV (3 mV at tt),
+so the ring is the step's response plus that state's: the fit's amplitude
+is 0.362 V against 0.456 V at tt, its phase 8 degrees off, and a ring-down
+at a quarter of the step peaks at 0.054 V, not 0.078 V (make linearity at
+2392af4, ss_cold). That state is the reset's (R22: the common-mode loop is
+open during the forced refresh and its current error flows through the
+common-mode tie on voutn alone). Fix here: the mid codes' step is 0.92 V
+(0.9 V gave 0.3913 V at tt), every trimmed ring-down's step is sized from
+the peak of the ring-down before it (peak linear in step), every ring-down
+prints its step and peak, and the stretch rows r26_peak and r26_peak_model
+hold each peak to 0.4 V +- 5%.
+
+### Bottom-plate sampling shown by figures (R31)
+clkgen's delay_phi1_ns and delay_phi2_ns (phiXd's fall behind phiX's) now
+carry stretch rows at the plan's value (0.5 to 1.5 ns about its 1 ns): 0.91
+to 1.34 ns over the four corners (partial .ci/run of fbe545d). make
+linearity rings the mid codes down at a quarter of the step and at the
+whole step: f0 moves by 0.048% at most and Q by 0.32% at most between about
+0.1 and 0.4 V peak (doc/ringdown_linearity.md, at 2392af4); at ss_cold the
+small ring-down peaks at 0.054 V for the reason above.
