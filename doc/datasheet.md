@@ -162,13 +162,18 @@ test program does instead.
    `make ringdown` runs filter_trim, whose first ring-down loads 8 and 4
    through korq_ctrl (co-simulated from its RTL in Icarus).
 2. **Kick and record a 12 us ring-down.** Pulse cal_start. korq_ctrl holds rst
-   for 8 clocks, while the input is stepped by about 0.9 V differential just
+   for 8 clocks, while the input is stepped by about 0.92 V differential just
    before rst falls, then busy stays high for 96 more clocks. Sample V1 at
    the end of each phi2 (96 samples). A test program digitises voutp - voutn
-   at those instants.
+   at those instants. The step gives about 0.4 V peak at V1 at tt; for the
+   check in step 6, scale it by 0.4 V over the peak just measured (as
+   filter_trim does).
 3. **Fit it.** `python3 -m korq.fit SAMPLES --fclk 8e6` fits a damped sinusoid
    with a DC term and prints f0, Q and the pole z. A growing or garbled record
-   is an error, never a Q.
+   is an error, never a Q. The pick needs only the first 48 samples: over
+   the 36 records of a sign-off run, 48 gave f0 within 0.016% and Q within
+   0.10% of the whole record's fit, and filter_trim's ring-down at the mid
+   codes records 48.
 4. **Pick the codes.** The pick scales the measured pole by the model's steps
    between the codes and takes the code nearest fclk/16 and Q = 5; a target
    out of reach is an error. filter_trim uses the model with the capacitors as
