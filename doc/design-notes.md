@@ -795,3 +795,13 @@ linearity rings the mid codes down at a quarter of the step and at the
 whole step: f0 moves by 0.048% at most and Q by 0.32% at most between about
 0.1 and 0.4 V peak (doc/ringdown_linearity.md, at 2392af4); at ss_cold the
 small ring-down peaks at 0.054 V for the reason above.
+
+### ota_cm at ss_hot with 16 mismatch samples, again
+make cm-mismatch at 2d8520a (doc/ota_cm_mismatch_ss_hot.md): the nominal
+run and 15 samples ran whole and read 30.7 to 32.48 ns (sample 10; aim
+32 ns, floor 36 ns, limit 40 ns) and cm_pm 65.85 to 68.79 deg. In sample 4
+the +0.3 V a side run stopped at 5.219 us, on the leading edge of the 15th
+disturbance pulse (timestep too small, ngspice naming node rst, the clock
+generator's input held low through 1 kohm); that sample's other two runs
+read 27.41 ns at most. Not yet mended: the record is outside CI, and CI's
+ota_cm runs (four corners, 16 samples at tt) all end.
