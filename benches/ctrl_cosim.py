@@ -12,10 +12,12 @@ ROOT = rtlsim.ROOT
 SOURCES = ["rtl/korq_ctrl.sv", "benches/ctrl_cosim.sv"]
 TOP = "korq_ctrl_cosim"
 
-# the logic's clocks: the rst_n synchroniser, the serial word, the reset pulse
+# the logic's clocks: the rst_n synchroniser, the serial word, the reset
+# pulse (rst), and the forced refresh (rcm) at its start
 SYNC_CLOCKS = 2
 BITS = 7
-RESET_CLOCKS = 8
+RESET_CLOCKS = 14
+FORCE_CLOCKS = 2
 
 # clock to output of the bridged logic, 0.5 ns in all, about a sky130hd flop's
 CLOCK_BRIDGE_DELAY = 0.1e-9
@@ -29,10 +31,10 @@ PIN_RESISTANCE = "1k"
 CONTROL = "set xtrtol=7"
 
 # korq_ctrl_cosim's outputs in port order, with those it sends inverted
-OUTPUTS = ["q3", "q2", "q1", "q0", "f2", "f1", "f0", "rst", "busy"]
-INVERTED = {"q3", "f2", "rst"}
+OUTPUTS = ["q3", "q2", "q1", "q0", "f2", "f1", "f0", "rst", "rcm", "busy"]
+INVERTED = {"q3", "f2", "rst", "rcm"}
 # outputs that drive a pin of the deck; busy has only its bridge's node
-PINS = ["q3", "q2", "q1", "q0", "f2", "f1", "f0", "rst"]
+PINS = ["q3", "q2", "q1", "q0", "f2", "f1", "f0", "rst", "rcm"]
 
 
 def iverilog():
@@ -73,14 +75,15 @@ def _pwl(node, fclk, vdd, changes):
 
 
 def fragment(q_code, f_code, fclk, vdd, vvp_path, start_clock=0):
-    """SPICE text that drives the deck's pins rst, q0 to q3 and f0 to f2 from
-    korq_ctrl, clocked by the deck's node clk (rising at (k + 0.5) / fclk), and
-    the time of the rising clk edge on which the logic lowers rst.
+    """SPICE text that drives the deck's pins rst, rcm, q0 to q3 and f0 to f2
+    from korq_ctrl, clocked by the deck's node clk (rising at (k + 0.5) /
+    fclk), and the time of the rising clk edge on which the logic lowers rst.
 
     The sequence: rst_n low from 0 and released at the falling edge after
     start_clock's rising edge; after the synchroniser, the seven bits of
     q_code and f_code, q3 first, loaded with sen high; sen falls; a clock
-    later cal_start rises for one clock, and rst stays high for 8 clocks.
+    later cal_start rises for one clock, and rst stays high for 14 clocks,
+    rcm for the first 2 of them.
     Inputs change on falling clk edges, half a period from their sampling.
     The deck's .control should hold CONTROL before run.
     """
@@ -99,6 +102,7 @@ def fragment(q_code, f_code, fclk, vdd, vvp_path, start_clock=0):
     cal_rises = sen_falls + 1
     release = cal_rises + RESET_CLOCKS
     t_release = (release + 0.5) / fclk
+    t_closed = (cal_rises + FORCE_CLOCKS + 0.5) / fclk
 
     word = (q_code << 3) | f_code
     bits = [(word >> (BITS - 1 - i)) & 1 for i in range(BITS)]
@@ -111,7 +115,8 @@ def fragment(q_code, f_code, fclk, vdd, vvp_path, start_clock=0):
     outputs = " ".join(("~" if name in INVERTED else "") + f"ctrl_{name}" for name in OUTPUTS)
     resistors = [f"rctrl_{pin} ctrl_{pin}_v {pin} {PIN_RESISTANCE}" for pin in PINS]
     lines = [
-        f"* korq_ctrl: q={q_code} f={f_code} loaded, rst released at {t_release * 1e9:.6g} ns",
+        f"* korq_ctrl: q={q_code} f={f_code} loaded, rcm released at {t_closed * 1e9:.6g} ns, "
+        f"rst at {t_release * 1e9:.6g} ns",
         "* inputs, changing on falling clk edges",
         *sources,
         f"actrl_inputs [ctrl_rst_n_v ctrl_sen_v ctrl_sdi_v ctrl_cal_start_v] "

@@ -19,19 +19,22 @@ module korq_ctrl_cosim (
   output logic f1,
   output logic f0,
   output logic rst_inverted,
+  output logic rcm_inverted,
   output logic busy
 );
 
   logic [3:0] q;
   logic [2:0] f;
   logic       rst;
+  logic       rcm;
 
-  korq_ctrl logic_block (.clk, .rst_n, .sen, .sdi, .cal_start, .q, .f, .rst, .busy);
+  korq_ctrl logic_block (.clk, .rst_n, .sen, .sdi, .cal_start, .q, .f, .rst, .rcm, .busy);
 
   assign q3_inverted = ~q[3];
   assign {q2, q1, q0} = q[2:0];
   assign f2_inverted = ~f[2];
   assign {f1, f0} = f[1:0];
   assign rst_inverted = ~rst;
+  assign rcm_inverted = ~rcm;
 
 endmodule

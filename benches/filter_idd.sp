@@ -12,6 +12,8 @@ rib vdd ibias 10meg
 * no reset (the pin through 1 kohm, as every control pin), input held at the common mode
 vrst rst_src 0 0
 rrst rst_src rst 1k
+vrcm rcm_src 0 0
+rrcm rcm_src rcm 1k
 vinp_src vip vcm_in 0
 vinn_src vin vcm_in 0
 

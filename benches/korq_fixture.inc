@@ -1,5 +1,5 @@
 * korq bench fixture
-* Needs the deck's own supply (vdd), bias current (into ibias), rst, trim pins
+* Needs the deck's own supply (vdd), bias current (into ibias), rst, rcm, trim pins
 * (korq_trim_pins.inc or korq_ctrl) and input sources (vip, vin against vcm_in).
 
 * clock: square through 200 ohm, 1 ns edges, phi1 while high
@@ -11,7 +11,7 @@ evcm vcm_in 0 xtop.vcm 0 1
 rinp vip vinp 500
 rinn vin vinn 500
 
-xtop vinp vinn voutp voutn clk ibias rst q0 q1 q2 q3 f0 f1 f2 vdd 0 korq_top
+xtop vinp vinn voutp voutn clk ibias rst rcm q0 q1 q2 q3 f0 f1 f2 vdd 0 korq_top
 
 * next stage: a Korq input branch sampling V1 on phi1
 xnp1 nbp voutp xtop.phi1d xtop.phi1db vdd 0 korq_tg wn=122 wp=122

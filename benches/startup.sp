@@ -12,12 +12,14 @@ vdd vdd 0 pwl(0 {ramp_from*vdd} 1u {vdd})
 iib vdd ibias pwl(0 {ramp_from*10u} 1u 10u)
 rib vdd ibias 10meg
 
-* power-up run: no reset. Reference run: rst held for the first 1 us, as in
-* the ring-down, so that its operating point converges (without it ngspice
-* falls back to a transient operating point), then released; the pin is
-* driven through 1 kohm, as every control pin
+* power-up run: no reset. Reference run: rst and rcm (the forced refresh)
+* held for the first 1 us, so that its operating point converges (without
+* them ngspice falls back to a transient operating point), then released;
+* each pin is driven through 1 kohm, as every control pin
 vrst rst_src 0 pwl(0 {ramp_from*vdd} 1u {ramp_from*vdd} 1.001u 0)
 rrst rst_src rst 1k
+vrcm rcm_src 0 pwl(0 {ramp_from*vdd} 1u {ramp_from*vdd} 1.001u 0)
+rrcm rcm_src rcm 1k
 vinp_src vip vcm_in 0
 vinn_src vin vcm_in 0
 

@@ -10,12 +10,20 @@ module korq_ctrl (
   output logic [3:0] q,
   output logic [2:0] f,
   output logic       rst,
+  output logic       rcm,
   output logic       busy
 );
 
   localparam logic [3:0] Q_MID = 4'd8;
   localparam logic [2:0] F_MID = 3'd4;
-  localparam int RESET_CLOCKS = 8;
+  // rst (outputs shorted, summing nodes at vcmi) for RESET_CLOCKS; rcm
+  // (both refresh phases forced, outputs tied to vcmr) for the first
+  // FORCE_CLOCKS of them only. The forced state opens the common-mode loop
+  // and leaves Cc off by the loop's current error; with rcm low the loop is
+  // closed and holds the outputs while the refresh removes about 14% of that
+  // a clock (ss_cold ring-down), so 12 clocks bring 42 mV under 7 mV
+  localparam int FORCE_CLOCKS = 2;
+  localparam int RESET_CLOCKS = 14;
   localparam int RINGDOWN_CLOCKS = 96;
   localparam int LAST_COUNT = RESET_CLOCKS + RINGDOWN_CLOCKS - 1;
 
@@ -54,24 +62,29 @@ module korq_ctrl (
     end
   end
 
-  // ring-down: rst for 8 clocks, busy for 8 + 96
+  // ring-down: rcm for 2 clocks, rst for 14, busy for 14 + 96; in reset rst
+  // and rcm are both high
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       start_last <= 1'b0;
       count      <= '0;
       busy       <= 1'b0;
       rst        <= 1'b1;
+      rcm        <= 1'b1;
     end else begin
       start_last <= cal_start;
       if (!busy) begin
         rst <= 1'b0;
+        rcm <= 1'b0;
         if (cal_start && !start_last) begin
           busy  <= 1'b1;
           rst   <= 1'b1;
+          rcm   <= 1'b1;
           count <= '0;
         end
       end else begin
         count <= count + 7'd1;
+        if (count == 7'(FORCE_CLOCKS - 1)) rcm <= 1'b0;
         if (count == 7'(RESET_CLOCKS - 1)) rst <= 1'b0;
         if (count == 7'(LAST_COUNT)) busy <= 1'b0;
       end

@@ -14,10 +14,11 @@ module korq_ctrl_reset_tb;
   logic [3:0] q;
   logic [2:0] f;
   logic       rst;
+  logic       rcm;
   logic       busy;
   bit         running = 0;
 
-  korq_ctrl dut (.clk, .rst_n, .sen, .sdi, .cal_start, .q, .f, .rst, .busy);
+  korq_ctrl dut (.clk, .rst_n, .sen, .sdi, .cal_start, .q, .f, .rst, .rcm, .busy);
 
   always #(PERIOD / 2) if (running) clk = (clk === 1'b1) ? 1'b0 : 1'b1;
 
@@ -25,12 +26,13 @@ module korq_ctrl_reset_tb;
 
   // Count the output bits that are X or Z
   task automatic check(input string where);
-    logic [8:0] outputs = {q, f, rst, busy};
+    logic [9:0] outputs = {q, f, rst, rcm, busy};
     int found = 0;
-    for (int i = 0; i < 9; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) found++;
+    for (int i = 0; i < 10; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) found++;
     checks++;
     unknown += found;
-    if (found > 0) $display("unknown at %t (%s): q = %b, f = %b, rst = %b, busy = %b", $realtime, where, q, f, rst, busy);
+    if (found > 0) $display("unknown at %t (%s): q = %b, f = %b, rst = %b, rcm = %b, busy = %b", $realtime, where, q, f, rst, rcm,
+                            busy);
   endtask
 
   function automatic logic any_value();

@@ -6,8 +6,9 @@ module korq_ctrl_tb;
   localparam realtime PERIOD = 125ns;
   localparam int SEED = 20260511;
   localparam int RANDOM_CLOCKS = 6000;
-  localparam int RESET_CLOCKS = 8;
-  localparam int BUSY_CLOCKS = 8 + 96;
+  localparam int FORCE_CLOCKS = 2;
+  localparam int RESET_CLOCKS = 14;
+  localparam int BUSY_CLOCKS = RESET_CLOCKS + 96;
   localparam int REPORTS = 20;
 
   logic       clk = 1'b0;
@@ -18,9 +19,10 @@ module korq_ctrl_tb;
   logic [3:0] q;
   logic [2:0] f;
   logic       rst;
+  logic       rcm;
   logic       busy;
 
-  korq_ctrl dut (.clk, .rst_n, .sen, .sdi, .cal_start, .q, .f, .rst, .busy);
+  korq_ctrl dut (.clk, .rst_n, .sen, .sdi, .cal_start, .q, .f, .rst, .rcm, .busy);
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -35,6 +37,7 @@ module korq_ctrl_tb;
   logic [3:0] want_q;
   logic [2:0] want_f;
   logic       want_rst;
+  logic       want_rcm;
   logic       want_busy;
 
   // coverage of the cases the bench means to reach
@@ -51,6 +54,7 @@ module korq_ctrl_tb;
     want_q = 4'd8;
     want_f = 3'd4;
     want_rst = 1'b1;
+    want_rcm = 1'b1;
     want_busy = 1'b0;
   endfunction
 
@@ -73,14 +77,17 @@ module korq_ctrl_tb;
       since_start++;
       if (start_rose) ignored_starts++;
       want_rst = since_start < RESET_CLOCKS;
+      want_rcm = since_start < FORCE_CLOCKS;
       want_busy = since_start < BUSY_CLOCKS;
     end else if (start_rose) begin
       since_start = 0;
       starts++;
       want_rst = 1'b1;
+      want_rcm = 1'b1;
       want_busy = 1'b1;
     end else begin
       want_rst = 1'b0;
+      want_rcm = 1'b0;
     end
     sen_before = sen;
     start_before = cal_start;
@@ -102,8 +109,9 @@ module korq_ctrl_tb;
     if (q !== want_q) fail(where, "q", q, want_q);
     if (f !== want_f) fail(where, "f", f, want_f);
     if (rst !== want_rst) fail(where, "rst", rst, want_rst);
+    if (rcm !== want_rcm) fail(where, "rcm", rcm, want_rcm);
     if (busy !== want_busy) fail(where, "busy", busy, want_busy);
-    checks += 4;
+    checks += 5;
   endtask
 
   task automatic fail(input string where, input string name, input logic [3:0] got, input logic [3:0] want);

@@ -1,16 +1,21 @@
 * korq_top LDI bandpass resonator
 * include korq_cin, korq_ca and korq_cb, written by scripts/gen_caps.py
 .include korq_units.spice
-.subckt korq_top vinp vinn voutp voutn clk ibias rst q0 q1 q2 q3 f0 f1 f2 vdd vss
+.subckt korq_top vinp vinn voutp voutn clk ibias rst rcm q0 q1 q2 q3 f0 f1 f2 vdd vss
 
 * bias and clocks
 xbias ibias vbp vbpc vbnc vbn vcm vcmr vcmh vcmi vdd vss korq_bias
-xclk clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db r1 r1b r2 r2b vdd vss korq_clkgen
+* rcm, not rst, forces both refresh phases (the clock generator's rst port)
+xclk clk rcm phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db r1 r1b r2 r2b vdd vss korq_clkgen
 
-* reset complement
-* drives the four reset gates on the outputs; a 1 kohm source drives rst anyway
+* reset complements
+* each drives two reset gates on the outputs; a 1 kohm source drives rst and
+* rcm anyway
 XMrstn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrstp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* rcm's complement, matched to rstb's inverter
+XMrcmn rcmb rcm vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrcmp rcmb rcm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INT1, integrates on phi2; its output V1 is the resonator output, valid at the end of phi2
 * x1p is the summing node whose feedback goes to voutp
@@ -77,12 +82,16 @@ xsbn2 bbn vcm phi1d phi1db vdd vss korq_tg wn=99 wp=99
 * output shorts only need to settle within the 1 us reset
 xr1o voutp voutn rst rstb vdd vss korq_tg wn=20 wp=20
 xr2o v2p v2n rst rstb vdd vss korq_tg wn=20 wp=20
-* shorted outputs to the quiet vcmr: with avg held at vcmh the common-mode
-* loop is balanced and only its small current error flows here, so the
-* outputs sit near vcm and Cc holds the refresh's steady state at release
-* (the refresh switches alone, 2 um, left the output common mode 0.18 V high)
-xr1c voutn vcmr rst rstb vdd vss korq_tg wn=40 wp=40
-xr2c v2n vcmr rst rstb vdd vss korq_tg wn=40 wp=40
+* forced refresh (rcm, the first clocks of rst): shorted outputs to the quiet
+* vcmr while avg is held at vcmh, so that a power-up or an overload leaves a
+* defined state. The common-mode loop is open then (x = x_ref by
+* construction) and its current error flows here and into the vcmr divider,
+* which leaves Cc tens of mV off (72 mV at ss_cold); rcm therefore falls some
+* clocks before rst, and the loop holds the outputs while the refresh
+* removes that error (the refresh switches alone, 2 um, left the output
+* common mode 0.18 V high)
+xr1c voutn vcmr rcm rcmb vdd vss korq_tg wn=40 wp=40
+xr2c v2n vcmr rcm rcmb vdd vss korq_tg wn=40 wp=40
 * summing-node clamps at vcmi 0.25 V: NMOS with 1.5 V of overdrive, 2 um
 * settles the summing nodes well within the 1 us reset
 XMr1p x1p rst vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
