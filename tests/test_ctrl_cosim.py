@@ -17,7 +17,7 @@ import ctrl_cosim  # noqa: E402
 FCLK = 8e6
 VDD = 1.8
 PERIOD = 1 / FCLK
-PINS = ["q3", "q2", "q1", "q0", "f2", "f1", "f0", "rst"]
+PINS = ["q3", "q2", "q1", "q0", "f2", "f1", "f0", "rst", "rcm"]
 
 # every trim bit differs from the mid codes 8 and 4
 Q_CODE, F_CODE = 7, 3
@@ -75,9 +75,9 @@ def run(tmp_path_factory):
 
 def test_release_on_the_rising_edge_after_load_and_reset(run):
     _, t_release = run
-    # two synchroniser clocks, seven bits, one clock, eight rst clocks
-    assert t_release == pytest.approx(rising(19))
-    assert t_release < 2.5e-6
+    # two synchroniser clocks, seven bits, one clock, fourteen rst clocks
+    assert t_release == pytest.approx(rising(25))
+    assert t_release < 3.25e-6
 
 
 def test_rst_sequence(run):
@@ -92,6 +92,20 @@ def test_rst_sequence(run):
         assert edge < crossing < edge + 5e-9
     busy = waves.crossings(t, data["v(ctrl_busy_v)"], VDD / 2, "rise")
     assert len(busy) == 1 and rising(11) < busy[0] < rising(11) + 5e-9
+
+
+def test_rcm_sequence(run):
+    data, t_release = run
+    t, rcm = data["time"], data["v(rcm)"]
+    assert rcm[0] == pytest.approx(VDD, abs=1e-3)
+    falls = waves.crossings(t, rcm, VDD / 2, "fall")
+    rises = waves.crossings(t, rcm, VDD / 2, "rise")
+    # low with rst after the synchroniser, high with rst on the clock after
+    # cal_start, low two clocks later: twelve clocks before rst falls
+    assert len(falls) == 2 and len(rises) == 1
+    for crossing, edge in ((falls[0], rising(3)), (rises[0], rising(11)), (falls[1], rising(13))):
+        assert edge < crossing < edge + 5e-9
+    assert t_release - falls[1] == pytest.approx(12 * PERIOD, abs=5e-9)
 
 
 def test_trim_pins_show_the_loaded_codes_after_sen_falls(run):
@@ -136,11 +150,12 @@ def test_fragment_names_its_elements_apart(tmp_path):
     # outside its own ctrl_ nodes, the fragment touches only the clock, ground and the pins
     assert {node for node in nodes if not node.startswith("ctrl_")} == {"clk", "0", *PINS}
     assert "rctrl_rst ctrl_rst_v rst 1k" in text.splitlines()
+    assert "rctrl_rcm ctrl_rcm_v rcm 1k" in text.splitlines()
 
 
 def test_fragment_start_clock_moves_the_release(tmp_path):
     _, t_release = ctrl_cosim.fragment(8, 4, FCLK, VDD, str(tmp_path / "korq_ctrl.vvp"), start_clock=4)
-    assert t_release == pytest.approx(rising(23))
+    assert t_release == pytest.approx(rising(29))
 
 
 @pytest.mark.parametrize("arguments", [(16, 4, True, 0), (8, 8, True, 0),
@@ -157,4 +172,5 @@ def test_waveform_holds_the_codes_to_the_end(run):
     t = data["time"]
     last = t[-1] - 1e-9
     assert code(data, PINS[:4], last) == Q_CODE and code(data, PINS[4:7], last) == F_CODE
-    assert np.all(data["v(rst)"][t > rising(20)] < 0.1 * VDD)
+    assert np.all(data["v(rst)"][t > rising(26)] < 0.1 * VDD)
+    assert np.all(data["v(rcm)"][t > rising(14)] < 0.1 * VDD)
