@@ -21,7 +21,7 @@ module korq_ctrl (
   // FORCE_CLOCKS of them only. The forced state opens the common-mode loop
   // and leaves Cc off by the loop's current error; with rcm low the loop is
   // closed and holds the outputs while the refresh removes about 14% of that
-  // a clock (ss_cold ring-down), so 12 clocks bring 42 mV under 7 mV
+  // a clock: 12 clocks bring 42 mV to 7 mV (filter_trim, ss_cold)
   localparam int FORCE_CLOCKS = 2;
   localparam int RESET_CLOCKS = 14;
   localparam int RINGDOWN_CLOCKS = 96;
