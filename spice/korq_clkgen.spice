@@ -137,7 +137,8 @@ XMG2N3 phi2db g22 vss vss sky130_fd_pr__nfet_01v8 w={wn3} l=0.15 nf={nf3n} ad={0
 XMG2P3 phi2db g22 vdd vdd sky130_fd_pr__pfet_01v8 w={wp3} l=0.15 nf={nf3p} ad={0.145*wp3} as={0.29*wp3*(nf3p/2+1)/nf3p} pd={wp3+nf3p*0.29} ps={2*(nf3p/2+1)*(wp3/nf3p+0.29)}
 
 **** refresh clocks of the OTAs' common-mode average ****
-* rX = phiX or rst, taken from the undelayed phase (p1, p2) so that the
+* rX = phiX or rst (korq_top wires its rcm, the forced refresh, to this
+* port), taken from the undelayed phase (p1, p2) so that the
 * sharing switches open on the phase end, before the bottom plates move;
 * each drives 16 um of switch gates (8 um in each OTA) and its wiring, about
 * 80 fF

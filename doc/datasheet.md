@@ -26,7 +26,8 @@ korq_top, the analog core:
 | voutp, voutn | output | vcm +- 0.3 V a side | bandpass output V1, valid at the end of phi2 and held through phi1 |
 | clk | input | 0 to vdd square, 50% duty | sampling clock; phi1 while clk is high |
 | ibias | input | 10 uA into the pin | bias current reference |
-| rst | input | 0 or vdd, active high | shorts each OTA's outputs together, holds its summing nodes at vcmi, ties the outputs to the quiet mid-supply reference |
+| rst | input | 0 or vdd, active high | shorts each OTA's outputs together and holds its summing nodes at vcmi; the common-mode loop stays closed |
+| rcm | input | 0 or vdd, active high, only with rst | forces both refresh phases of each OTA (its average at vcmh) and ties the outputs to the quiet mid-supply reference: a defined common-mode state, with the common-mode loop open; lower it at least 12 clocks before rst so that the loop and the refresh remove what it leaves |
 | q0 to q3 | input | 0 or vdd | Q trim code, 0 to 15 (q3 the most significant bit) |
 | f0 to f2 | input | 0 or vdd | f0 trim code, 0 to 7 (f2 the most significant bit) |
 | vdd, vss | supply | 1.7 to 1.9 V | supply and ground |
@@ -41,8 +42,9 @@ korq_ctrl, the control logic (sky130hd), clocked by the same clk:
 | sdi | input | serial data, q3 first and f0 last (seven bits) |
 | cal_start | input | a rising edge starts a ring-down (ignored while busy) |
 | q[3:0], f[2:0] | output | trim codes to the analog core; they change once, on the clock after sen falls |
-| rst | output | to the core's rst: high while korq_ctrl is in reset, and for 8 clocks after cal_start |
-| busy | output | high for 8 + 96 clocks after cal_start: the reset and the 96-clock ring-down |
+| rst | output | to the core's rst: high while korq_ctrl is in reset, and for 14 clocks after cal_start |
+| rcm | output | to the core's rcm: high while korq_ctrl is in reset, and for the first 2 of those 14 clocks |
+| busy | output | high for 14 + 96 clocks after cal_start: the reset and the 96-clock ring-down |
 
 The inputs of korq_ctrl are synchronous to clk. They must change no earlier
 than the rising clk edge and settle within 25 ns after it, which is how the
@@ -162,8 +164,12 @@ test program does instead.
    `make ringdown` runs filter_trim, whose first ring-down loads 8 and 4
    through korq_ctrl (co-simulated from its RTL in Icarus).
 2. **Kick and record a 12 us ring-down.** Pulse cal_start. korq_ctrl holds rst
-   for 8 clocks, while the input is stepped by about 0.9 V differential just
-   before rst falls, then busy stays high for 96 more clocks. Sample V1 at
+   for 14 clocks and rcm for the first 2 of them: the forced refresh defines
+   the common-mode state, and the 12 clocks that follow with the
+   common-mode loop closed let the refresh remove what the forced state left
+   (at ss_cold, 42 mV from the final common mode to 7 mV). The input is stepped by about 0.9 V
+   differential just before rst falls, then busy stays high for 96 more
+   clocks. Sample V1 at
    the end of each phi2 (96 samples). A test program digitises voutp - voutn
    at those instants.
 3. **Fit it.** `python3 -m korq.fit SAMPLES --fclk 8e6` fits a damped sinusoid
