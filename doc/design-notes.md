@@ -701,3 +701,104 @@ strip on fixed nets beside outp makes up the rest. On the redrawn cell
 outp and outn see 24.53 and 24.44 fF to fixed nets, 3.68 and 3.77 fF to vdd,
 10.40 and 10.57 fF to vss (the extraction of make extract); ap/an, sp/sn
 and their coupling to avg are unchanged.
+
+## Fifth landing: the reset keeps the common-mode loop closed
+
+"Run" below means `signoff sim signoff/korq.toml BENCH --corner CORNER
+--samples 0` on 2026-12-25 on the extracted OTA, with the design as it
+stood at that step. "Mid-code run" means a one-off command bench, not kept,
+that made only filter_trim's first ring-down (benches/ringdown.py at q = 8,
+f = 4, korq_ctrl co-simulated) with korq_ctrl's two counts edited, through
+`signoff sim` at ss_cold, --samples 0, and printed the bench's reset
+figures and both OTAs' common mode at every end of phi2.
+
+### The forced refresh ends before release (R22)
+Failure (Korq design review, R22): with rst forcing both refresh phases,
+avg sits at vcmh, x = x_ref by construction and the common-mode loop is
+open; its current error flows through the mid-rail ties into vcmr, and Cc
+charges to the wrong voltage. filter_trim at ss_cold read release_cm_err_mv
+72 mV (row r4_release_cm, limit 30) and cm_sample_err_mv 46 mV (row
+r16_cm_sample, limit 10).
+
+Change: korq_top has a second reset pin, rcm. rcm drives the clock
+generator's forcing input (r1 = phi1 or rcm, r2 = phi2 or rcm) and the two
+40 um ties of the outputs to vcmr; rst keeps the differential shorts and
+the summing-node clamps. korq_ctrl drives both: in reset both are high;
+cal_start raises both, rcm falls after FORCE_CLOCKS and rst after
+RESET_CLOCKS. Between the two the outputs are shorted together, the
+summing nodes held at vcmi, and the loop is closed and holds the common
+mode while the refresh removes what the forced state left on Cc.
+
+What each attempt leaves, read from the mid-code runs: with c_f the final
+common mode less vcm (mean of the last 16 ends of phi2), e_f the common
+mode less its final value at the first end of phi2 after rcm falls, r the
+ratio of successive (common mode - final) in the clocks after it, and N the
+clocks from rcm's fall to rst's,
+  release_cm_err ~ c_f + e_f r^(N - 1)
+  cm_sample_err  ~ e_f r^(N + 3)
+(the release figure is taken at the first end of phi2 after release, N - 1
+ends after the first; the sampling figure's worst is its first instant, 4
+clocks later). At ss_cold, OTA1: c_f = 14.9 mV, e_f = 56.9 - 14.9 = 42.0
+mV, r = 35.9 / 42.0 = 0.855 (14.5% a clock; the architecture's "Share
+opening and reset" counted 9%). e_f is what two forced clocks add to a state still 30 mV
+above final from the operating point's forced state: they took the common
+mode from 45 to 57 mV above vcm, towards the 105 mV that the forced
+operating point holds.
+
+1. FORCE_CLOCKS 2, RESET_CLOCKS 8 (N = 6; the sequence before release no
+   longer than before). Mid-code run, ss_cold: release_cm_err_mv 34.0,
+   cm_sample_err_mv 10.45, reset_sum_err_mv 0.18. Expression: 14.9 + 42.0
+   x 0.855^5 = 34.0; 42.0 x 0.855^9 = 10.4. Missed, both.
+2. FORCE_CLOCKS 2, RESET_CLOCKS 24 (N = 22). Mid-code run, ss_cold: 16.26
+   and 0.90 mV (14.9 + 42.0 x 0.855^21 = 15.5; 42.0 x 0.855^25 = 0.86).
+   Met, for 16 clocks more in every ring-down.
+3. FORCE_CLOCKS 2, RESET_CLOCKS 14 (N = 12). Kept: the expressions give
+   14.9 + 42.0 x 0.855^11 = 22.2 mV and 42.0 x 0.855^15 = 4.2 mV at
+   ss_cold; N = 8 would leave 28.9 and 7.3 mV, too little for the mismatch
+   samples. filter_trim runs (both fclk points; the figures are the worst
+   of each run's ring-downs):
+
+   | corner | release_cm_err_mv | cm_sample_err_mv | reset_sum_err_mv | f0_err_pct | q_err_pct |
+   |---|---|---|---|---|---|
+   | tt | 18.65 | 1.70 | 0.11 | +0.59 | -1.36 |
+   | ss_cold | 22.22 | 4.06 | 0.22 | +0.06 | -0.52 |
+   | ss_hot | 13.14 | 1.26 | 0.35 | -0.00 | -1.16 |
+   | ff_hot | 18.51 | 1.62 | 0.18 | -0.08 | +1.10 |
+
+   At 12 MHz (the same runs): release 17.78, 21.64, 12.09 and 17.59 mV,
+   sampling 1.52, 4.72, 1.17 and 1.43 mV, q_err_pct -1.37, -0.43, -1.27
+   and +1.07. The ff_hot run
+   stopped at its 8 MHz point on the bench's 20-minute limit, on a machine
+   at a load of 9 to 10 on 8 cores (its first ring-down took 519 s of CPU);
+   its 12 MHz point finished, and its 8 MHz figures come from the same
+   bench run through a one-off configuration with a 45-minute limit.
+   At tt, ss_hot and ff_hot the forced state sits within 4 mV of the final
+   common mode, and the common mode steps up by 9 to 14 mV when rcm falls,
+   which the refresh then carries to the final value (e_f 33.7 - 15.5 =
+   18.1 mV at tt, r about 0.86). This is consistent with the loop's own
+   balance offset, hidden while x = x_ref is forced, appearing once x is
+   free, while Cc still holds the forced state's charge.
+
+Cost: the sequence before release grows from 19.5 to 25.5 clocks of the
+ring-down's co-simulation (rst_n, synchroniser, seven bits, cal_start, then
+14 clocks of rst against 8), and a ring-down from 117 to 123 simulated
+clocks, about 5% more time in every ring-down (filter_trim and model_q).
+Each closed clock fewer multiplies the transient part by 1/0.855 at
+ss_cold: N = 10 would read about 25.3 and 5.7 mV there.
+
+Start-up is unchanged in kind: the power-up run holds rst and rcm low, and
+the reference run holds both for its first 1 us. Runs of startup:
+t_ready_us 3.313 (tt), 2.938 (ss_cold), 3.564 (ss_hot), 3.813 (ff_hot); a
+run of startup at ff_hot on the commit before this landing (a copy of it,
+with the same extracted OTA) read 3.813 us too.
+
+korq_ctrl: ctrl_bench's reference model checks rcm at every clock (it
+failed 46 checks with FORCE_CLOCKS 3 in a copy), ctrl_reset counts rcm
+among the outputs, and the planted fault (rst held 15 clocks against 14)
+still fails ctrl_bench. `make ctrl-flow`: setup slack 96.19 ns slow, 98.65
+ns fast, hold slack 0.360 ns slow, 0.164 ns fast, no DRC or antenna
+violation, 108 cells (96 before), 3468 um2 core.
+
+Open: release_cm_err_mv is now mostly the final common mode's own offset
+from vcm (c_f 14.9 mV at ss_cold, 15.5 at tt), which no reset sequence
+moves; the refresh's steady state and vcmr would have to move it.
