@@ -716,9 +716,9 @@ figures and both OTAs' common mode at every end of phi2.
 Failure (Korq design review, R22): with rst forcing both refresh phases,
 avg sits at vcmh, x = x_ref by construction and the common-mode loop is
 open; its current error flows through the mid-rail ties into vcmr, and Cc
-charges to the wrong voltage. filter_trim at ss_cold read release_cm_err_mv
-72 mV (row r4_release_cm, limit 30) and cm_sample_err_mv 46 mV (row
-r16_cm_sample, limit 10).
+charges to the wrong voltage. The review's filter_trim at ss_cold read
+release_cm_err_mv 72 mV (row r4_release_cm, limit 30) and cm_sample_err_mv
+46 mV (row r16_cm_sample, limit 10).
 
 Change: korq_top has a second reset pin, rcm. rcm drives the clock
 generator's forcing input (r1 = phi1 or rcm, r2 = phi2 or rcm) and the two
@@ -740,10 +740,10 @@ clocks from rcm's fall to rst's,
 ends after the first; the sampling figure's worst is its first instant, 4
 clocks later). At ss_cold, OTA1: c_f = 14.9 mV, e_f = 56.9 - 14.9 = 42.0
 mV, r = 35.9 / 42.0 = 0.855 (14.5% a clock; the architecture's "Share
-opening and reset" counted 9%). e_f is what two forced clocks add to a state still 30 mV
-above final from the operating point's forced state: they took the common
-mode from 45 to 57 mV above vcm, towards the 105 mV that the forced
-operating point holds.
+opening and reset" counted 9%). e_f is what two forced clocks add to a
+state still 30 mV above final from the operating point's forced state:
+they took the common mode from 45 to 57 mV above vcm, towards the 105 mV
+that the forced operating point holds.
 
 1. FORCE_CLOCKS 2, RESET_CLOCKS 8 (N = 6; the sequence before release no
    longer than before). Mid-code run, ss_cold: release_cm_err_mv 34.0,
@@ -767,11 +767,11 @@ operating point holds.
 
    At 12 MHz (the same runs): release 17.78, 21.64, 12.09 and 17.59 mV,
    sampling 1.52, 4.72, 1.17 and 1.43 mV, q_err_pct -1.37, -0.43, -1.27
-   and +1.07. The ff_hot run
-   stopped at its 8 MHz point on the bench's 20-minute limit, on a machine
-   at a load of 9 to 10 on 8 cores (its first ring-down took 519 s of CPU);
-   its 12 MHz point finished, and its 8 MHz figures come from the same
-   bench run through a one-off configuration with a 45-minute limit.
+   and +1.07. The ff_hot run stopped at its 8 MHz point on the bench's
+   20-minute limit, on a machine at a load of 9 to 10 on 8 cores (its
+   first ring-down took 519 s of CPU); its 12 MHz point finished, and its
+   8 MHz figures come from the same bench run through a one-off
+   configuration with a 45-minute limit.
    At tt, ss_hot and ff_hot the forced state sits within 4 mV of the final
    common mode, and the common mode steps up by 9 to 14 mV when rcm falls,
    which the refresh then carries to the final value (e_f 33.7 - 15.5 =
@@ -795,7 +795,8 @@ with the same extracted OTA) read 3.813 us too.
 korq_ctrl: ctrl_bench's reference model checks rcm at every clock (it
 failed 46 checks with FORCE_CLOCKS 3 in a copy), ctrl_reset counts rcm
 among the outputs, and the planted fault (rst held 15 clocks against 14)
-still fails ctrl_bench. `make ctrl-flow`: setup slack 96.19 ns slow, 98.65
+still fails ctrl_bench (tests/test_ctrl_benches.py). benches/ctrl_flow.py
+as `make ctrl-flow` runs it: setup slack 96.19 ns slow, 98.65
 ns fast, hold slack 0.360 ns slow, 0.164 ns fast, no DRC or antenna
 violation, 108 cells (96 before), 3468 um2 core.
 
