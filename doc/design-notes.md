@@ -907,3 +907,13 @@ violation, 108 cells (96 before), 3468 um2 core.
 Open: release_cm_err_mv is now mostly the final common mode's own offset
 from vcm (c_f 14.9 mV at ss_cold, 15.5 at tt), which no reset sequence
 moves; the refresh's steady state and vcmr would have to move it.
+
+### The crossings on the redrawn OTA (R35)
+make crossings at 625a603 (doc/crossings_table.md) ran whole inside
+signoff's limits with the lighter decks of this landing and ended SIGNOFF
+PASS: row 3 reads 16.58 to 27.05 ns over the five crossings (27.05 ns at
+fast devices, 1.7 V, 125 C; slow devices with low passives, 46.43 ns on the
+schematic OTA of 333050c, now within that range), cm_pm 67.57 deg at worst,
+gain 63.03 dB, differential settling 38.53 ns, vocm 0.866 to 0.970 V, and
+after trim f0 -0.06 to +0.59% and Q -1.26 to +1.18%. That commit precedes
+the reset's change (rcm), which the OTA rows do not see.
