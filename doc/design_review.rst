@@ -273,3 +273,16 @@ it. Status is kept in ``doc/review.md``.
        amplitude.
      - clkgen (delay_phi1_ns, delay_phi2_ns, r31_lag1, r31_lag2);
        ``make linearity`` (doc/ringdown_linearity.md)
+   * - R22
+     - During rst both refresh phases are forced, so avg sits at vcmh, x =
+       x_ref and the common-mode loop is open; its current error flows
+       through the mid-rail ties and Cc charges off. At ss_cold the output
+       common mode one clock after release is 72 mV from vcm and 46 mV at
+       the sampling instants.
+     - medium
+     - A second reset pin, rcm, carries the forced refresh and the ties to
+       vcmr; korq_ctrl raises rcm for the first 2 of rst's 14 clocks, so
+       the loop holds the outputs for 12 clocks while the refresh removes
+       the forced state's error (14.5% a clock at ss_cold).
+     - filter_trim (release_cm_err_mv, cm_sample_err_mv; r4_release_cm,
+       r16_cm_sample) at every corner and sample; ctrl_bench; startup

@@ -205,7 +205,7 @@ read.
 
 - doc/datasheet.md: pins, operating conditions, every row with its source,
   the trim procedure and the curves.
-- doc/design_review.rst: the review table, each finding (R1 to R21, R26,
+- doc/design_review.rst: the review table, each finding (R1 to R22, R26,
   R29, R31 to R36, S1, S2) with its failing case, severity, fix and the
   bench or test that shows it.
 - doc/review.md: the status of each finding in this landing, with figures.
