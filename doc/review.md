@@ -38,7 +38,11 @@ to later landings. "tt run" means
 | R21 comparison pair and refresh nets unmatched | the layout; ota_ac vocm over 16 samples | common centroid with dummies; vocm over 16 samples 0.890 to 0.938 V, sigma 10.9 mV, against 0.906 to 0.960 V, sigma 14.7 mV on the OTA drawn before (tt runs with 16 samples before and after the redraw) |
 | R29 the main job from a fresh clone | fresh clones with an empty HOME | `make ringdown` draws and extracts the OTA and ends in 269 s (a fresh clone of the previous commit with this landing's Makefile); layout, ctrl and ctrl-flow pass; plots and records stop with what to run first |
 | R32 OTA decks at fast devices, 1.9 V, -40 C | ota_settle at the four corners; make crossings | not reproduced here; ota_settle starts as the filter resets and meets row 2 at every corner and sample; the crossing is in crossings/korq_crossings.toml (not yet run on the redrawn OTA) |
-| R33 row 3 with the outputs carrying signal | ota_cm at rest and held 0.3 V a side in both polarities, both signs at every eighth of a clock; make cm-mismatch | the OTA as landed read 41.3 ns at ss_hot with the swing (37.5 ns at rest); with the common-mode share at 140 uA, a diode of its size and a 60 um pair, 31.75 ns at ss_hot with the swing, 27.1 ns at rest, 21.2 to 24.1 ns at the other corners, cm_pm 67.7 to 69.1 deg (was 66.4 to 67.9), gain 63.65 dB at ss_hot (runs of the design notes); ss_hot with 16 samples in doc/ota_cm_mismatch_ss_hot.md: the 16 samples read 27.3 to 32.4 ns and cm_pm 65.9 to 68.8 deg, but in ten of them the -0.3 V run stopped on a clock edge before the decks took abstol and vntol, so those ten are judged at rest and at +0.3 V only (to be run again, signoff/pending) |
+| R33 row 3 with the outputs carrying signal | ota_cm at rest and held 0.3 V a side in both polarities, both signs at every eighth of a clock; make cm-mismatch | the OTA as landed read 41.3 ns at ss_hot with the swing (37.5 ns at rest); with the common-mode share at 140 uA, a diode of its size and a 60 um pair, 31.75 ns at ss_hot with the swing, 27.1 ns at rest, 21.2 to 24.1 ns at the other corners, cm_pm 67.7 to 69.1 deg (was 66.4 to 67.9), gain 63.65 dB at ss_hot (runs of the design notes); ss_hot with 16 samples (doc/ota_cm_mismatch_ss_hot.md, make cm-mismatch at 2d8520a): 30.7 to 32.48 ns over the nominal run and 15 samples (aim 32 ns, floor 36 ns), cm_pm 65.85 to 68.79 deg; in sample 4 the +0.3 V run stopped on a pulse edge (timestep too small), its other runs read 27.41 ns (signoff/pending) |
 | R34 loads switched as in the filter | make cm-clocked (doc/ota_cm_clocked.md); the holding case's ringing (design notes) | recorded outside CI, not met: disturbances at a sampling instant or in the holding phase leave errors at later phase starts, from charge on the floating summing nodes and the sampling capacitors; with OTA2 holding a disturbance rings back about 30%, traced to its summing nodes following the output into the input pair's tail (1.3% with them held by 20 pF), where the two-pole loop of the measured cm_pm implies 2%; open in signoff/pending |
-| R35 crossings on the redrawn OTA | make crossings (doc/crossings_table.md) | open: `make crossings` on the redrawn OTA was run while three other records shared the cores; its ota_cm and filter_trim runs went past signoff's 30- and 20-minute limits and gave no figure, so doc/crossings_table.md stays that of commit 333050c. The runs that finished read gain 63.0 dB at worst (fast devices, 1.7 V, 125 C), differential settling 38.5 ns there, dm_pm 86.0 deg and vocm 0.866 to 0.970 V over the five crossings; the ota_cm run at slow devices with low passives (46.4 ns on the schematic OTA of 333050c) printed 17.1 and 20.6 ns at rest and 16.6 and 19.3 ns at +0.3 V a side before the limit stopped it |
+| R35 crossings on the redrawn OTA | make crossings (doc/crossings_table.md) | met: make crossings at 625a603 ran whole and ended SIGNOFF PASS; row 3 reads 16.58 to 27.05 ns over the five crossings (46.43 ns at slow devices with low passives on the schematic OTA of 333050c), cm_pm 67.57 deg, gain 63.03 dB, differential settling 38.53 ns, vocm 0.866 to 0.970 V, after trim f0 -0.06 to +0.59% and Q -1.26 to +1.18% |
 | R36 the bench's judgement | ota_cm; tests/test_disturbance.py | every disturbance at least 100 mV or the bench stops (111.9 mV smallest, ss_hot); alternating signs; each window against the copy's own clock ahead with its drift extrapolated, which gave every settling time within 0.2 ns of an undisturbed run at tt |
+| R22 the reset opens the common-mode loop | filter_trim (release_cm_err_mv, cm_sample_err_mv) at every corner and sample; ctrl_bench; startup | rcm forces the refresh for the first 2 of rst's 14 clocks, so the loop is closed for 12 clocks before release; at ss_cold release_cm_err_mv 72 mV before, 22.2 mV after (tt 18.7, ss_hot 13.1, ff_hot 18.5), cm_sample_err_mv 4.1 mV at ss_cold (1.3 to 1.7 elsewhere), 12 MHz 1.2 to 4.7 mV (runs of the design notes); the rest of the release figure is the final common mode's offset from vcm (14.9 mV at ss_cold); over the mismatch samples see the .ci/run (README) |
+| R26 the ring-down below its planned amplitude | filter_trim (ringdown_step_v, ringdown_peak_v, r26_peak); model_q (peak_ringdown_v, r26_peak_model) | the ss_cold shortfall (0.310 V) was the reset's state, 35 to 55 mV of V1 at release; with R22's reset, a 0.92 V step at the mid codes and each trimmed step sized, ss_cold rings to 0.405 V (12 MHz: 0.405 and 0.402 V), tt 0.406 and 0.398 V (runs of filter_trim after the merge); every peak over the corners and samples in the .ci/run (README) |
+| R28 CI within 30 minutes and 150 core-minutes | .ci/run (its last line prints the wall time and core-minutes); design notes, Fifth landing: CI time | the default reltol and larger largest steps in ota_ac_tran, ota_settle and startup, KLU and a 1 ns step in the ring-down, a 48-sample mid-code ring-down, each shown at the four corners within the bounds of the design notes; the .ci/run's figures are in the README |
+| R31 bottom-plate sampling shown by a figure | clkgen (r31_lag1, r31_lag2); make linearity (doc/ringdown_linearity.md) | phiXd lags phiX by 0.91 to 1.34 ns over the corners (plan about 1 ns); from about 0.1 to 0.4 V peak f0 moves by 0.048% and Q by 0.32% at most (make linearity at 2392af4, before R22's reset; at ss_cold the small ring-down then peaked at 0.054 V for R26's reason) |
