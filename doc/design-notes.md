@@ -768,6 +768,23 @@ own), its figures against the same corner of the partial .ci/run of fbe545d:
   start-up drift is still 0.15 to 0.25 mV a clock at clock 10, above the
   0.125 mV a clock that the bench's drift check allows.
 
+### The whole run on this state (open)
+The .ci/run of 488e86b on a clean clone with ../shared beside it (this
+machine, 8 cores) ended green in 3366 s with 428.7 core-minutes: over the
+30 minutes and 150 core-minutes aimed at. Summed over each bench's run
+folders (their file times, the runs sharing 8 cores): ota_cm 181.1
+core-minutes (20 runs), filter_trim 103.1 (14), ota_ac 45.7 (20, and the
+two faults' 8 more), model_q 39.1 (10), ota_settle 22.2 (20), startup 19.4
+(4), the rest under 4. The same sums in the .ci/run of fbe545d, which shared
+the cores with other records and so ran slower throughout: ota_cm 244.1,
+filter_trim 243.8, ota_ac 142.1, model_q 135.1, ota_settle 91.3, startup
+38.7. ota_cm's deck did not change, so its 26% is the machine's load; the
+others fell by 58 to 76%. ota_cm is now 43% of the run: its three level
+runs of 46 clocks each, twelve of them before the first pulse, at every
+corner and sample. What is left to try: the three levels in one run with
+one start (the differential moved by a charge step between levels), and a
+lighter start for its refresh.
+
 ## Fifth landing: the ring-down's amplitude and bottom-plate sampling
 
 ### The ring-down below its planned amplitude (R26)
