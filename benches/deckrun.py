@@ -76,10 +76,10 @@ def run(template, name, workdir, env, changes=None):
     return figures
 
 
-def report(template, expected, workdir, env):
+def report(template, expected, workdir, env, changes=None):
     """Run a deck and print its figures for signoff, each name exactly as many
-    times as expected gives; returns the figures."""
-    figures = run(template, template.rsplit(".", 1)[0], workdir, env)
+    times as expected gives; returns the figures. changes are as for write_deck."""
+    figures = run(template, template.rsplit(".", 1)[0], workdir, env, changes)
     for name, count in expected.items():
         values = figures.get(name, [])
         if len(values) != count:
@@ -87,3 +87,34 @@ def report(template, expected, workdir, env):
         for value in values:
             print(f"{name} = {value:.6g}")
     return figures
+
+
+def replayed_clocks(template, workdir, env, phases, start, stop, changes):
+    """Run a deck with korq_clkgen to stop (s), save its phases, and write the
+    sources that play them back and then repeat the period from start (s)
+    (korq.replay); returns the include line that puts them in the deck.
+
+    changes are as for write_deck and must set the deck's stop time and
+    write the phases with `wrdata clocks.txt v(phase) ...`.
+    """
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    from korq import replay, waves
+
+    name = template.rsplit(".", 1)[0] + "_clocks"
+    run(template, name, workdir, env, changes)
+    data = waves.read_wrdata(os.path.join(workdir, "clocks.txt"))
+    period = 1.0 / float(env["SIGNOFF_FCLK"])
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise RuntimeError(f"{name}: the capture ends at {data['time'][-1]:.4g} s, not {stop:.4g} s")
+    lines = [f"* korq_clkgen's phases from {name}, played back; the period from {start:.6g} s repeats"]
+    for phase in phases:
+        try:
+            points = replay.captured_pwl(data["time"], data[f"v({phase})"], start, period,
+                                         float(env["SIGNOFF_VDD"]))
+        except (KeyError, waves.WaveError) as error:
+            raise RuntimeError(f"{name}: phase {phase}: {error}") from None
+        lines.append(replay.source_line(f"v{phase}_played", phase, points, start))
+    path = os.path.join(workdir, "clocks.inc")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return f".include {path}"

@@ -30,7 +30,8 @@ xb5 ibias5 vbp5 vbpc5 vbnc5 vbn5 vcm5 vcmr5 vcmh5 vcmi5 vdd 0 korq_bias
 * differential output, OTA1's integrating load; the refresh clocks come from
 * korq_clkgen, its clock through 200 ohm with 1 ns edges, and its rst (held
 * for the first 2 clocks, as the filter's reset holds both refresh phases on)
-* through 1 kohm
+* through 1 kohm. ota_ac runs the deck so for a few clocks and then plays the
+* phases back, repeating their last period (korq.replay)
 .subckt dutt vcm vcmh vcmi vbp vbpc vbnc vbn vdd sh shb ch chb rt rtb op on voff=0
 xota gp gn op on vbp vbpc vbnc vbn vcm vcmh sh shb ch chb vdd 0 korq_ota
 * reset as in the filter: the summing nodes held at vcmi by 2 um NMOS

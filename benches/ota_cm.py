@@ -35,6 +35,15 @@ TAIL_SHARE = 0.25
 # the circuit
 LEVELS = {"rest": (0.0, "at rest"), "high": (0.6, "+0.3 V a side"), "low": (-0.6, "-0.3 V a side")}
 HELD_SLACK = 0.05
+# korq_clkgen runs with the OTAs, undisturbed, for CAPTURE clocks; the
+# disturbed runs play its phases back and repeat the period from CAPTURE_START
+# clocks (a quiet instant: the phases switch near 0.0 and 0.5 of a clock), as
+# the clock generator's own edges took about three fifths of their time
+CAPTURE, CAPTURE_START = 3.5, 2.25
+PHASES = ("r1", "r1b", "r2", "r2b")
+CLOCK_GENERATOR = ("vclk clk_src 0 pulse(0 {vdd} {0.5*tper} 1n 1n {0.5*tper-1n} {tper})",
+                   "vrst rst_src 0 0", "rclk clk_src clk 200", "rrst rst_src rst 1k",
+                   "xclk clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db r1 r1b r2 r2b vdd 0 korq_clkgen")
 
 
 def sign(pulse):
@@ -65,11 +74,18 @@ def loop_gain(env, workdir):
 
 def settling(env, workdir):
     period = 1.0 / float(env["SIGNOFF_FCLK"])
+    saved = " ".join(f"v({phase})" for phase in PHASES)
+    capture = {".param tstop = 46": f".param tstop = {CAPTURE}",
+               "save v(op1) v(on1) v(op2) v(on2)": f"save v(op1) v(on1) v(op2) v(on2) {saved}",
+               "wrdata cm.txt cm1 cm2 dm1 dm2": f"wrdata clocks.txt {saved}"}
+    replayed = {line: "*" for line in CLOCK_GENERATOR}
+    replayed[CLOCK_GENERATOR[-1]] = deckrun.replayed_clocks("ota_cm_tran.cir", workdir, env, PHASES,
+                                                            CAPTURE_START * period, CAPTURE * period, capture)
     trains = {f"vq{ota} wq{ota} 0 0": train(ota, period, AMPLITUDE[ota]) for ota in AMPLITUDE}
     window = WINDOW * period
     peaks, rebounds, failures = [], [], []
     for name, (level, held) in LEVELS.items():
-        changes = dict(trains)
+        changes = dict(trains, **replayed)
         changes[".param voff = 0"] = f".param voff = {level}"
         changes["wrdata cm.txt cm1 cm2 dm1 dm2"] = f"wrdata cm_{name}.txt cm1 cm2 dm1 dm2"
         deckrun.run("ota_cm_tran.cir", f"ota_cm_tran_{name}", workdir, env, changes)

@@ -58,7 +58,9 @@ xl2n on2 g2p vcm2 vcmi2 vdd 0 vcm2 load_int2
 .ends pair
 
 * the refresh clocks from korq_clkgen, its clock through 200 ohm with 1 ns
-* edges, its rst low through 1 kohm
+* edges, its rst low through 1 kohm. ota_cm runs the deck so for a few clocks,
+* undisturbed, and then drives the disturbed runs from sources that repeat
+* one period of the four phases it drove here (korq.replay)
 vclk clk_src 0 pulse(0 {vdd} {0.5*tper} 1n 1n {0.5*tper-1n} {tper})
 vrst rst_src 0 0
 rclk clk_src clk 200
