@@ -12,9 +12,12 @@ ROOT = rtlsim.ROOT
 SOURCES = ["rtl/korq_ctrl.sv", "benches/ctrl_cosim.sv"]
 TOP = "korq_ctrl_cosim"
 
-# the logic's clocks: the rst_n synchroniser, the serial word, the reset
-# pulse (rst), and the forced refresh (rcm) at its start
+# the logic's clocks: the rst_n synchroniser, the synchroniser of cal_start,
+# sen and sdi (the logic acts on an input two rising edges after the edge
+# that takes it), the serial word, the reset pulse (rst), and the forced
+# refresh (rcm) at its start
 SYNC_CLOCKS = 2
+INPUT_SYNC_CLOCKS = 2
 BITS = 7
 RESET_CLOCKS = 14
 FORCE_CLOCKS = 2
@@ -80,11 +83,15 @@ def fragment(q_code, f_code, fclk, vdd, vvp_path, start_clock=0):
     fclk), and the time of the rising clk edge on which the logic lowers rst.
 
     The sequence: rst_n low from 0 and released at the falling edge after
-    start_clock's rising edge; after the synchroniser, the seven bits of
-    q_code and f_code, q3 first, loaded with sen high; sen falls; a clock
-    later cal_start rises for one clock, and rst stays high for 14 clocks,
-    rcm for the first 2 of them.
-    Inputs change on falling clk edges, half a period from their sampling.
+    start_clock's rising edge; after its synchroniser, the seven bits of
+    q_code and f_code, q3 first, loaded with sen high; sen falls, and the
+    trim pins change two clocks after the edge that takes the fall; a clock
+    after sen falls cal_start rises for one clock, and two clocks after the
+    edge that takes it rst rises and stays high for 14 clocks, rcm for the
+    first 2 of them.
+    Inputs change on falling clk edges, half a period from the rising edges
+    that take them, so that the release time is known in advance; the
+    logic's own bench (ctrl_bench) changes them at every offset.
     The deck's .control should hold CONTROL before run.
     """
     if not 0 <= q_code <= 15 or not 0 <= f_code <= 7:
@@ -100,9 +107,10 @@ def fragment(q_code, f_code, fclk, vdd, vvp_path, start_clock=0):
     first = released + SYNC_CLOCKS
     sen_falls = first + BITS
     cal_rises = sen_falls + 1
-    release = cal_rises + RESET_CLOCKS
+    rst_rises = cal_rises + INPUT_SYNC_CLOCKS
+    release = rst_rises + RESET_CLOCKS
     t_release = (release + 0.5) / fclk
-    t_closed = (cal_rises + FORCE_CLOCKS + 0.5) / fclk
+    t_closed = (rst_rises + FORCE_CLOCKS + 0.5) / fclk
 
     word = (q_code << 3) | f_code
     bits = [(word >> (BITS - 1 - i)) & 1 for i in range(BITS)]

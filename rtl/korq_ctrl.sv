@@ -29,6 +29,11 @@ module korq_ctrl (
 
   logic [1:0] reset_sync;
   logic       reset_n;
+  logic [2:0] in_meta;
+  logic [2:0] in_sync;
+  logic       sen_s;
+  logic       sdi_s;
+  logic       start_s;
   logic [6:0] shift;
   logic       sen_last;
   logic       start_last;
@@ -41,29 +46,45 @@ module korq_ctrl (
   end
   assign reset_n = reset_sync[1];
 
+  // Two-flop synchronisers on cal_start, sen and sdi, which come from a host
+  // not timed to clk: each pin reaches the D input of one flop (in_meta) and
+  // nothing else, and the logic below reads only the second flops
+  // (in_sync). The logic acts on an input two rising edges after the edge
+  // that takes it; sen and sdi pass equal chains, so the bits stay aligned.
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      in_meta <= 3'b000;
+      in_sync <= 3'b000;
+    end else begin
+      in_meta <= {cal_start, sen, sdi};
+      in_sync <= in_meta;
+    end
+  end
+  assign {start_s, sen_s, sdi_s} = in_sync;
+
   // serial load, first bit q[3], last bit f[0]
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       shift    <= {Q_MID, F_MID};
       sen_last <= 1'b0;
     end else begin
-      sen_last <= sen;
-      if (sen) shift <= {shift[5:0], sdi};
+      sen_last <= sen_s;
+      if (sen_s) shift <= {shift[5:0], sdi_s};
     end
   end
 
-  // trim pins change once, on the falling edge of sen
+  // trim pins change once, on the falling edge of the synchronised sen
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       q <= Q_MID;
       f <= F_MID;
-    end else if (sen_last && !sen) begin
+    end else if (sen_last && !sen_s) begin
       {q, f} <= shift;
     end
   end
 
-  // ring-down: rcm for 2 clocks, rst for 14, busy for 14 + 96; in reset rst
-  // and rcm are both high
+  // ring-down on the synchronised cal_start's rising edge: rcm for 2 clocks,
+  // rst for 14, busy for 14 + 96; in reset rst and rcm are both high
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       start_last <= 1'b0;
@@ -72,11 +93,11 @@ module korq_ctrl (
       rst        <= 1'b1;
       rcm        <= 1'b1;
     end else begin
-      start_last <= cal_start;
+      start_last <= start_s;
       if (!busy) begin
         rst <= 1'b0;
         rcm <= 1'b0;
-        if (cal_start && !start_last) begin
+        if (start_s && !start_last) begin
           busy  <= 1'b1;
           rst   <= 1'b1;
           rcm   <= 1'b1;

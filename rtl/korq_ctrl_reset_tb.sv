@@ -4,6 +4,7 @@
 module korq_ctrl_reset_tb;
 
   localparam realtime PERIOD = 125ns;
+  localparam int PERIOD_PS = 125000;
   localparam int SEED = 20260512;
 
   logic       clk = 1'bx;
@@ -43,59 +44,98 @@ module korq_ctrl_reset_tb;
     endcase
   endfunction
 
+  function automatic int pick(input int low, input int high);
+    return low + ($unsigned($random(seed)) % (high - low + 1));
+  endfunction
+
+  // An offset after a rising edge, in ps: on the edge itself, within 1 ns
+  // after it or before the next, or anywhere between
+  function automatic int any_offset();
+    case (pick(0, 3))
+      0: return 0;
+      1: return pick(2, 1000);
+      2: return pick(PERIOD_PS - 1000, PERIOD_PS - 1);
+      default: return pick(2, PERIOD_PS - 1);
+    endcase
+  endfunction
+
+  // Wait for a rising edge and then for an offset: the inputs come from a
+  // host that is not timed to clk
+  task automatic after_edge(input int offset);
+    @(posedge clk);
+    #(offset * 1ps);
+  endtask
+
   task automatic scramble();
     sen = any_value();
     sdi = any_value();
     cal_start = any_value();
   endtask
 
+  int phase;
+
   initial begin
-    $timeformat(-9, 1, " ns", 0);
+    $timeformat(-9, 3, " ns", 0);
     // every input unknown, the clock too; assert rst_n with the clock stopped
     #100ns rst_n = 1'b0;
     #1ns check("asserted, clock unknown");
 
-    // clock running, other inputs unknown or toggling, rst_n held low
+    // clock running, other inputs unknown or toggling at any offset, rst_n held low
     #100ns clk = 1'b0;
     running = 1;
     repeat (8) begin
-      @(negedge clk) check("in reset");
+      after_edge(any_offset());
       scramble();
-      @(posedge clk) #1ns check("in reset, after a rising edge");
+      #1ps check("in reset, inputs changed");
+      @(negedge clk) check("in reset");
     end
 
-    // release with sen and cal_start low, sdi still unknown
-    @(negedge clk);
+    // sen and cal_start low, then release at any offset, sdi still unknown
+    after_edge(any_offset());
     sen = 1'b0;
     cal_start = 1'b0;
     sdi = 1'bx;
+    after_edge(any_offset());
     rst_n = 1'b1;
     repeat (8) begin
       @(posedge clk) #1ns check("released");
       @(negedge clk) check("released");
     end
 
-    // a load and a calibration, then unknown inputs and rst_n asserted mid-run
-    sen = 1'b1;
+    // a load and a calibration from a host at one offset in every clock:
+    // sdi known a clock before sen rises, sen high for seven bits
+    phase = any_offset();
+    after_edge(phase);
+    sdi = 1'($random(seed));
     repeat (7) begin
+      after_edge(phase);
+      sen = 1'b1;
       sdi = 1'($random(seed));
-      @(negedge clk) check("loading");
+      #1ps check("loading");
     end
+    after_edge(phase);
     sen = 1'b0;
-    @(negedge clk) cal_start = 1'b1;
-    @(negedge clk) cal_start = 1'b0;
-    repeat (3) @(negedge clk) check("busy");
+    after_edge(any_offset());
+    cal_start = 1'b1;
+    after_edge(any_offset());
+    @(posedge clk) #1ps check("starting");
+    cal_start = 1'b0;
+    repeat (5) @(negedge clk) check("busy");
+
+    // unknown inputs and rst_n asserted mid-run
     rst_n = 1'bx;
     scramble();
     #20ns rst_n = 1'b0;
     #1ns check("asserted mid-run");
     repeat (4) begin
-      @(negedge clk) check("in reset");
+      after_edge(any_offset());
       scramble();
+      @(negedge clk) check("in reset");
     end
-    @(negedge clk);
+    after_edge(any_offset());
     sen = 1'b0;
     cal_start = 1'b0;
+    after_edge(any_offset());
     rst_n = 1'b1;
     repeat (6) @(negedge clk) check("released");
 

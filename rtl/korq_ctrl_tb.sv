@@ -4,12 +4,23 @@
 module korq_ctrl_tb;
 
   localparam realtime PERIOD = 125ns;
+  localparam int PERIOD_PS = 125000;
   localparam int SEED = 20260511;
   localparam int RANDOM_CLOCKS = 6000;
   localparam int FORCE_CLOCKS = 2;
   localparam int RESET_CLOCKS = 14;
   localparam int BUSY_CLOCKS = RESET_CLOCKS + 96;
+  // clocks from the edge that takes an input to the edge on which the logic acts on it
+  localparam int SYNC_CLOCKS = 2;
   localparam int REPORTS = 20;
+  // "near" an edge: within 1 ns of it
+  localparam int NEAR_PS = 1000;
+
+  // the inputs, indexed in the arrays below
+  localparam int SEN = 0;
+  localparam int SDI = 1;
+  localparam int START = 2;
+  localparam int RSTN = 3;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
@@ -26,11 +37,52 @@ module korq_ctrl_tb;
 
   always #(PERIOD / 2) clk = ~clk;
 
+  // ---- Inputs: each change logged with its time and the value before it ----
+  // Inputs change either on a rising edge itself or 2 ps or more after one,
+  // never in the 1 ps after an edge, when the model steps. `was` keeps the
+  // value an input had before the instant of its last change.
+  realtime changed_at[4] = '{-1.0, -1.0, -1.0, -1.0};
+  logic    was[4];
+  int      on_edge[4], just_after[4], just_before[4], elsewhere[4];
+
+  function automatic logic level(input int pin);
+    case (pin)
+      SEN: return sen;
+      SDI: return sdi;
+      START: return cal_start;
+      default: return rst_n;
+    endcase
+  endfunction
+
+  // Set an input at `offset` ps after the last rising edge (the caller waits)
+  task automatic drive(input int pin, input logic value, input int offset);
+    if (value === level(pin)) return;
+    if (changed_at[pin] != $realtime) was[pin] = level(pin);
+    changed_at[pin] = $realtime;
+    if (offset == 0 || offset == PERIOD_PS) on_edge[pin]++;
+    else if (offset <= NEAR_PS) just_after[pin]++;
+    else if (offset >= PERIOD_PS - NEAR_PS) just_before[pin]++;
+    else elsewhere[pin]++;
+    case (pin)
+      SEN: sen = value;
+      SDI: sdi = value;
+      START: cal_start = value;
+      default: rst_n = value;
+    endcase
+  endtask
+
   // ---- Reference model: the behaviour as specified, one step a rising edge ----
-  // It keeps the history of shifted bits, counts clocks since a calibration
-  // started, and counts rising edges since the reset was released.
+  // Each rising edge takes every input as it was just before the edge; an
+  // input that changes on the edge itself may be taken by that edge or by the
+  // next (as a real flop's may), and the model reads which from the first
+  // flop that the input reaches. rst_n is released through two flops; cal_start,
+  // sen and sdi pass two flops, and the logic acts on them two edges after the
+  // edge that took them. The logic keeps the history of shifted bits and
+  // counts clocks since a calibration started.
+  bit [1:0]   reset_taken;  // rst_n through its two flops, the first in bit 0
+  bit [2:0]   meta;         // sen, sdi and cal_start (bits SEN, SDI, START) as the last edge took them
+  bit [2:0]   synced;       // and as the edge before took them: what the logic reads
   bit         history[$];
-  int         release_edges;
   int         since_start;
   bit         sen_before;
   bit         start_before;
@@ -42,12 +94,15 @@ module korq_ctrl_tb;
 
   // coverage of the cases the bench means to reach
   int loads, long_loads, short_loads, starts, ignored_starts, resets_busy, resets_loading;
+  int taken_now[4], taken_later[4];
 
-  // Reset the model; the previous sen and cal_start read as low, and the
+  // Reset the model; every flop of the synchronisers reads low, and the
   // register holds the mid codes, q = 8 and f = 4, as its last seven bits
   function automatic void model_reset();
     history = '{1, 0, 0, 0, 1, 0, 0};
-    release_edges = 0;
+    reset_taken = '0;
+    meta = '0;
+    synced = '0;
     since_start = -1;
     sen_before = 0;
     start_before = 0;
@@ -64,12 +119,36 @@ module korq_ctrl_tb;
     return value;
   endfunction
 
-  // Step the model on a rising edge, with the inputs as they were just before it
-  function automatic void model_step();
-    bit sen_fell = sen_before && !sen;
-    bit start_rose = cal_start && !start_before;
-    if (sen) begin
-      history.push_back(sdi);
+  // The first flop that each input reaches in the design
+  function automatic logic first_flop(input int pin);
+    case (pin)
+      SEN: return dut.in_meta[1];
+      SDI: return dut.in_meta[0];
+      START: return dut.in_meta[2];
+      default: return dut.reset_sync[0];
+    endcase
+  endfunction
+
+  // The value of an input that the rising edge at rise_time took, read 1 ps
+  // after it; a first flop that holds neither value counts as wrong
+  int wrong_first;
+
+  function automatic bit taken(input int pin, input realtime rise_time);
+    logic first;
+    if (changed_at[pin] != rise_time) return level(pin);
+    first = first_flop(pin);
+    if (first !== was[pin] && first !== level(pin)) wrong_first++;
+    if (first === level(pin)) taken_now[pin]++;
+    else taken_later[pin]++;
+    return first;
+  endfunction
+
+  // The logic's step on a rising edge, reading the synchronised inputs
+  function automatic void logic_step(input bit sen_s, input bit sdi_s, input bit start_s);
+    bit sen_fell = sen_before && !sen_s;
+    bit start_rose = start_s && !start_before;
+    if (sen_s) begin
+      history.push_back(sdi_s);
       if (history.size() > 7) void'(history.pop_front());
     end
     if (sen_fell) {want_q, want_f} = last_seven();
@@ -89,18 +168,43 @@ module korq_ctrl_tb;
       want_rst = 1'b0;
       want_rcm = 1'b0;
     end
-    sen_before = sen;
-    start_before = cal_start;
+    sen_before = sen_s;
+    start_before = start_s;
   endfunction
 
-  // The synchroniser holds the logic in reset for two rising edges after release
-  always @(posedge clk) begin
-    if (rst_n !== 1'b1) model_reset();
-    else if (release_edges < 2) release_edges++;
-    else model_step();
+  task automatic model_edge(input realtime rise_time);
+    bit running;
+    bit [2:0] now;
+    // rst_n low now: the model was reset when it fell
+    if (rst_n !== 1'b1) return;
+    if (!taken(RSTN, rise_time)) return;
+    // the logic and the input synchronisers leave reset one edge after
+    // the second flop of rst_n's synchroniser goes high
+    running = reset_taken[1];
+    reset_taken = {reset_taken[0], 1'b1};
+    if (!running) return;
+    for (int pin = SEN; pin <= START; pin++) now[pin] = taken(pin, rise_time);
+    logic_step(synced[SEN], synced[SDI], synced[START]);
+    synced = meta;
+    meta = now;
+  endtask
+
+  always @(posedge clk) begin : stepping
+    realtime rise_time;
+    rise_time = $realtime;
+    #1ps;
+    model_edge(rise_time);
+    check("clock");
+    if (wrong_first > 0) begin
+      fail("clock", "a first flop", 4'bx, 4'bx);
+      wrong_first = 0;
+    end
   end
 
-  always @(negedge rst_n) model_reset();
+  always @(negedge rst_n) begin : resetting
+    model_reset();
+    #1ps check("reset asserted");
+  end
 
   // ---- Checks ----
   int checks, failures;
@@ -131,7 +235,7 @@ module korq_ctrl_tb;
     end
   end
 
-  // ---- Stimulus: inputs change on the falling edge, half a period from sampling ----
+  // ---- Stimulus: each input changes at its own offset within a clock ----
   int seed = SEED;
 
   function automatic int pick(input int low, input int high);
@@ -142,13 +246,64 @@ module korq_ctrl_tb;
     return pick(0, 1) == 1;
   endfunction
 
-  // Check at the falling edge, then drive the next inputs
+  // An offset after a rising edge, in ps: on that edge itself, on the next
+  // one (a change the simulator reaches from a delay, where it may come
+  // before the flops take their inputs), just after the edge, just before
+  // the next, or anywhere between
+  function automatic int any_offset();
+    case (pick(0, 9))
+      0: return 0;
+      1: return PERIOD_PS;
+      2: return pick(2, NEAR_PS);
+      3: return pick(PERIOD_PS - NEAR_PS, PERIOD_PS - 1);
+      default: return pick(2, PERIOD_PS - 1);
+    endcase
+  endfunction
+
+  // The offset at which each input changes, ps after a rising edge: fixed,
+  // as from a host clocked at clk's rate, or -1 for a new offset each change,
+  // as from a host with a clock of its own
+  int phase[4] = '{-1, -1, -1, -1};
+
+  function automatic void set_phases(input int sen_at, input int sdi_at, input int start_at, input int rst_n_at);
+    phase[SEN] = sen_at;
+    phase[SDI] = sdi_at;
+    phase[START] = start_at;
+    phase[RSTN] = rst_n_at;
+  endfunction
+
+  // One clock: wait for a rising edge, then change each input at its offset
+  // (a change at PERIOD_PS lands on the next edge, and the next slot may then
+  // start on that edge or on the one after it)
+  int slot_at[4];
+  task automatic slot(input logic next_sen, input logic next_sdi, input logic next_start, input logic next_rst_n);
+    logic [3:0] next;
+    bit [3:0] done;
+    int elapsed = 0;
+    next[SEN] = next_sen;
+    next[SDI] = next_sdi;
+    next[START] = next_start;
+    next[RSTN] = next_rst_n;
+    for (int pin = 0; pin < 4; pin++) begin
+      slot_at[pin] = phase[pin] < 0 ? any_offset() : phase[pin];
+      done[pin] = 0;
+    end
+    @(posedge clk);
+    // an input that has just changed on this edge keeps its value through it
+    for (int pin = 0; pin < 4; pin++) if (slot_at[pin] == 0 && changed_at[pin] == $realtime) slot_at[pin] = 2;
+    for (int n = 0; n < 4; n++) begin
+      int first = -1;
+      for (int pin = 0; pin < 4; pin++)
+        if (!done[pin] && (first < 0 || slot_at[pin] < slot_at[first])) first = pin;
+      done[first] = 1;
+      #((slot_at[first] - elapsed) * 1ps);
+      elapsed = slot_at[first];
+      drive(first, next[first], slot_at[first]);
+    end
+  endtask
+
   task automatic clock(input logic next_sen, input logic next_sdi, input logic next_start);
-    @(negedge clk);
-    check("clock");
-    sen = next_sen;
-    sdi = next_sdi;
-    cal_start = next_start;
+    slot(next_sen, next_sdi, next_start, rst_n);
   endtask
 
   task automatic idle(input int clocks);
@@ -169,24 +324,22 @@ module korq_ctrl_tb;
     clock(sen, sdi, 1'b0);
   endtask
 
-  // Assert rst_n at a time within a period (ns after the falling edge, away
-  // from the rising edge), hold it for some clocks, release it likewise
-  task automatic reset_pulse(input int assert_at, input int clocks, input int release_at);
+  // Assert rst_n in one clock, hold it for some more, release it in a later
+  // one, at the offsets given (-1: any); low for at least a period
+  task automatic reset_pulse(input int clocks, input int assert_at, input int release_at);
+    int kept = phase[RSTN];
+    if (assert_at < 0) assert_at = any_offset();
+    if (release_at < 0) release_at = any_offset();
     if (want_busy) resets_busy++;
     if (sen) resets_loading++;
-    #(assert_at * 1ns);
-    rst_n = 1'b0;
-    #1ns;
-    check("reset asserted");
-    repeat (clocks) clock(coin(), coin(), coin());
-    #(release_at * 1ns);
-    rst_n = 1'b1;
+    if (clocks == 0 && release_at < assert_at) release_at = assert_at;
+    phase[RSTN] = assert_at;
+    slot(coin(), coin(), coin(), 1'b0);
+    repeat (clocks) slot(coin(), coin(), coin(), 1'b0);
+    phase[RSTN] = release_at;
+    slot(1'b0, coin(), 1'b0, 1'b1);
+    phase[RSTN] = kept;
   endtask
-
-  function automatic int away_from_rise();
-    int at = pick(5, 115);
-    return (at > 57 && at < 68) ? at + 11 : at;
-  endfunction
 
   // Random traffic: loads of 1 to 12 bits, cal_start pulses of 1 to 4 clocks, resets
   task automatic random_traffic(input int clocks);
@@ -202,8 +355,8 @@ module korq_ctrl_tb;
       end
       if (start_left > 0) start_left--;
       else if (!cal_start && pick(0, 39) == 0) start_left = pick(1, 4);
-      if (pick(0, 599) == 0) begin
-        reset_pulse(away_from_rise(), pick(0, 4), away_from_rise());
+      if (pick(0, 299) == 0) begin
+        reset_pulse(pick(0, 4), -1, -1);
         sen_left = 0;
         start_left = 0;
       end else begin
@@ -213,51 +366,57 @@ module korq_ctrl_tb;
   endtask
 
   initial begin
-    $timeformat(-9, 1, " ns", 0);
+    $timeformat(-9, 3, " ns", 0);
     model_reset();
 
-    // reset at power-up, released half a period from the rising edge
-    #10ns rst_n = 1'b0;
-    #1ns check("reset asserted");
+    // reset at power-up, released on a rising edge itself
+    #10ns drive(RSTN, 1'b0, 10000);
+    set_phases(PERIOD_PS / 2, PERIOD_PS / 2, PERIOD_PS / 2, 0);
     idle(3);
-    rst_n = 1'b1;
+    slot(1'b0, 1'b0, 1'b0, 1'b1);
     idle(4);
 
-    // a whole load, then a calibration run to its end
+    // a whole load with sen and sdi changing on the rising edge, then a
+    // calibration run to its end with cal_start changing just before one
+    set_phases(0, 0, PERIOD_PS - 1, -1);
     load(7'b1010_011, 7);
     idle(2);
     calibrate(1);
     idle(30);
     calibrate(2);              // while busy: ignored
-    idle(BUSY_CLOCKS);
+    idle(BUSY_CLOCKS + SYNC_CLOCKS);
+    set_phases(2, PERIOD_PS - 1, 2, -1);
     calibrate(1);
     calibrate(150);            // held high across the end of busy: no second run
     idle(10);
 
-    // longer and shorter sen pulses, back to back loads, a load while busy
+    // longer and shorter sen pulses, back to back loads, a load while busy;
+    // sen just before an edge, sdi on one, cal_start just after one
     load(12'b1111_0000_1011, 12);
     load(7'b0000_001, 7);
     idle(1);
     load(3'b110, 3);
+    set_phases(PERIOD_PS - 1, 0, 0, -1);
     idle(3);
     load(1'b1, 1);
     idle(2);
     calibrate(1);
     load(7'b0110_101, 7);
-    idle(BUSY_CLOCKS);
+    idle(BUSY_CLOCKS + SYNC_CLOCKS);
 
-    // reset during a load and during a calibration
+    // reset during a load and during a calibration, inputs at any offset
+    set_phases(-1, -1, -1, -1);
     clock(1'b1, 1'b1, 1'b0);
     clock(1'b1, 1'b0, 1'b0);
-    reset_pulse(20, 2, 30);
+    reset_pulse(2, -1, 0);
     idle(5);
     calibrate(1);
     idle(20);
-    reset_pulse(90, 1, 80);
+    reset_pulse(1, -1, PERIOD_PS);
     idle(5);
 
     random_traffic(RANDOM_CLOCKS);
-    idle(BUSY_CLOCKS + 2);
+    idle(BUSY_CLOCKS + SYNC_CLOCKS + 2);
 
     // every case reached
     checks++;
@@ -267,8 +426,29 @@ module korq_ctrl_tb;
       $display("coverage short: loads %0d, long %0d, short %0d, starts %0d, ignored %0d, resets busy %0d, loading %0d",
                loads, long_loads, short_loads, starts, ignored_starts, resets_busy, resets_loading);
     end
+    // changes in every part of a clock, and a change on an edge taken both
+    // by that edge and by the next; rst_n changes far less often
+    for (int pin = SEN; pin <= RSTN; pin++) begin
+      int least, both;
+      least = pin == RSTN ? 2 : 20;
+      both = pin == RSTN ? 1 : 5;
+      checks++;
+      if (on_edge[pin] < least || just_after[pin] < least || just_before[pin] < least || elsewhere[pin] < least
+          || taken_now[pin] < both || taken_later[pin] < both) begin
+        failures++;
+        $display("coverage short on input %0d", pin);
+      end
+    end
     $display("coverage: loads %0d (long %0d, short %0d), starts %0d, ignored starts %0d, resets busy %0d, loading %0d",
              loads, long_loads, short_loads, starts, ignored_starts, resets_busy, resets_loading);
+    $display("changes (sen, sdi, cal_start, rst_n): on a rising edge %0d %0d %0d %0d, within 1 ns after one %0d %0d %0d %0d, within 1 ns before one %0d %0d %0d %0d, elsewhere %0d %0d %0d %0d",
+             on_edge[SEN], on_edge[SDI], on_edge[START], on_edge[RSTN],
+             just_after[SEN], just_after[SDI], just_after[START], just_after[RSTN],
+             just_before[SEN], just_before[SDI], just_before[START], just_before[RSTN],
+             elsewhere[SEN], elsewhere[SDI], elsewhere[START], elsewhere[RSTN]);
+    $display("changes on an edge taken by it (by the next): sen %0d (%0d), sdi %0d (%0d), cal_start %0d (%0d), rst_n %0d (%0d)",
+             taken_now[SEN], taken_later[SEN], taken_now[SDI], taken_later[SDI],
+             taken_now[START], taken_later[START], taken_now[RSTN], taken_later[RSTN]);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;

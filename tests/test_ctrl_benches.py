@@ -144,6 +144,23 @@ def test_planted_fault_fails_the_bench(tmp_path):
     assert figures(result.stdout)["failures"] > 0
 
 
+@pytest.mark.parametrize("original, slip", [
+    # the second flop of every synchroniser left out: the logic acts a clock early
+    ("in_sync <= in_meta;", "in_sync <= {cal_start, sen, sdi};"),
+    # sdi through one flop and sen through two: the bits shift a clock out of line
+    ("assign {start_s, sen_s, sdi_s} = in_sync;", "assign {start_s, sen_s} = in_sync[2:1];\n  assign sdi_s = in_meta[0];"),
+])
+def test_bench_counts_a_wrong_synchroniser(tmp_path, original, slip):
+    project = copy_project(tmp_path / "project")
+    path = project / "rtl" / "korq_ctrl.sv"
+    text = path.read_text()
+    assert original in text
+    path.write_text(text.replace(original, slip, 1))
+    result = run_bench("ctrl_bench.py", tmp_path / "run", root=str(project))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["failures"] > 0
+
+
 def test_reset_test_counts_an_unreset_flop(tmp_path):
     project = copy_project(tmp_path / "project")
     path = project / "rtl" / "korq_ctrl.sv"

@@ -75,9 +75,10 @@ def run(tmp_path_factory):
 
 def test_release_on_the_rising_edge_after_load_and_reset(run):
     _, t_release = run
-    # two synchroniser clocks, seven bits, one clock, fourteen rst clocks
-    assert t_release == pytest.approx(rising(25))
-    assert t_release < 3.25e-6
+    # rst_n's two synchroniser clocks, seven bits, one clock, the input
+    # synchroniser's two clocks, fourteen rst clocks
+    assert t_release == pytest.approx(rising(27))
+    assert t_release < 3.5e-6
 
 
 def test_rst_sequence(run):
@@ -86,12 +87,14 @@ def test_rst_sequence(run):
     assert rst[0] == pytest.approx(VDD, abs=1e-3)
     falls = waves.crossings(t, rst, VDD / 2, "fall")
     rises = waves.crossings(t, rst, VDD / 2, "rise")
-    # low after the synchroniser, high on the clock after cal_start, low at release
+    # low after rst_n's synchroniser; cal_start, changed at the falling edge
+    # before rising(11), is taken by rising(11) and raises rst two clocks
+    # later; low at release
     assert len(falls) == 2 and len(rises) == 1
-    for crossing, edge in ((falls[0], rising(3)), (rises[0], rising(11)), (falls[1], t_release)):
+    for crossing, edge in ((falls[0], rising(3)), (rises[0], rising(13)), (falls[1], t_release)):
         assert edge < crossing < edge + 5e-9
     busy = waves.crossings(t, data["v(ctrl_busy_v)"], VDD / 2, "rise")
-    assert len(busy) == 1 and rising(11) < busy[0] < rising(11) + 5e-9
+    assert len(busy) == 1 and rising(13) < busy[0] < rising(13) + 5e-9
 
 
 def test_rcm_sequence(run):
@@ -100,10 +103,11 @@ def test_rcm_sequence(run):
     assert rcm[0] == pytest.approx(VDD, abs=1e-3)
     falls = waves.crossings(t, rcm, VDD / 2, "fall")
     rises = waves.crossings(t, rcm, VDD / 2, "rise")
-    # low with rst after the synchroniser, high with rst on the clock after
-    # cal_start, low two clocks later: twelve clocks before rst falls
+    # low with rst after rst_n's synchroniser, high with rst two clocks after
+    # the edge that takes cal_start, low two clocks later: twelve clocks
+    # before rst falls
     assert len(falls) == 2 and len(rises) == 1
-    for crossing, edge in ((falls[0], rising(3)), (rises[0], rising(11)), (falls[1], rising(13))):
+    for crossing, edge in ((falls[0], rising(3)), (rises[0], rising(13)), (falls[1], rising(15))):
         assert edge < crossing < edge + 5e-9
     assert t_release - falls[1] == pytest.approx(12 * PERIOD, abs=5e-9)
 
@@ -112,14 +116,15 @@ def test_trim_pins_show_the_loaded_codes_after_sen_falls(run):
     data, t_release = run
     t = data["time"]
     assert code(data, PINS[:4], 0) == 8 and code(data, PINS[4:7], 0) == 4
-    assert code(data, PINS[:4], rising(10) - 1e-9) == 8 and code(data, PINS[4:7], rising(10) - 1e-9) == 4
-    assert code(data, PINS[:4], rising(10) + 10e-9) == Q_CODE
-    assert code(data, PINS[4:7], rising(10) + 10e-9) == F_CODE
-    # each pin moves once, together, on the clock after sen falls
+    assert code(data, PINS[:4], rising(12) - 1e-9) == 8 and code(data, PINS[4:7], rising(12) - 1e-9) == 4
+    assert code(data, PINS[:4], rising(12) + 10e-9) == Q_CODE
+    assert code(data, PINS[4:7], rising(12) + 10e-9) == F_CODE
+    # each pin moves once, together, two clocks after the edge that takes
+    # sen's fall (rising(10))
     for pin in PINS[:7]:
         moves = [*waves.crossings(t, data[f"v({pin})"], VDD / 2, "rise"),
                  *waves.crossings(t, data[f"v({pin})"], VDD / 2, "fall")]
-        assert len(moves) == 1 and rising(10) < moves[0] < rising(10) + 5e-9
+        assert len(moves) == 1 and rising(12) < moves[0] < rising(12) + 5e-9
     assert code(data, PINS[:4], t_release) == Q_CODE
 
 
@@ -155,7 +160,7 @@ def test_fragment_names_its_elements_apart(tmp_path):
 
 def test_fragment_start_clock_moves_the_release(tmp_path):
     _, t_release = ctrl_cosim.fragment(8, 4, FCLK, VDD, str(tmp_path / "korq_ctrl.vvp"), start_clock=4)
-    assert t_release == pytest.approx(rising(29))
+    assert t_release == pytest.approx(rising(31))
 
 
 @pytest.mark.parametrize("arguments", [(16, 4, True, 0), (8, 8, True, 0),
@@ -172,5 +177,5 @@ def test_waveform_holds_the_codes_to_the_end(run):
     t = data["time"]
     last = t[-1] - 1e-9
     assert code(data, PINS[:4], last) == Q_CODE and code(data, PINS[4:7], last) == F_CODE
-    assert np.all(data["v(rst)"][t > rising(26)] < 0.1 * VDD)
-    assert np.all(data["v(rcm)"][t > rising(14)] < 0.1 * VDD)
+    assert np.all(data["v(rst)"][t > rising(28)] < 0.1 * VDD)
+    assert np.all(data["v(rcm)"][t > rising(16)] < 0.1 * VDD)
