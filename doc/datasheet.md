@@ -41,17 +41,46 @@ korq_ctrl, the control logic (sky130hd), clocked by the same clk:
 |---|---|---|
 | clk | input | 8 MHz clock, rising edge active |
 | rst_n | input | asynchronous reset, active low, released synchronously through two flip-flops |
-| sen | input | serial enable: while high, sdi is shifted in on each rising clk edge |
-| sdi | input | serial data, q3 first and f0 last (seven bits) |
-| cal_start | input | a rising edge starts a ring-down (ignored while busy) |
-| q[3:0], f[2:0] | output | trim codes to the analog core; they change once, on the clock after sen falls |
-| rst | output | to the core's rst: high while korq_ctrl is in reset, and for 14 clocks after cal_start |
+| sen | input | serial enable, through a two-flop synchroniser: while it is high, sdi is shifted in once a clock |
+| sdi | input | serial data, q3 first and f0 last (seven bits), through a synchroniser equal to sen's |
+| cal_start | input | through a two-flop synchroniser: a rising edge starts a ring-down (ignored while busy) |
+| q[3:0], f[2:0] | output | trim codes to the analog core; they change once, together, two clocks after the rising clk edge that takes sen's fall |
+| rst | output | to the core's rst: high while korq_ctrl is in reset, and for 14 clocks from two clocks after the rising clk edge that takes cal_start's rise |
 | rcm | output | to the core's rcm: high while korq_ctrl is in reset, and for the first 2 of those 14 clocks |
-| busy | output | high for 14 + 96 clocks after cal_start: the reset and the 96-clock ring-down |
+| busy | output | high for 14 + 96 clocks from the same edge as rst: the reset and the 96-clock ring-down |
 
-The inputs of korq_ctrl are synchronous to clk. They must change no earlier
-than the rising clk edge and settle within 25 ns after it, which is how the
-flow times them. In reset, korq_ctrl drives the mid codes (q = 8, f = 4).
+korq_ctrl's inputs may come from a host that is not timed to clk, such as a
+microcontroller or a test program. cal_start, sen and sdi each pass a two-flop
+synchroniser: the pin reaches one flip-flop and nothing else, and the logic
+reads only the second. Call E0 the first rising clk edge that takes a change of
+an input. The logic acts on it two clocks later, on E0 + 2, the third rising
+edge counted from E0:
+
+- cal_start rising: rst, rcm and busy rise on E0 + 2, the first edge that
+  responds to it; rcm falls on E0 + 4, rst on E0 + 16 and busy on E0 + 112
+  (2, 14 and 14 + 96 clocks).
+- sen falling: q and f change on E0 + 2.
+- sen and sdi while loading: the bit that E0 takes is shifted in on E0 + 2.
+
+A change from 5 ns after a rising clk edge to 5 ns before the next is taken by
+that next edge; the flow times this window at both Liberty corners. A change
+nearer an edge may be taken by that edge or by the next one, so E0 is then
+known to within a clock, and the first flip-flop has a whole period to settle
+before the second takes it. Hold cal_start high for at least two clocks, and
+low for at least two clocks before it rises again.
+
+sen and sdi make a serial port that shifts one bit a clock, so the host that
+drives them must run at clk's rate (clocked by clk, or from the same source,
+at any fixed phase): it changes sen and sdi together, once a clock, in the
+window above. Their synchronisers are equal, so the bits stay aligned with
+sen. A host that does not run at clk's rate cannot load the word bit by bit.
+
+rst_n may be asserted at any time; its release passes two flip-flops of its
+own. If R0 is the rising edge that takes the release, the logic and the
+synchronisers leave reset after R0 + 1, and R0 + 2 is the first edge on which
+they act: it takes the inputs, and lowers rst and rcm. The flow times the
+release from 0 to 25 ns after a rising edge. In reset, korq_ctrl drives the
+mid codes (q = 8, f = 4).
 
 ## Operating conditions
 
@@ -167,12 +196,14 @@ test program does instead.
 
 1. **Load the mid codes.** korq_ctrl comes out of reset with q = 8 and f = 4.
    To load any code, raise sen, shift the seven bits into sdi (q3 first), and
-   lower sen; the trim pins change together on the next clock. Here,
+   lower sen; the trim pins change together two clocks after the clock edge
+   that takes sen's fall. Here,
    `make ringdown` runs filter_trim, whose first ring-down loads 8 and 4
    through korq_ctrl (co-simulated from its RTL in Icarus).
-2. **Kick and record a 12 us ring-down.** Pulse cal_start. korq_ctrl holds rst
-   for 14 clocks and rcm for the first 2 of them: the forced refresh defines
-   the common-mode state, and the 12 clocks that follow with the
+2. **Kick and record a 12 us ring-down.** Pulse cal_start (at least two
+   clocks high). Two clocks after the clock edge that takes it, korq_ctrl
+   raises rst for 14 clocks and rcm for the first 2 of them: the forced
+   refresh defines the common-mode state, and the 12 clocks that follow with the
    common-mode loop closed let the refresh remove what the forced state left
    (at ss_cold, 42 mV from the final common mode to 7 mV). The input is
    stepped by about 0.92 V differential just before rst falls, then busy
