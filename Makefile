@@ -148,6 +148,19 @@ linearity: venv $(OTA_EXTRACTED)
 	  f0_change_pct:max q_change_pct:max || exit 2; \
 	exit $$status
 
+# the model's capacitor mismatch, outside CI: every capacitor of korq_top as
+# 200 mismatch samples draw it (the listing alone, no analysis), then 10,000
+# parts drawn by the model and trimmed, into doc/model_mismatch.md
+CAP_SAMPLES_OUT ?= build/records/cap_samples
+CAP_SAMPLES = signoff sim records/korq_records.toml cap_samples --corner tt --samples 200 --schematic -j 2 \
+  --out $(CAP_SAMPLES_OUT)
+
+.PHONY: cap-mismatch
+cap-mismatch: venv
+	$(CAP_SAMPLES) || exit 2
+	$(PYTHON) scripts/cap_mismatch.py doc/model_mismatch.md --parts 10000 --seed 1 \
+	  --samples-run $(CAP_SAMPLES_OUT) --command "$(CAP_SAMPLES)"
+
 # korq_ota layout: build/gds/korq_ota.gds from layout/korq_ota.py (KLayout's Python)
 PYTHON_EXE ?= /opt/eda/bin/python
 

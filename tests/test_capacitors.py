@@ -59,6 +59,15 @@ def test_arrays_known_answer():
     assert caps.ci2 == pytest.approx(79 * 29e-15 * 1.05)
 
 
+def test_sides_keep_p_and_n_apart():
+    # the n side 10% larger: each side keeps its own units
+    p, n = capacitors.sides(capacitors.parse_show(listing(names_and_values(scale_n=1.1))))
+    assert p.ca == pytest.approx(45 * 50e-15)
+    assert n.ca == pytest.approx(45 * 50e-15 * 1.1)
+    assert n.ci2_bits == pytest.approx(tuple(k * 29e-15 * 1.1 for k in (1, 2, 4)))
+    assert p.at((8, 4)).cq == pytest.approx(33 * 9.5e-15)
+
+
 def test_parasitics_pass_through():
     arrays = capacitors.arrays(capacitors.parse_show(listing(names_and_values())),
                                parasitics={"cn1": 50e-15, "cn2": 40e-15})

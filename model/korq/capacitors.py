@@ -1,5 +1,6 @@
 """Korq capacitors as a simulation draws them."""
 
+import dataclasses
 import math
 import re
 
@@ -69,12 +70,13 @@ def _groups(values, prefix, instance):
     return groups
 
 
-def arrays(values, prefix="c.xtop", parasitics=None):
-    """Arrays of the differential circuit, each the mean of its p and n sides.
+def sides(values, prefix="c.xtop", parasitics=None):
+    """Arrays of each side of the differential circuit, (p side, n side).
 
-    parasitics may give cn1, cn2, cp1 and cp2 (farads), measured elsewhere.
+    parasitics may give cn1, cn2, cp1 and cp2 (farads), measured elsewhere;
+    both sides get them.
     """
-    sides = []
+    result = []
     for side in (0, 1):
         fields = {}
         for branch, instances in BRANCHES.items():
@@ -92,12 +94,25 @@ def arrays(values, prefix="c.xtop", parasitics=None):
                                      f"expected 0..{bits}")
             fields[f"{branch}_fixed"] = groups[0]
             fields[f"{branch}_bits"] = tuple(groups[bit + 1] for bit in range(bits))
-        sides.append(fields)
+        result.append(Arrays(**fields, **(parasitics or {})))
+    return tuple(result)
 
+
+def mean_of_sides(p, n):
+    """Arrays whose every capacitor is the mean of the two sides'."""
     def mean(a, b):
         if isinstance(a, tuple):
             return tuple((x + y) / 2 for x, y in zip(a, b))
         return (a + b) / 2
 
-    merged = {name: mean(sides[0][name], sides[1][name]) for name in sides[0]}
-    return Arrays(**merged, **(parasitics or {}))
+    names = [field.name for field in dataclasses.fields(Arrays)]
+    return Arrays(**{name: mean(getattr(p, name), getattr(n, name)) for name in names})
+
+
+def arrays(values, prefix="c.xtop", parasitics=None):
+    """Arrays of the differential circuit, each the mean of its p and n sides.
+
+    To first order in the mismatch this is the differential circuit (see
+    korq.mismatch, coefficients); parasitics are as for sides.
+    """
+    return mean_of_sides(*sides(values, prefix, parasitics))
