@@ -159,7 +159,7 @@ def write(out, arguments, figures, results, samples, cpu_s):
         "",
         "Each unit capacitor of the model is drawn as the kit's MIM model draws it, "
         "C = C0 (1 + sw_mm_cmim g / (w + dw)) for a square unit of side w, with the kit's "
-        f"sw_mm_cmim = {mismatch.MATCHING_UM * 1e3:g} nm, dw = {mismatch.EDGE_UM} um and g a standard normal "
+        f"sw_mm_cmim = {mismatch.MATCHING_UM:g} um, dw = {mismatch.EDGE_UM} um and g a standard normal "
         "draw (korq.mismatch). The p and n sides are drawn apart, and the differential circuit takes "
         "the mean of its sides' resonator coefficients. The figures below use ideal OTAs and no "
         "parasitics, so they give the capacitors' part alone.",
@@ -195,7 +195,9 @@ def write(out, arguments, figures, results, samples, cpu_s):
         "Each part is measured at the mid codes, its codes are picked by korq.trim's pick_codes with "
         "steps that do not know its draw, and it is judged at those codes with its own draw: rows 4 "
         f"and 5 of the specification hold f0 within {F0_LIMIT_PCT:g}% of {F0_TARGET / 1e3:g} kHz and Q "
-        f"within {Q_LIMIT_PCT:g}% of {Q_TARGET:g}. The measurement is exact (no fit error).",
+        f"within {Q_LIMIT_PCT:g}% of {Q_TARGET:g}. The steps are either the nominal unit counts "
+        "(trim.nominal_steps) or the model with every unit at C0, the same for every part. The "
+        "measurement is exact (no fit error).",
         "",
         "| Steps of the pick | Parts | Inside rows 4 and 5 | Out of trim range | Outside row 4 | "
         "Outside row 5 | f0 error after trim (%) | Q error after trim (%) | Codes picked (q, f): parts |",
