@@ -70,12 +70,14 @@ def model_run(count, seed):
             figures["side_ab"].append(ab_ratio)
         for name, part_steps in steps.items():
             results[name].append(mismatch.trim_part(sides, FCLK, part_steps))
-        f0, q = results["nominal unit counts"][-1].f0_untrimmed, results["nominal unit counts"][-1].q_untrimmed
+        measured = results["nominal unit counts"][-1]
+        f0, q = measured.f0_untrimmed, measured.q_untrimmed
         figures["f0"].append(f0)
         figures["q"].append(q)
 
         # the mean of the sides' capacitors against the mean of their coefficients
-        f0_mean, q_mean = trim.f0_and_q(mismatch.pole((capacitors.mean_of_sides(*sides),) * 2, trim.MID_CODES), FCLK)
+        mean = capacitors.mean_of_sides(*sides)
+        f0_mean, q_mean = trim.f0_and_q(mismatch.pole((mean, mean), trim.MID_CODES), FCLK)
         figures["f0_second"].append(f0_mean / f0 - 1)
         figures["q_second"].append(q_mean / q - 1)
         if (index + 1) % 2000 == 0:
@@ -87,7 +89,8 @@ def sample_folders(run):
     folder = os.path.join(run, "spec", "cap_samples")
     paths = glob.glob(os.path.join(folder, "*_sample_*", LISTING))
     if len(paths) < 2:
-        raise SystemExit(f"cap_mismatch: {folder} holds {len(paths)} sample listings: run cap_samples with samples")
+        raise SystemExit(f"cap_mismatch: {folder} holds {len(paths)} sample listings: "
+                         "run cap_samples with samples")
     return sorted(paths, key=lambda path: int(SAMPLE.search(os.path.dirname(path)).group(1)))
 
 
@@ -183,8 +186,9 @@ def write(out, arguments, figures, results, samples, cpu_s):
     ]
     for key, label, scale, unit in (("f0", "f0", 1e-3, " kHz"), ("q", "Q", 1, "")):
         values = figures[key]
+        sigma = values.std(ddof=1)
         lines.append(f"| {label} | {nominal[key] * scale:.5f}{unit} | {values.mean() * scale:.5f}{unit} | "
-                     f"{values.std(ddof=1) * scale:.5f}{unit} | {100 * values.std(ddof=1) / nominal[key]:.4f} | "
+                     f"{sigma * scale:.5f}{unit} | {100 * sigma / nominal[key]:.4f} | "
                      f"{values.min() * scale:.5f}{unit} | {values.max() * scale:.5f}{unit} |")
 
     # trimmed
@@ -214,16 +218,20 @@ def write(out, arguments, figures, results, samples, cpu_s):
         code_text = ", ".join(f"({k}, {j}): {number}" for (k, j), number in sorted(codes.items()))
         f0_range = f"{f0_errors.min():+.3f} to {f0_errors.max():+.3f}" if picked else "none"
         q_range = f"{q_errors.min():+.3f} to {q_errors.max():+.3f}" if picked else "none"
+        outside_f0 = int(np.sum(np.abs(f0_errors) > F0_LIMIT_PCT))
+        outside_q = int(np.sum(np.abs(q_errors) > Q_LIMIT_PCT))
         lines.append(f"| {name} | {len(part_results)} | {sum(inside(result) for result in part_results)} | "
-                     f"{len(part_results) - len(picked)} | {int(np.sum(np.abs(f0_errors) > F0_LIMIT_PCT))} | "
-                     f"{int(np.sum(np.abs(q_errors) > Q_LIMIT_PCT))} | {f0_range} | {q_range} | {code_text} |")
+                     f"{len(part_results) - len(picked)} | {outside_f0} | {outside_q} | {f0_range} | "
+                     f"{q_range} | {code_text} |")
         failures += [(name, index, result) for index, result in enumerate(part_results) if not inside(result)]
 
     lines += ["", "### Failures", ""]
     if not failures:
-        lines.append(f"No part failed: the trim brought all {count} parts inside rows 4 and 5 with either steps.")
+        lines.append(f"No part failed: the trim brought all {count} parts inside rows 4 and 5 "
+                     "with either steps.")
     else:
-        lines += ["| Steps | Part | f0 untrimmed (kHz) | Q untrimmed | Codes | f0 error (%) | Q error (%) | Reason |",
+        lines += ["| Steps | Part | f0 untrimmed (kHz) | Q untrimmed | Codes | f0 error (%) | Q error (%) "
+                  "| Reason |",
                   "|---|---|---|---|---|---|---|---|"]
         for name, index, result in failures[:LISTED_FAILURES]:
             f0_error, q_error = errors_pct(result) if result.codes else (math.nan, math.nan)
@@ -278,7 +286,8 @@ def write(out, arguments, figures, results, samples, cpu_s):
         "",
         "The mean of the sides' capacitors (capacitors.arrays) and the mean of the sides' coefficients "
         "agree to first order in the mismatch. Over the model's parts they differ by at most "
-        f"{100 * np.abs(figures['f0_second']).max():.2g}% in f0 and {100 * np.abs(figures['q_second']).max():.2g}% "
+        f"{100 * np.abs(figures['f0_second']).max():.2g}% in f0 and "
+        f"{100 * np.abs(figures['q_second']).max():.2g}% "
         "in Q at the mid codes.",
         "",
         f"The model's {count} parts took {cpu_s:.1f} s of CPU.",
@@ -289,7 +298,8 @@ def write(out, arguments, figures, results, samples, cpu_s):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python scripts/cap_mismatch.py", description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(prog="python scripts/cap_mismatch.py",
+                                     description=__doc__.split("\n")[0])
     parser.add_argument("out", help="the record to write (markdown)")
     parser.add_argument("--parts", type=int, default=10000, help="parts the model draws")
     parser.add_argument("--seed", type=int, default=1, help="seed of the model's draw")
@@ -300,7 +310,8 @@ def main(argv=None):
         raise SystemExit("cap_mismatch: give at least 2 parts")
 
     samples = sample_run(arguments.samples_run)
-    print(f"cap_mismatch: read {samples[0]} samples; drawing {arguments.parts} parts", file=sys.stderr, flush=True)
+    print(f"cap_mismatch: read {samples[0]} samples; drawing {arguments.parts} parts",
+          file=sys.stderr, flush=True)
     start = time.process_time()
     figures, results = model_run(arguments.parts, arguments.seed)
     cpu_s = time.process_time() - start

@@ -87,7 +87,8 @@ def test_too_few_samples_fail(tmp_path, count):
 
 def test_garbled_listing_fails(tmp_path):
     write_samples(tmp_path, 2, 1.0)
-    (tmp_path / "spec" / "cap_samples" / "tt_sample_2" / cap_mismatch.LISTING).write_text("     device c.a.c1\n")
+    listing_path = tmp_path / "spec" / "cap_samples" / "tt_sample_2" / cap_mismatch.LISTING
+    listing_path.write_text("     device c.a.c1\n")
     with pytest.raises(SystemExit, match="tt_sample_2"):
         cap_mismatch.main([str(tmp_path / "record.md"), "--parts", "5", "--samples-run", str(tmp_path),
                            "--command", "test run"])

@@ -126,7 +126,8 @@ def units_in_netlists():
         cell = re.search(r"(korq_\w+)", line).group(1)
         parameter = re.search(r"wu=([\d.]+)", line)
         groups, sides = {}, set()
-        for name, w in re.findall(r"^X(C\S*) .*sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=", subcircuits[cell], re.M):
+        units = re.findall(r"^X(C\S*) .*sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=", subcircuits[cell], re.M)
+        for name, w in units:
             group = int(name[1:].split("_")[0]) if "_" in name else 0
             groups[group] = groups.get(group, 0) + 1
             sides.add(float(parameter.group(1)) if w == "{wu}" else float(w))
