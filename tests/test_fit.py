@@ -110,6 +110,145 @@ def test_clipped_ring_fails():
         fit.fit_ringdown(clipped, 8e6)
 
 
+# the benches' records: 48 samples at the mid codes, 96 trimmed, about 0.4 V peak
+BENCH_SAMPLES = (48, 96)
+PEAK_V = 0.4
+# the ring starts at its peak (phase 0), or at zero as a step's ring-down does
+PEAK_PHASES = [0.0, -math.pi / 2]
+
+
+def peaked_ring(n, phase):
+    """500 kHz, Q 5 at 8 MHz, scaled so that its largest sample is PEAK_V."""
+    z = pole(500e3, 5.0, 8e6)
+    return ring(z, n, amplitude=PEAK_V / np.max(np.abs(ring(z, n, 1.0, phase))), phase=phase)
+
+
+@pytest.mark.parametrize("phase", PEAK_PHASES)
+@pytest.mark.parametrize("n", BENCH_SAMPLES)
+def test_unclipped_peak_passes(n, phase):
+    result = fit.fit_ringdown(peaked_ring(n, phase), 8e6)
+    assert result.q == pytest.approx(5.0, rel=1e-6)
+
+
+# a clip of 5% and of 10% of the 0.4 V peak; unguarded, the fit takes Q up by
+# 0.7 to 4% (0.36 V, 96 samples, phase 0: Q 5.138, rms residual 0.89% of A)
+@pytest.mark.parametrize("clip", [0.38, 0.36])
+@pytest.mark.parametrize("phase", PEAK_PHASES)
+@pytest.mark.parametrize("n", BENCH_SAMPLES)
+def test_clipped_peak_fails(n, phase, clip):
+    with pytest.raises(FitError, match="not a damped sinusoid"):
+        fit.fit_ringdown(np.clip(peaked_ring(n, phase), -clip, clip), 8e6)
+
+
+NOISE_SEEDS = range(20)
+NOISE_V = 0.01 * PEAK_V
+
+
+def noisy_ring(n, seed, sigma=NOISE_V):
+    noise = np.random.default_rng(seed).normal(0.0, sigma, n)
+    return ring(pole(500e3, 5.0, 8e6), n, dc=0.009) + noise
+
+
+@pytest.mark.parametrize("seed", NOISE_SEEDS)
+@pytest.mark.parametrize("n", BENCH_SAMPLES)
+def test_white_noise_passes(n, seed):
+    # white noise of 1% of the amplitude: the record's floor reads it, and Q
+    # stays within 3 of its own standard errors (at most 2.1 over these seeds)
+    result = fit.fit_ringdown(noisy_ring(n, seed), 8e6)
+    assert result.noise_rel == pytest.approx(0.01, rel=0.35)
+    assert result.residual_rel < fit.MAX_NOISE_RATIO * result.noise_rel
+    assert abs(result.q / 5.0 - 1) < 3 * result.q_sigma_rel
+    assert result.f0_hz == pytest.approx(500e3, rel=5e-3)
+
+
+@pytest.mark.parametrize("n", BENCH_SAMPLES)
+def test_white_noise_scatter_is_its_standard_error(n):
+    # over the seeds, Q scatters as the fit's standard error says (sd 0.65% at
+    # 96 samples, 0.88% at 48) and the floor averages the noise within 5%
+    results = [fit.fit_ringdown(noisy_ring(n, seed), 8e6) for seed in NOISE_SEEDS]
+    scatter = np.std([result.q / 5.0 - 1 for result in results])
+    sigma = np.mean([result.q_sigma_rel for result in results])
+    assert 0.5 * sigma < scatter < 1.5 * sigma
+    assert np.mean([result.noise_rel for result in results]) == pytest.approx(0.01, rel=0.05)
+
+
+@pytest.mark.parametrize("seed", range(3))
+@pytest.mark.parametrize("n", BENCH_SAMPLES)
+def test_heavy_noise_fails(n, seed):
+    # 3% of the amplitude leaves Q uncertain by more than half a trim step
+    with pytest.raises(FitError, match="too noisy"):
+        fit.fit_ringdown(noisy_ring(n, seed, sigma=3 * NOISE_V), 8e6)
+
+
+# listed misses: a clip under 1% white noise, phase 0, seeds 0 to 19; its
+# misfit at the clipped sample is 3.5 (5%) to 7 (10%) noise floors, and the
+# gate refuses only past 5.5
+@pytest.mark.xfail(strict=False, reason="5% clip under 1% noise, 96 samples: 19 of 20 seeds "
+                   "accepted, Q +0.83% to +2.72% (mean +1.56%)")
+def test_clip_under_noise_fails_96_at_5_percent():
+    assert not any(_accepted(np.clip(peaked_ring(96, 0.0), -0.38, 0.38), seed)
+                   for seed in NOISE_SEEDS)
+
+
+@pytest.mark.xfail(strict=False, reason="10% clip under 1% noise, 96 samples: 3 of 20 seeds "
+                   "(3, 13, 14) accepted, Q +2.86% to +3.15%")
+def test_clip_under_noise_fails_96_at_10_percent():
+    assert not any(_accepted(np.clip(peaked_ring(96, 0.0), -0.36, 0.36), seed)
+                   for seed in NOISE_SEEDS)
+
+
+@pytest.mark.xfail(strict=False, reason="5% clip under 1% noise, 48 samples: 20 of 20 seeds "
+                   "accepted, Q +0.59% to +4.43% (mean +2.22%)")
+def test_clip_under_noise_fails_48_at_5_percent():
+    assert not any(_accepted(np.clip(peaked_ring(48, 0.0), -0.38, 0.38), seed)
+                   for seed in NOISE_SEEDS)
+
+
+@pytest.mark.xfail(strict=False, reason="10% clip under 1% noise, 48 samples: 4 of 20 seeds "
+                   "(3, 13, 14, 17) accepted, Q +3.48% to +4.08%")
+def test_clip_under_noise_fails_48_at_10_percent():
+    assert not any(_accepted(np.clip(peaked_ring(48, 0.0), -0.36, 0.36), seed)
+                   for seed in NOISE_SEEDS)
+
+
+def _accepted(v, seed):
+    try:
+        fit.fit_ringdown(v + np.random.default_rng(seed).normal(0.0, NOISE_V, len(v)), 8e6)
+    except FitError:
+        return False
+    return True
+
+
+def test_noise_floor_ignores_a_spike_and_a_slow_misfit():
+    rng = np.random.default_rng(5)
+    k = np.arange(SAMPLES)
+    white = rng.normal(0.0, 1e-3, SAMPLES)
+    assert fit.noise_floor(white) == pytest.approx(1e-3, rel=0.2)
+    spoiled = white + np.where(k == 4, 0.03, 0.0) + 2e-3 * np.cos(2 * math.pi * k / 16)
+    assert fit.noise_floor(spoiled) == pytest.approx(fit.noise_floor(white), rel=0.25)
+
+
+# ring-downs on transistors at tt (extracted OTA), as the benches wrote them:
+# filter_trim's mid-code record (48 samples) and trimmed record (96), and
+# ringdown_linearity's record at a quarter of the step (96, 0.1 V peak)
+TRANSISTOR_RECORDS = [
+    ("ringdown_tt_mid.samples", 5.0761),
+    ("ringdown_tt_trimmed.samples", 4.9323),
+    ("ringdown_tt_small.samples", 5.0795),
+]
+
+
+@pytest.mark.parametrize("name, q", TRANSISTOR_RECORDS)
+def test_transistor_ringdowns_pass_with_margin(name, q):
+    # they leave 1/20 of the rms allowance at most, 1/40 of the worst-sample
+    # allowance and 1/700 of the Q standard error allowed
+    result = fit.fit_file(os.path.join(CASES, name), 8e6)
+    assert result.q == pytest.approx(q, abs=5e-4)
+    assert result.residual_rel < fit.MAX_MISFIT_REL / 15
+    assert result.peak_residual_rel < fit.MAX_PEAK_MISFIT_REL / 30
+    assert result.q_sigma_rel < fit.MAX_Q_SIGMA_REL / 500
+
+
 def test_two_tones_fail():
     v = ring(pole(500e3, 5.0, 8e6)) + ring(pole(300e3, 5.0, 8e6), amplitude=0.1)
     with pytest.raises(FitError, match="not a damped sinusoid"):

@@ -1,4 +1,11 @@
-"""Ring-down fit: a damped sinusoid plus a DC term."""
+"""Ring-down fit: a damped sinusoid plus a DC term.
+
+The fit is taken only if its residual r is what the record's own noise leaves:
+with sigma = median|r[k+1] - r[k]| / (0.6745 sqrt 2), the noise floor,
+    rms(r) <= A max(MAX_MISFIT_REL, MAX_NOISE_RATIO sigma / A)
+    max|r| <= A max(MAX_PEAK_MISFIT_REL, MAX_PEAK_SIGMAS sigma / A)
+and the floor must leave Q's standard error within MAX_Q_SIGMA_REL.
+"""
 
 import argparse
 import math
@@ -11,8 +18,24 @@ from scipy.optimize import least_squares
 
 # time steps may differ from the median step by this fraction
 PERIOD_JITTER = 0.01
-# a fit whose rms residual exceeds this fraction of A is not a damped sinusoid
-MAX_RESIDUAL_REL = 0.01
+# misfit the noise cannot explain is allowed up to these fractions of A, as
+# rms and at the worst sample: the project's transistor ring-downs leave at
+# most 0.10% and 0.61% (0.1 V peak) and 0.026% and 0.14% (0.4 V peak); a clip
+# of 5% of a 0.4 V peak leaves at least 0.36% and 2.4% (48 or 96 samples, any
+# phase); every clip of 2.25% or more is refused (design notes, "The fit took
+# a clipped ring-down")
+MAX_MISFIT_REL = 0.002
+MAX_PEAK_MISFIT_REL = 0.012
+# white noise gives rms / noise floor = sqrt((n - 5) / n), about 1, scattered
+# by 0.11 (96 samples) to 0.15 (48); a clip gives 5.9 or more
+MAX_NOISE_RATIO = 2.0
+# nor is a sample beyond this many noise floors: 0.2% of white-noise records
+# of 48 samples reach 5.5, a 10% clip under 1% noise does in 82% (48) to 92% (96)
+MAX_PEAK_SIGMAS = 5.5
+# the noise floor may leave Q uncertain by at most half a Q trim step (3.03%)
+MAX_Q_SIGMA_REL = 0.015
+# median |x| of a zero-mean gaussian is this many standard deviations
+MEDIAN_ABS_SIGMAS = 0.6745
 # the envelope must fall by at least this fraction over the record
 MIN_RECORD_DECAY = 0.01
 # pole radius must sit this many standard errors inside the unit circle
@@ -33,6 +56,9 @@ class RingdownFit:
     residual_rel: float
     n: int
     phase: float = 0.0
+    noise_rel: float = 0.0
+    peak_residual_rel: float = 0.0
+    q_sigma_rel: float = 0.0
 
 
 def read_samples(path):
@@ -138,7 +164,7 @@ def _jacobian(parameters, k):
     ])
 
 
-def fit_ringdown(v, fclk, *, min_samples=16, max_residual_rel=MAX_RESIDUAL_REL):
+def fit_ringdown(v, fclk, *, min_samples=16):
     """Fit v[k] = A r^k cos(theta k + phi) + c; f0 and Q of s = ln(z) fclk."""
     v = np.asarray(v, dtype=float)
     if v.ndim != 1:
@@ -173,10 +199,25 @@ def fit_ringdown(v, fclk, *, min_samples=16, max_residual_rel=MAX_RESIDUAL_REL):
     if amplitude <= 0:
         raise FitError("fitted amplitude is zero")
 
-    residual_rel = float(np.sqrt(np.mean(result.fun**2)) / amplitude)
-    if residual_rel > max_residual_rel:
+    # the residual against the record's own noise floor: white noise leaves an
+    # rms near the floor and no sample far beyond it; a clip leaves its misfit
+    # at the clipped peak, a second tone all along: neither is explained by the floor
+    residual = result.fun
+    residual_rel = float(np.sqrt(np.mean(residual**2)) / amplitude)
+    worst = int(np.argmax(np.abs(residual)))
+    peak_residual_rel = float(abs(residual[worst]) / amplitude)
+    noise_rel = noise_floor(residual) / amplitude
+    allowed = max(MAX_MISFIT_REL, MAX_NOISE_RATIO * noise_rel)
+    if residual_rel > allowed:
         raise FitError(f"not a damped sinusoid: rms residual {residual_rel:.2%} of the "
-                       f"amplitude exceeds {max_residual_rel:.2%}")
+                       f"amplitude exceeds {allowed:.2%} (the larger of {MAX_MISFIT_REL:.2%} "
+                       f"and {MAX_NOISE_RATIO:g} x the noise floor {noise_rel:.3%})")
+    allowed = max(MAX_PEAK_MISFIT_REL, MAX_PEAK_SIGMAS * noise_rel)
+    if peak_residual_rel > allowed:
+        raise FitError(f"not a damped sinusoid: residual {peak_residual_rel:.2%} of the "
+                       f"amplitude at sample {worst} exceeds {allowed:.2%} (the larger of "
+                       f"{MAX_PEAK_MISFIT_REL:.2%} and {MAX_PEAK_SIGMAS:g} x the noise floor "
+                       f"{noise_rel:.3%})")
 
     # an oscillation needs half a cycle in the record, and must stay below Nyquist
     if theta * n < math.pi or (math.pi - theta) * n < math.pi:
@@ -194,8 +235,42 @@ def fit_ringdown(v, fclk, *, min_samples=16, max_residual_rel=MAX_RESIDUAL_REL):
     s = complex(math.log(radius), theta) * fclk
     f0_hz = abs(s) / (2 * math.pi)
     q = abs(s) / (2 * -s.real)
+
+    # the noise gate: Q's standard error with the noise floor as the sample noise
+    fitted_theta = math.remainder(float(result.x[2]), 2 * math.pi)
+    q_sigma_rel = _q_sigma(result.jac, noise_rel * amplitude, radius, fitted_theta) / q
+    if q_sigma_rel > MAX_Q_SIGMA_REL:
+        raise FitError(f"too noisy: the noise floor {noise_rel:.2%} of the amplitude leaves "
+                       f"Q uncertain by {q_sigma_rel:.2%}, over {MAX_Q_SIGMA_REL:.2%}")
     return RingdownFit(f0_hz=f0_hz, q=q, z=z, amplitude=float(amplitude), dc=float(dc),
-                       residual_rel=residual_rel, n=n, phase=phase)
+                       residual_rel=residual_rel, n=n, phase=phase,
+                       noise_rel=float(noise_rel), peak_residual_rel=peak_residual_rel,
+                       q_sigma_rel=float(q_sigma_rel))
+
+
+def noise_floor(residual):
+    """Sample noise from sample-to-sample differences: sigma = median|d| / (0.6745 sqrt 2).
+
+    White noise of sigma gives differences of sigma sqrt(2); the median ignores
+    the few samples a clip spoils, and a smooth misfit near f0 = fclk / 16
+    changes by only 2 sin(pi / 16) = 0.39 of itself from one sample to the next.
+    """
+    steps = np.diff(np.asarray(residual, dtype=float))
+    return float(np.median(np.abs(steps)) / (MEDIAN_ABS_SIGMAS * math.sqrt(2)))
+
+
+def _q_sigma(jacobian, sigma, radius, theta):
+    """Standard error of Q = sqrt(a^2 + theta^2) / (2 a), a = -ln r, for sample noise sigma.
+
+    theta is the fitted parameter as the Jacobian has it, in (-pi, pi].
+    """
+    covariance = np.linalg.pinv(jacobian.T @ jacobian) * sigma**2
+    a = -math.log(radius)
+    m = math.hypot(a, theta)
+    gradient = np.zeros(5)
+    gradient[1] = theta**2 / (2 * a * a * m) / radius   # dQ/dr = dQ/da * da/dr, da/dr = -1/r
+    gradient[2] = theta / (2 * a * m)                     # dQ/dtheta
+    return float(math.sqrt(max(gradient @ covariance @ gradient, 0.0)))
 
 
 def _radius_sigma(result, n):
@@ -235,6 +310,8 @@ def main(argv=None):
     print(f"z_re = {fit.z.real:.12g}")
     print(f"z_im = {fit.z.imag:.12g}")
     print(f"residual_rel = {fit.residual_rel:.3g}")
+    print(f"noise_rel = {fit.noise_rel:.3g}")
+    print(f"q_sigma_rel = {fit.q_sigma_rel:.3g}")
     return 0
 
 
