@@ -286,3 +286,47 @@ it. Status is kept in ``doc/review.md``.
        the forced state's error (14.5% a clock at ss_cold).
      - filter_trim (release_cm_err_mv, cm_sample_err_mv; r4_release_cm,
        r16_cm_sample) at every corner and sample; ctrl_bench; startup
+   * - R23
+     - The specification's model covers capacitor mismatch, but nothing in
+       the model drew it: capacitors.arrays averaged the p and n sides and
+       Arrays had no spread, so the untrimmed spread of f0 and Q and the
+       share of parts that the trim brings inside rows 4 and 5 were unknown.
+     - medium
+     - korq.mismatch draws every unit of each side from the kit's MIM
+       matching (sw_mm_cmim = 4.7e-3 um, 0.094 to 0.216% a unit), the sides
+       apart, with fixed seeds; the differential circuit takes the mean of
+       its sides' coefficients; each part is measured at the mid codes and
+       trimmed with steps that do not know its draw. Over 10,000 parts:
+       sigma 0.0124% in f0 and 0.0287% in Q untrimmed, all inside rows 4
+       and 5 after trim; 200 ngspice mismatch samples agree within 2% on
+       every sigma.
+     - tests/test_mismatch.py; ``make cap-mismatch`` (doc/model_mismatch.md;
+       cap_samples in records/korq_records.toml)
+   * - R25
+     - The ring-down fit gates on rms residual <= 1% of A alone: a
+       96-sample ring (500 kHz, Q 5, 0.4 V peak) clipped at 0.36 V is taken
+       with Q 5.138 (+2.8%, rms 0.89%), while white noise of 1% of A is
+       refused in 6 of 20 seeds with Q off 0.67%.
+     - medium
+     - The residual is judged against the record's noise floor, read from
+       its sample-to-sample differences: rms within the larger of 0.2% of A
+       and 2 floors, every sample within the larger of 1.2% of A and 5.5
+       floors, and Q's standard error from the floor within 1.5% (half a Q
+       step). A clip under 1% noise is still mostly taken (listed misses).
+     - tests/test_fit.py (clips of 5 and 10% at 48 and 96 samples, 1% noise
+       over 20 seeds, three transistor ring-downs at tt)
+   * - R30
+     - korq_ctrl's inputs have no synchroniser: sen loads seven q/f flops
+       and cal_start feeds busy, rst and count. The datasheet's window is
+       0 to 25 ns after the rising edge, but the benches change the inputs
+       at the falling edge.
+     - medium
+     - cal_start, sen and sdi each pass a two-flop synchroniser, with equal
+       chains for sen and sdi; the logic acts two clocks after the edge
+       that takes an input, so rst, rcm and busy rise on E0 + 2. The flow
+       times a change from 5 ns after an edge to 5 ns before the next; the
+       datasheet gives the latency, the window and that the serial port
+       needs a host at clk's rate.
+     - ctrl_bench (every input, rst_n too, changed on the edge, within 1 ns
+       of it and anywhere between); ctrl_reset; ctrl_flow;
+       tests/test_ctrl_benches.py, tests/test_ctrl_cosim.py

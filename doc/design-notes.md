@@ -768,6 +768,45 @@ own), its figures against the same corner of the partial .ci/run of fbe545d:
   start-up drift is still 0.15 to 0.25 mV a clock at clock 10, above the
   0.125 mV a clock that the bench's drift check allows.
 
+### korq_clkgen played back in the OTA benches
+In ota_cm_tran the clock generator was about three fifths of a run: the
+same deck at tt with its refresh phases from ideal 0.3 ns pulses took 39 s
+and 31269 iterations against 111 s and 80070. ota_cm and ota_ac now run
+their deck with korq_clkgen and the OTAs, undisturbed, for a few clocks
+(ota_cm 3.5, ota_ac_tran 5.5, rst released at 2), and then drive the runs
+that are judged from voltage sources that play back each refresh phase as
+captured and repeat its last period (korq.replay, deckrun.replayed_clocks).
+Each phase is a piecewise-linear copy whose straight pieces pass within
+2 mV of every simulated point (46 to 64 points a period at tt), so the
+edges keep their shape and timing with the block's own loads; a capture
+whose last two periods put an edge more than 50 ps apart is refused (the
+simulator's own clock-to-clock scatter of the generator's edges at a 0.5 ns
+largest step reads up to 30 ps at ss_hot). tests/test_replay.py holds the
+copy, its edges and the refusals.
+- ota_cm at tt, the rest run side by side in ngspice: 49 s and 74511
+  iterations against 111 s and 80070; the copy costs its breakpoints, so
+  the iterations stay and the matrix shrinks. A capture costs about 8 s.
+- ota_cm against the same corner of the .ci/run of 92464fa (`signoff sim`,
+  four corners): the row's worst figure 21.19 to 21.18 ns (tt), 31.75 to
+  31.67 ns (ss_hot), 24.00 to 23.41 ns (ss_cold), 23.25 ns unchanged
+  (ff_hot); single windows moved by 0.3 ns at most at tt, ss_hot and ff_hot
+  and by up to 0.71 ns at ss_cold. The drift each window carries in (the
+  clock ahead against the one before it) reads as before at tt but differs
+  at ss_cold by up to 0.1 mV a clock (0.102 to -0.006 mV in OTA2's
+  position 9 at +0.3 V a side): with the generator running, each clock's
+  edges move by some ten picoseconds against the clock ahead, and an edge
+  20 ps late on a common-mode slope of about 50 mV/ns is 1 mV at the share
+  instant, the tolerance itself; the played-back clocks repeat exactly, so
+  the reference and the window see the same edges. cm_pm is unchanged (an
+  AC run); cm_overshoot_pct 0.27 to 0.09% at tt (0.2 mV of a 120 mV peak).
+- ota_ac against the same corners: vocm_v within 0.06 mV, cm_sense_err_mv
+  within 0.057 mV, vocm_drift_mv within 0.013 mV.
+- Tried and not used in the ring-down: the whole filter with its twelve
+  phases played back from a capture of 25.6 clocks took 236 s and 178450
+  iterations at tt against 130 s and 74518 with korq_clkgen running (the
+  mid codes, 75 clocks): twelve copies' breakpoints cost more than the
+  generator's edges. The ring-down keeps the clock generator running.
+
 ### The whole run on this state (open)
 The .ci/run of 488e86b on a clean clone with ../shared beside it (this
 machine, 8 cores) ended green in 3366 s with 428.7 core-minutes: over the
@@ -934,3 +973,173 @@ schematic OTA of 333050c, now within that range), cm_pm 67.57 deg at worst,
 gain 63.03 dB, differential settling 38.53 ns, vocm 0.866 to 0.970 V, and
 after trim f0 -0.06 to +0.59% and Q -1.26 to +1.18%. That commit precedes
 the reset's change (rcm), which the OTA rows do not see.
+
+## Sixth landing: the model's capacitor mismatch, the fit's gate, korq_ctrl's inputs
+
+### Capacitor mismatch in the model (R23)
+The model draws capacitor mismatch in korq.mismatch. Each unit capacitor of
+each side is its own draw, as the kit's MIM model draws it: C = C0 (1 +
+sw_mm_cmim g / (w + dw)) for a square unit of side w, with g a standard
+normal draw. sw_mm_cmim = 4.7e-3 um comes from the sky130A kit's ngspice
+models (SkyWater sky130 model library, global parameters, "Matching
+constants", "MIM capacitor Ca CBCM data"), and dw = sw_cap_mim_dw = 0.15 um
+is its value at the nominal capacitor corner. A unit's sigma is 0.094% at
+4.85 um (Cin, Ca, Cb, CI1), 0.121% at 3.72 um (CI2) and 0.216% at 2.03 um
+(Cq). The unit counts are those that scripts/gen_caps.py types out, and a
+test holds them to the netlists. The p and n sides are drawn apart, from
+numpy's default generator with an explicit seed.
+
+The differential circuit takes the mean of its two sides' coefficients q
+and ab. Swapping the sides maps the circuit onto itself and only flips the
+sign of the differential mode, so the differential pole is a symmetric
+function of the two sides that equals one side's pole when both are alike:
+to first order in the mismatch it is the mean. capacitors.arrays, the mean
+of the sides' capacitors, is the same to first order: over 10,000 drawn
+parts the two differ by at most 1.6e-5% in f0 and 1.8e-5% in Q.
+
+A part goes through the trim as a test program takes it: its pole is
+measured at the mid codes (8, 4), trim.pick_codes picks its codes with steps
+that do not know its draw (the nominal unit counts, or the model with every
+unit at C0), and its f0 and Q are then taken at those codes with its own
+draw. Figures from make cap-mismatch at 0ba520b (doc/model_mismatch.md,
+regenerated at 16a3240 from the same samples): 10,000 parts, seed 1, ideal
+OTAs, no parasitics.
+
+| Figure (sigma) | Model | 200 ngspice mismatch samples at tt (95% interval) | Samples / model |
+|---|---|---|---|
+| f0 at (8, 4) | 0.0124% (61.5 Hz) | 0.0125% (0.0114 to 0.0139) | 1.013 |
+| Q at (8, 4) | 0.0287% | 0.0290% (0.0264 to 0.0322) | 1.010 |
+| Cq / CI1 of a side | 0.0390% | 0.0397%, 400 sides | 1.019 |
+| Ca Cb / (CI1 CI2) of a side | 0.0345% | 0.0351%, 400 sides | 1.018 |
+| a 2.03 um unit | 0.2156% | 0.2129%, 16000 units (0.2106 to 0.2153) | 0.987 |
+| a 3.72 um unit | 0.1214% | 0.1213%, 32800 units | 0.999 |
+| a 4.85 um unit | 0.0940% | 0.0944%, 62400 units | 1.005 |
+
+Untrimmed, f0 spans 496.98 to 497.43 kHz and Q 5.1054 to 5.1161 over the
+10,000 parts. The trim brings all 10,000 inside rows 4 and 5 with either
+kind of steps, and none is out of range. With the nominal steps, f0 ends
+-0.62 to +0.65% from 500 kHz and Q -0.84 to -0.62% from 5: the code step's
+error, not the mismatch's. With ideal OTAs the nominal part sits at 497.20
+kHz, between f codes 3 and 4, and the mismatch only decides which of the two
+the pick takes: (9, 3) for 4432 parts and (9, 4) for 5568.
+
+The kit's mismatch samples carry MIM mismatch: a sample's header sets
+MC_MM_SWITCH = 1 and its own seed, and sky130_fd_pr__cap_mim_m3_1 draws its
+AGAUSS term once for each instance. The cap_samples bench
+(records/korq_records.toml) lists every capacitor of korq_top as a sample
+draws it, with no analysis, in about 3 s a sample; its tt run without
+samples lists every unit at the model's C0 to the listing's six digits. The
+2.03 um unit reads 1.3% low (2.3 standard errors), the only one of the seven
+rows whose interval misses the model. The correlation of the p and n sides'
+Cq / CI1 over the samples is -0.079 (the 95% band for independent sides is
++-0.139).
+
+Left out of the record: the OTAs are ideal and the parasitics zero (both
+shift every part alike to first order, and the trim takes that shift); the
+measurement is exact; the kit's process terms of the MIM (sw_cap_mim_ca,
+sw_cap_mim_dw) vary only under MC_PR_SWITCH, which the samples leave off,
+and they are corners, not mismatch. dw does not cancel in Cq / CI1, because
+Cq's 2.03 um unit has more edge for its area than CI1's 4.85 um unit: at the
+high capacitor corner (dw = 0.245 um) the model's nominal Q at the mid codes
+falls by 5.1% and f0 by 0.64%, about 180 and 50 times the mismatch sigma.
+
+The 10,000 parts take 42 to 44 s of one core; make cap-mismatch took 6 min
+24 s on 2 cores, almost all of it the 200 listings. tests/test_mismatch.py
+checks a ratio of units against its closed form (4000 draws, +-15% on the
+variance) and a part's q against the closed form for two averaged sides
+(2000 parts): a variance off by a factor of 2 either way lies at least 11
+standard errors outside the tolerance. The same file tests the sides'
+independence, the seeds, the first-order form, a nominal part's pick (9, 4)
+and an out-of-range part.
+
+### The fit took a clipped ring-down (R25)
+Failure: the fit's gate was rms residual <= 1% of the fitted amplitude A. A
+96-sample ring (500 kHz, Q 5, 8 MHz, 0.4 V peak) clipped at 0.36 V was taken
+with Q 5.138 (+2.8%, about one Q step) and rms 0.89% of A, while white noise
+of 1% of A was refused in 6 of seeds 0 to 19 with Q scattering 0.65%.
+Cause: one rms cannot tell the two apart. White noise sigma leaves
+rms = sigma sqrt((n - 5)/n) = 0.974 sigma at n = 96, on the 1% gate; a clip
+that takes delta off one sample leaves rms = (delta/A) sqrt((1 - h)/n) of A,
+h that sample's leverage: delta = 10% of A, n = 96, h = 0.24 gives 0.89%.
+Fix (model/korq/fit.py): a noise floor from the residual's sample-to-sample
+differences, sigma^ = median|r[k+1] - r[k]| / (0.6745 sqrt 2). White noise
+gives sigma^ = sigma; a clip spoils only the differences at its one or two
+clipped samples, which the median skips, and the part the fit spreads over
+the record is smooth: near fclk/16 it changes by 2 sin(pi/16) = 0.39 of
+itself a sample. So rms/sigma^ is about 1 for noise (sd 0.11 at 96 samples,
+0.15 at 48) and 5.9 or more for a 5% or 10% clip at any phase. The fit is
+refused if rms(r) > A max(0.2%, 2 sigma^/A), if max|r| > A max(1.2%,
+5.5 sigma^/A), or if Q's standard error with sigma^ as the sample noise
+exceeds 1.5% of Q (half a Q step, 3.03%). The allowances sit between the
+project's transistor ring-downs (at most 0.10% rms and 0.61% at a sample at
+0.1 V peak, 0.026% and 0.14% at 0.4 V) and a 5% clip of 0.4 V (at least
+0.36% and 2.47%, every phase, 48 and 96 samples).
+Figures (tests/test_fit.py and scans with fixed seeds at f58742b): clips of
+5% and 10% of 0.4 V refused at 48 and 96 samples at all 360 phases tried;
+every clip of 2.25% or more refused, the largest Q shift of a clip taken
+0.67% (96 samples) and 0.71% (48). 1% white noise: seeds 0 to 19 all taken
+at both lengths, Q sd 0.65% (96) and 0.88% (48), each Q within 2.1 of its
+own standard error; over seeds 0 to 2999, 1 refused at 96 samples and 14 at
+48. 2% noise is refused as too noisy in 14 of 20 seeds (96) and 17 of 20
+(48), 3% in all. filter_trim at tt (signoff sim signoff/korq.toml
+filter_trim --corner tt --samples 0, at f58742b; figures as before the
+change): the mid-code record (48 samples) leaves 1/100 of the rms
+allowance, 1/272 of the sample allowance and 1/1333 of the Q error allowed;
+the trimmed record (96) 1/70, 1/195 and 1/1609; at 12 MHz 1/157 and 1/99 of
+the rms allowance. ringdown_linearity at tt (signoff sim
+records/korq_records.toml ringdown_linearity --corner tt --samples 0): the
+0.1 V record 1/20 and 1/41. The other corners' records were not fitted
+offline; the .ci/run fits them all with this gate.
+Open: a clip under 1% noise is mostly taken: its misfit at the clipped
+sample is 3.5 (5% clip) to 7 (10%) noise floors against 5.5. 5% clip: 19 of
+20 seeds taken at 96 samples (Q +0.83 to +2.72%), 20 of 20 at 48; 10% clip:
+3 of 20 (Q +2.86 to +3.15%) and 4 of 20. Listed as expected failures in
+tests/test_fit.py. The benches' ring-downs carry no noise (floors 0.0004 to
+0.018% of A), so a clip there meets the allowances alone.
+
+### korq_ctrl's input synchronisers (R30)
+Failure (design review, R30): korq_ctrl had no synchroniser. sen fed the
+load of the seven q/f flops and the shift register, and cal_start fed busy,
+rst, rcm and count. The datasheet allowed changes from 0 to 25 ns after the
+rising edge, but ctrl_bench, ctrl_reset and the co-simulation changed the
+inputs at the falling edge, so that window was never benched. A host not
+timed to clk could also load some trim bits and not others.
+
+Change: cal_start, sen and sdi each pass a two-flop synchroniser (in_meta,
+in_sync), reset with the logic. The pin reaches one flop and nothing else,
+and the logic reads only the second. If E0 is the rising edge that takes a
+change, the logic acts on E0 + 2: rst, rcm and busy rise on E0 + 2 (on E0
+before), rcm falls on E0 + 4, rst on E0 + 16 and busy on E0 + 112; the
+lengths are unchanged. sen and sdi pass equal chains, so a host at clk's
+rate loads the same bits, two clocks later, and q and f change together at
+any phase. The port still shifts one bit a clock (the trim register is
+loaded on clk while sen is high), so a host on a clock of its own cannot
+load it bit by bit; that would need a shift strobe, which the architecture
+does not have. rst_n keeps its own synchroniser.
+
+Benches: ctrl_bench changes every input, rst_n too, on a rising edge itself
+(from the edge's event and from a delay), within 1 ns after it or before the
+next, and anywhere between: fixed phases in the directed part, a new offset
+for each change in the random part (fixed seed). The model takes each input
+at each rising edge and acts on it two edges later; for a change on the
+edge itself, a race in Icarus, it reads which edge took it from the design's
+first flop. Run: 0 failures in 43,324 checks; changes on an edge (sen, sdi,
+cal_start, rst_n) 205, 779, 55, 10, taken by that edge 94, 273, 20, 2 and by
+the next 106, 497, 31, 5. Copies with the second flop left out and with sdi
+one flop short failed 1193 and 13648 checks (tests/test_ctrl_benches.py).
+The planted fault (rst held 15 clocks) fails 53. ctrl_reset changes its
+inputs at such offsets. The co-simulation keeps changing its inputs at
+falling edges, so that a ring-down knows its release time.
+
+Flow: the SDC times cal_start, sen and sdi for a change from 5 ns after a
+rising edge to 5 ns before the next; rst_n keeps 0 to 25 ns. make ctrl-flow
+(8dc8d08): setup slack 4.72 ns slow, 4.81 ns fast (the window's paths), hold
+slack 0.362 and 0.147 ns, no DRC marker or antenna violation, 110 cells
+(108), 4144 um2 core (3468).
+
+Cost in the ring-downs: rst rises on rising edge 13 and falls on 27 (11 and
+25 before), 27.5 clocks before release against 25.5, a ring-down of 125
+simulated clocks against 123. filter_trim at ss_cold (signoff sim, 3cc2ea6):
+release_cm_err_mv 21.24 (22.19 in the .ci/run of 488e86b), cm_sample_err_mv
+3.58 (4.09), reset_sum_err_mv 0.14, f0_err_pct +0.061, q_err_pct -0.546,
+every row met.

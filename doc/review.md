@@ -46,3 +46,6 @@ to later landings. "tt run" means
 | R26 the ring-down below its planned amplitude | filter_trim (ringdown_step_v, ringdown_peak_v, r26_peak); model_q (peak_ringdown_v, r26_peak_model) | the ss_cold shortfall (0.310 V) was the reset's state, 35 to 55 mV of V1 at release; with R22's reset, a 0.92 V step at the mid codes and each trimmed step sized, ss_cold rings to 0.405 V (12 MHz: 0.405 and 0.402 V), tt 0.406 and 0.398 V (runs of filter_trim after the merge); every peak over the corners and samples in the .ci/run (README) |
 | R28 CI within 30 minutes and 150 core-minutes | .ci/run (its last line prints the wall time and core-minutes); design notes, Fifth landing: CI time | not met: the default reltol and larger largest steps in ota_ac_tran, ota_settle and startup, KLU and a 1 ns step in the ring-down and a 48-sample mid-code ring-down, each shown at the four corners within the bounds of the design notes, cut ota_ac, ota_settle, model_q and filter_trim by 58 to 76%; the .ci/run of 488e86b took 3366 s and 428.7 core-minutes on this machine's 8 cores, ota_cm (unchanged) 43% of it (signoff/pending, ci_time) |
 | R31 bottom-plate sampling shown by a figure | clkgen (r31_lag1, r31_lag2); make linearity (doc/ringdown_linearity.md) | phiXd lags phiX by 0.91 to 1.34 ns over the corners (plan about 1 ns); from about 0.1 to 0.4 V peak f0 moves by 0.048% and Q by 0.32% at most (make linearity at 2392af4, before R22's reset; at ss_cold the small ring-down then peaked at 0.054 V for R26's reason) |
+| R23 capacitor mismatch in the model | tests/test_mismatch.py; make cap-mismatch (doc/model_mismatch.md) | untrimmed sigma 0.0124% in f0 and 0.0287% in Q at (8, 4); 10,000 of 10,000 parts inside rows 4 and 5 after trim, none out of range; 200 ngspice mismatch samples at tt: f0 and Q sigma 1.013 and 1.010 times the model's, units 0.987 to 1.005 (make cap-mismatch at 0ba520b) |
+| R25 the fit takes a clipped ring | tests/test_fit.py | clips of 5% and 10% of 0.4 V refused at 48 and 96 samples; 1% white noise taken in 20 of 20 seeds at both lengths; a clip under 1% noise mostly taken (four listed misses); the tt ring-downs leave 1/70 to 1/100 of the rms allowance (filter_trim at tt, f58742b) |
+| R30 korq_ctrl inputs synchronised and benched at every offset | ctrl_bench, ctrl_reset, ctrl_flow; tests/test_ctrl_benches.py, tests/test_ctrl_cosim.py | cal_start, sen and sdi through two-flop synchronisers, the logic two clocks behind; ctrl_bench 0 failures in 43,324 checks with inputs changed on the edge, within 1 ns of it and anywhere; ctrl_flow setup 4.72/4.81 ns, hold 0.362/0.147 ns, no DRC or antenna violation, 110 cells (make ctrl-flow at 8dc8d08) |
