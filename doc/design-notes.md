@@ -801,6 +801,13 @@ copy, its edges and the refusals.
   AC run); cm_overshoot_pct 0.27 to 0.09% at tt (0.2 mV of a 120 mV peak).
 - ota_ac against the same corners: vocm_v within 0.06 mV, cm_sense_err_mv
   within 0.057 mV, vocm_drift_mv within 0.013 mV.
+- What a played-back phase leaves out is the generator's output resistance,
+  through which the OTAs' switch charge would kick the phase lines. In the
+  deck with korq_clkgen running (tt, +0.3 V a side, 15 clocks), r1, r1b, r2
+  and r2b in the clocks of the first two disturbances differ from the clock
+  ahead by under 2 mV away from their edges; on the edges by up to 0.22 V,
+  which on a 10 V/ns edge is 15 ps of the simulator's step scatter, the same
+  as between two undisturbed clocks. So no kickback worth keeping is lost.
 - Tried and not used in the ring-down: the whole filter with its twelve
   phases played back from a capture of 25.6 clocks took 236 s and 178450
   iterations at tt against 130 s and 74518 with korq_clkgen running (the
