@@ -805,9 +805,12 @@ copy, its edges and the refusals.
   through which the OTAs' switch charge would kick the phase lines. In the
   deck with korq_clkgen running (tt, +0.3 V a side, 15 clocks), r1, r1b, r2
   and r2b in the clocks of the first two disturbances differ from the clock
-  ahead by under 2 mV away from their edges; on the edges by up to 0.22 V,
-  which on a 10 V/ns edge is 15 ps of the simulator's step scatter, the same
-  as between two undisturbed clocks. So no kickback worth keeping is lost.
+  ahead by under 2 mV away from their edges, and on the edges by up to
+  0.22 V, an edge about 15 ps early or late on a 10 V/ns slope (two
+  undisturbed clocks agree to 0.3 mV). Whether those 15 ps are the switches'
+  gate charge moving with their channels' voltages or the simulator's steps
+  was not separated; against the 1 mV tolerance and the 20 to 32 ns being
+  judged, neither is worth a running generator.
 - Tried and not used in the ring-down: the whole filter with its twelve
   phases played back from a capture of 25.6 clocks took 236 s and 178450
   iterations at tt against 130 s and 74518 with korq_clkgen running (the
