@@ -184,7 +184,7 @@ Also reported, with no limit:
 | Quantity | Value | Source |
 |---|---|---|
 | Supply current | 2.19 mA at tt with the 8 MHz clock (row 6) | whole resonator, filter_idd in the run above |
-| Output noise, 400 to 600 kHz | 305 to 487 uVrms over the corners, 401 uVrms at tt (kT/C alone: 185 uVrms at tt) | model estimate in model_q of the run above: kT/C of every switched branch and each OTA's input noise from .noise, sampled with the closed-loop bandwidth; ngspice has no periodic noise analysis, so this is an estimate, and it misses the 200 uVrms stretch figure |
+| Output noise, 400 to 600 kHz | 305 to 487 uVrms over the corners, 401 uVrms at tt (kT/C alone: 185 uVrms at tt) | model estimate in model_q of the run above: kT/C of every switched branch and each OTA's input noise from .noise, sampled with the closed-loop bandwidth; ngspice has no periodic noise analysis, so this is an estimate, and it misses the 200 uVrms stretch figure. It counts the loads' switch noise both in the OTAs' .noise run and in kT/C, and so reads high by at most about 10 uVrms (design notes, Noise estimate over the stretch limit) |
 | korq_ota area | 49.92 x 105.67 um, 5275 um2 | korq_ota.area_um2 of signoff/korq_ota.toml in the run above |
 | korq_ctrl area | 3468 um2 core, 108 cells | ctrl_flow (area_um2, cells) in the run above |
 

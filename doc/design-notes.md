@@ -390,6 +390,17 @@ needs a lower-noise OTA (larger input pair, smaller folding-sink
 transconductance) or a narrower closed-loop bandwidth, each against the
 settling row.
 
+The estimate counts part of the loads' switch noise twice. model_q_ota.cir
+runs .noise on each OTA in its integrating load, whose transmission gates
+are on, so their thermal noise is in the OTA's input-referred noise; the
+model's kT/C terms count the same switches again as the noise they sample
+onto the branch capacitors. Per-device summaries of that .noise run (the
+deck of model_q at tt from the .ci/run of 92464fa, rerun with a summary at
+1 and 20 MHz) put the loads' devices at 3.4 and 6.4% of OTA1's input noise
+power and 2.0 and 5.0% of OTA2's. With the OTAs' share of the tt estimate
+(356 uVrms of 401, the rest kT/C), taking out 6.4% of it lowers the total
+by about 10 uVrms (2.5%). The figure is left as it is, high by at most that.
+
 ## CI time (R9)
 One 12 us whole-resonator ring-down at tt takes 114 s of CPU (filter_trim,
 tt run with its mismatch samples: ringdown_cpu_s 113.6 s nominal, 110.9 to
