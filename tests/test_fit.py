@@ -183,32 +183,22 @@ def test_heavy_noise_fails(n, seed):
 # listed misses: a clip under 1% white noise, phase 0, seeds 0 to 19; its
 # misfit at the clipped sample is 3.5 (5%) to 7 (10%) noise floors, and the
 # gate refuses only past 5.5
-@pytest.mark.xfail(strict=False, reason="5% clip under 1% noise, 96 samples: 19 of 20 seeds "
-                   "accepted, Q +0.83% to +2.72% (mean +1.56%)")
-def test_clip_under_noise_fails_96_at_5_percent():
-    assert not any(_accepted(np.clip(peaked_ring(96, 0.0), -0.38, 0.38), seed)
-                   for seed in NOISE_SEEDS)
+def _listed_miss(n, clip, reason):
+    return pytest.param(n, clip, marks=pytest.mark.xfail(strict=False, reason=reason))
 
 
-@pytest.mark.xfail(strict=False, reason="10% clip under 1% noise, 96 samples: 3 of 20 seeds "
-                   "(3, 13, 14) accepted, Q +2.86% to +3.15%")
-def test_clip_under_noise_fails_96_at_10_percent():
-    assert not any(_accepted(np.clip(peaked_ring(96, 0.0), -0.36, 0.36), seed)
-                   for seed in NOISE_SEEDS)
-
-
-@pytest.mark.xfail(strict=False, reason="5% clip under 1% noise, 48 samples: 20 of 20 seeds "
-                   "accepted, Q +0.59% to +4.43% (mean +2.22%)")
-def test_clip_under_noise_fails_48_at_5_percent():
-    assert not any(_accepted(np.clip(peaked_ring(48, 0.0), -0.38, 0.38), seed)
-                   for seed in NOISE_SEEDS)
-
-
-@pytest.mark.xfail(strict=False, reason="10% clip under 1% noise, 48 samples: 4 of 20 seeds "
-                   "(3, 13, 14, 17) accepted, Q +3.48% to +4.08%")
-def test_clip_under_noise_fails_48_at_10_percent():
-    assert not any(_accepted(np.clip(peaked_ring(48, 0.0), -0.36, 0.36), seed)
-                   for seed in NOISE_SEEDS)
+@pytest.mark.parametrize("n, clip", [
+    _listed_miss(96, 0.38, "5% clip under 1% noise, 96 samples: 19 of 20 seeds accepted, "
+                 "Q +0.83% to +2.72% (mean +1.56%)"),
+    _listed_miss(96, 0.36, "10% clip under 1% noise, 96 samples: 3 of 20 seeds (3, 13, 14) "
+                 "accepted, Q +2.86% to +3.15%"),
+    _listed_miss(48, 0.38, "5% clip under 1% noise, 48 samples: 20 of 20 seeds accepted, "
+                 "Q +0.59% to +4.43% (mean +2.22%)"),
+    _listed_miss(48, 0.36, "10% clip under 1% noise, 48 samples: 4 of 20 seeds (3, 13, 14, 17) "
+                 "accepted, Q +3.48% to +4.08%"),
+])
+def test_clip_under_noise_fails(n, clip):
+    assert not any(_accepted(np.clip(peaked_ring(n, 0.0), -clip, clip), seed) for seed in NOISE_SEEDS)
 
 
 def _accepted(v, seed):
