@@ -15,18 +15,17 @@ SHOWN = {(64, 20): ("#c8c8c8", 1), (64, 18): ("#a0a0ff", 1), (65, 20): ("#00a000
          (71, 20): ("#ff8000", 9), (89, 44): ("#603000", 3)}
 
 
-def main():
-    if not os.path.exists(GDS):
-        sys.exit(f"{GDS} is missing: run make layout first")
-    print(f"plot_layout: reading {GDS}")
+def draw(gds, png, shown, width, height, name):
+    """Draw the shown layers of gds, lowest first, into a width x height png."""
+    print(f"{name}: reading {gds}")
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    view.load_layout(GDS, False)
+    view.load_layout(gds, False)
     view.clear_layers()
     # Add one entry for each shown layer, drawn in order
-    for (layer, datatype), (colour, dither) in SHOWN.items():
+    for (layer, datatype), (colour, dither) in shown.items():
         node = lay.LayerProperties()
         node.source = f"{layer}/{datatype}@1"
         node.fill_color = node.frame_color = int(colour[1:], 16)
@@ -34,10 +33,16 @@ def main():
         view.insert_layer(view.end_layers(), node)
     view.max_hier()
     view.zoom_fit()
-    os.makedirs(os.path.dirname(PNG), exist_ok=True)
+    os.makedirs(os.path.dirname(png), exist_ok=True)
+    view.save_image_with_options(png, width, height, 1, 1, 0, db.DBox(), False)
+    print(f"{name}: wrote {png} ({os.path.getsize(png) // 1024} kB)")
+
+
+def main():
+    if not os.path.exists(GDS):
+        sys.exit(f"{GDS} is missing: run make layout first")
     # Save a small picture, about 10 pixels per micron
-    view.save_image_with_options(PNG, 520, 1000, 1, 1, 0, db.DBox(), False)
-    print(f"plot_layout: wrote {PNG} ({os.path.getsize(PNG) // 1024} kB)")
+    draw(GDS, PNG, SHOWN, 520, 1000, "plot_layout")
 
 
 if __name__ == "__main__":
