@@ -812,6 +812,12 @@ copy, its edges and the refusals.
   AC run); cm_overshoot_pct 0.27 to 0.09% at tt (0.2 mV of a 120 mV peak).
 - ota_ac against the same corners: vocm_v within 0.06 mV, cm_sense_err_mv
   within 0.057 mV, vocm_drift_mv within 0.013 mV.
+- In a mismatch sample the judged runs, which no longer hold the
+  generator, draw the OTAs' mismatch anew: the kit draws an instance's
+  mismatch in the order the deck expands, so sample 1's OTA1 rests at
+  895.5 mV where it rested at 911.6 mV. Its figures move as a new draw's
+  do: the worst of tt samples 1 and 2 read 22.39 and 20.95 ns against
+  21.40 and 20.94 ns (signoff sim, tt with 2 samples).
 - What a played-back phase leaves out is the generator's output resistance,
   through which the OTAs' switch charge would kick the phase lines. In the
   deck with korq_clkgen running (tt, +0.3 V a side, 15 clocks), r1, r1b, r2
