@@ -71,6 +71,10 @@ def main():
     print(f"peak_ringdown_v = {ringdown.peak:.4g}")
     print(f"q_model_err_pct = {100 * (q_model / ringdown.fit.q - 1):.4g}")
     print(f"f0_model_err_pct = {100 * (f0_model / ringdown.fit.f0_hz - 1):.4g}")
+    # the ideal capacitor-ratio model (infinite gain, settled) beside it: row 7
+    # tells the finite-gain and settling terms apart only where these differ
+    print(f"q_ideal_err_pct = {100 * (q_ideal / ringdown.fit.q - 1):.4g}")
+    print(f"f0_ideal_err_pct = {100 * (f0_ideal / ringdown.fit.f0_hz - 1):.4g}")
     # an estimate: ngspice has no periodic noise analysis
     print(f"noise_ktc_uvrms = {noise_ktc * 1e6:.4g}")
     print(f"noise_uvrms = {noise * 1e6:.4g}")
