@@ -13,6 +13,17 @@ SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 BLOCK_INCLUDE = re.compile(r"^\.include \$ROOT/spice/(\w+)\.spice$", re.MULTILINE)
 
 
+def change_lines(text, changes, where):
+    """text with each line that is a key of changes replaced by its value;
+    each such line must be there exactly once (where names the text)."""
+    for old, new in (changes or {}).items():
+        lines = text.split("\n")
+        if lines.count(old) != 1:
+            raise RuntimeError(f"{where}: the line {old!r} is there {lines.count(old)} times, not once")
+        text = "\n".join(new if line == old else line for line in lines)
+    return text
+
+
 def write_deck(template, name, workdir, env, changes=None):
     """Copy a deck from benches/, with signoff's header and netlist included
     after its title line and $ROOT resolved; returns the deck's path.
@@ -24,11 +35,7 @@ def write_deck(template, name, workdir, env, changes=None):
     """
     with open(os.path.join(ROOT, "benches", template)) as handle:
         title, body = handle.read().split("\n", 1)
-    for old, new in (changes or {}).items():
-        lines = body.split("\n")
-        if lines.count(old) != 1:
-            raise RuntimeError(f"{template}: the line {old!r} is there {lines.count(old)} times, not once")
-        body = "\n".join(new if line == old else line for line in lines)
+    body = change_lines(body, changes, template)
     with open(env["SIGNOFF_NETLIST"]) as handle:
         defined = {match.lower() for match in SUBCKT.findall(handle.read())}
 

@@ -18,27 +18,60 @@ from ringdown import MID_CODES, MID_SAMPLES, Ringdown  # noqa: E402
 
 NOISE_BAND = (400e3, 600e3)
 
+# The bias current into ibias is 10 uA in every deck of this bench, as in the
+# datasheet. A run that sets the parameter ibias (amperes: signoff sim ...
+# --at ibias=3e-6, make model-terms, outside CI) feeds all of them, the
+# block decks and the ring-down alike, with that current instead: at a lower
+# bias the OTAs settle less, and the model's settling term matters.
+BIAS_LINES = {
+    "model_q_ota.cir": ["ib vdd ibias 10u"],
+    "ota_settle.cir": ["ib1 vdd ibias1 10u", "ib2 vdd ibias2 10u"],
+    "ringdown": ["iib vdd ibias 10u"],
+}
+IBIAS = 10e-6
+
+
+def bias_changes(deck, ibias):
+    """The line changes that feed a deck with ibias (A); none at 10 uA."""
+    if ibias == IBIAS:
+        return {}
+    return {line: line.replace(" 10u", f" {ibias:.6g}") for line in BIAS_LINES[deck]}
+
+
+class BiasedRingdown(Ringdown):
+    """The ring-down with the bias current of this run."""
+
+    def __init__(self, env, *args, ibias=IBIAS, **kwargs):
+        super().__init__(env, *args, **kwargs)
+        self.ibias = ibias
+
+    def deck(self, vvp_path):
+        return deckrun.change_lines(super().deck(vvp_path), bias_changes("ringdown", self.ibias), self.name)
+
 
 def main():
     env = os.environ
     workdir = env.get("SIGNOFF_DIR", os.getcwd())
     fclk = float(env["SIGNOFF_FCLK"])
     temperature = float(env["SIGNOFF_TEMP"])
+    ibias = float(env.get("SIGNOFF_IBIAS", IBIAS))
+    if not 0 < ibias <= 1e-3:
+        raise ValueError(f"ibias = {ibias!r} A: give the bias current in amperes, up to 1 mA")
 
     # OTA gain, feedback factor, crossover and noise in each integrator
-    figures = deckrun.run("model_q_ota.cir", "model_q_ota", workdir, env)
+    figures = deckrun.run("model_q_ota.cir", "model_q_ota", workdir, env, bias_changes("model_q_ota.cir", ibias))
     with open(os.path.join(workdir, "model_q_ota_caps.txt")) as listing:
         load_caps = capacitors.parse_show(listing.read())
     otas = blocks.ota_figures(figures, load_caps,
                               [os.path.join(workdir, f"model_q_noise{k}.txt") for k in (1, 2)])
 
     # settling residue at the sampling instant of each integrating phase
-    deckrun.run("ota_settle.cir", "model_q_settle", workdir, env)
+    deckrun.run("ota_settle.cir", "model_q_settle", workdir, env, bias_changes("ota_settle.cir", ibias))
     residues = blocks.settling_residues(waves.read_wrdata(os.path.join(workdir, "ota_settle.txt")),
                                         float(env["SIGNOFF_VDD"]), fclk)
 
     # the transistor ring-down, with its capacitors as this run draws them
-    ringdown = Ringdown(env, *MID_CODES, samples=MID_SAMPLES).run(workdir)
+    ringdown = BiasedRingdown(env, *MID_CODES, samples=MID_SAMPLES, ibias=ibias).run(workdir)
     parasitics = {"cn1": otas[0].parasitic, "cn2": otas[1].parasitic}
     arrays = capacitors.arrays(ringdown.capacitors, parasitics=parasitics)
     caps = arrays.at(MID_CODES)
@@ -52,6 +85,7 @@ def main():
     noise = resonator.output_noise(caps, fclk, temperature, NOISE_BAND, *amplifiers, ota_noise_v2=ota_noise)
     noise_ktc = resonator.output_noise(caps, fclk, temperature, NOISE_BAND, *amplifiers)
 
+    print(f"ibias_ua = {ibias * 1e6:.4g}")
     for index, (ota, residue) in enumerate(zip(otas, residues), start=1):
         print(f"gain{index}_db = {20 * math.log10(ota.gain):.4g}")
         print(f"beta{index} = {ota.beta:.4g}")
@@ -80,7 +114,7 @@ def main():
     print(f"noise_uvrms = {noise * 1e6:.4g}")
     # the model as this run measured it, for the records outside CI
     with open(os.path.join(workdir, "model_q_model.json"), "w") as handle:
-        json.dump({"fclk": fclk, "temperature_c": temperature, "codes": list(MID_CODES),
+        json.dump({"fclk": fclk, "temperature_c": temperature, "ibias": ibias, "codes": list(MID_CODES),
                    "arrays": dataclasses.asdict(arrays),
                    "amplifiers": [dataclasses.asdict(amplifier) for amplifier in amplifiers],
                    "ota_noise_v2": ota_noise}, handle, indent=1)
