@@ -162,13 +162,14 @@ cap-mismatch: venv
 	  --samples-run $(CAP_SAMPLES_OUT) --command "$(CAP_SAMPLES)"
 
 # row 7 where the model's terms matter, outside CI: model_q at the four
-# corners at the datasheet's 10 uA into ibias and at 3 uA, where the OTAs'
-# settling residue is about 2% at tt, then at tt on a patched copy of the
-# project with the planted vbnc fault (the OTA's gain about 17 dB lower);
-# each with the ideal capacitor-ratio model beside the model, into
-# doc/model_terms.md, written even when a row misses
+# corners at the datasheet's 10 uA into ibias, at 35 uA (the OTAs' gain near
+# 51 dB at tt, their settling unchanged) and at 3 uA (their settling residue
+# near 2% at tt), then at tt on a patched copy of the project with the
+# planted vbnc fault (the OTA's gain about 17 dB lower); each with the ideal
+# capacitor-ratio model beside the model, into doc/model_terms.md, written
+# even when a row misses
 MODEL_TERMS_OUT ?= build/records/model_terms
-MODEL_TERMS = signoff sim signoff/korq.toml model_q --samples 0 --at ibias=1e-5,3e-6 -j 3 --out $(MODEL_TERMS_OUT)
+MODEL_TERMS = signoff sim signoff/korq.toml model_q --samples 0 --at ibias=1e-5,3.5e-5,3e-6 -j 3 --out $(MODEL_TERMS_OUT)
 VBNC_PATCH = tests/faults/vbnc_diode_length.patch
 MODEL_TERMS_VBNC_OUT ?= build/records/model_terms_vbnc
 MODEL_TERMS_VBNC = signoff sim signoff/korq.toml model_q --corner tt --samples 0 -j 1 --out $(abspath $(MODEL_TERMS_VBNC_OUT))

@@ -20,9 +20,10 @@ NOISE_BAND = (400e3, 600e3)
 
 # The bias current into ibias is 10 uA in every deck of this bench, as in the
 # datasheet. A run that sets the parameter ibias (amperes: signoff sim ...
-# --at ibias=3e-6, make model-terms, outside CI) feeds all of them, the
-# block decks and the ring-down alike, with that current instead: at a lower
-# bias the OTAs settle less, and the model's settling term matters.
+# --at ibias=3.5e-5, make model-terms, outside CI) feeds all of them, the
+# block decks and the ring-down alike, with that current instead: at a
+# higher bias the OTAs' gain falls, at a lower one they settle less, and the
+# model's finite-gain or settling term matters.
 BIAS_LINES = {
     "model_q_ota.cir": ["ib vdd ibias 10u"],
     "ota_settle.cir": ["ib1 vdd ibias1 10u", "ib2 vdd ibias2 10u"],

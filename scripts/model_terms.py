@@ -105,8 +105,9 @@ def record(out, runs):
             "q_model the model's with each OTA's measured gain and settling residues (settle1, settle2: the "
             "fraction of a step left at the sampling instant), q_ideal the ideal capacitor-ratio model's "
             "(infinite gain, settled OTAs), each error against the ring-down in percent. Row 7 asks for "
-            "q_model_err_pct within +-2% at the datasheet's 10 uA into ibias; the runs at lower bias and with "
-            "the planted fault are where the ideal model is off and the model's terms must carry the "
+            "q_model_err_pct within +-2% at the datasheet's 10 uA into ibias. At 35 uA the OTAs' gain is lower "
+            "(the finite-gain term), at 3 uA they settle less (the settling term), and the planted fault "
+            "lowers their gain: there the ideal model is off, and the model's terms must carry the "
             "difference."]
     for run, command in runs:
         lines, newest = table(run)
