@@ -13,25 +13,36 @@ python scripts/model_terms.py on-copy PATCH "COMMAND"
 
 python scripts/model_terms.py record OUT RUN "COMMAND" [RUN "COMMAND" ...]
     writes OUT: for each RUN (a signoff sim folder of model_q, made by
-    COMMAND) one table with a line a run folder, from its command.log.
+    COMMAND) one table with a line a run folder, from its command.log, and
+    the ring-down's Q fitted to each half of the samples that the run saved.
 """
 
 import datetime
+import json
 import os
 import shutil
 import subprocess
 import sys
 import tempfile
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
 
+from korq import fit  # noqa: E402
 from record_runs import figures, order  # noqa: E402
 
 BENCH = "model_q"
 # the columns of each table, as model_q prints them
 COLUMNS = ("ibias_ua", "gain1_db", "gain2_db", "settle1", "settle2",
            "q_ringdown", "q_ideal", "q_model", "q_ideal_err_pct", "q_model_err_pct")
+# and the ring-down's Q fitted to the first and to the last half of its
+# samples (the first from 0.4 V peak, the last from about a third of that):
+# a linear circuit gives both the same Q
+RINGDOWN_SAMPLES = "ringdown_q8_f4.samples"
+HALVES = ("q_ring_first_half", "q_ring_last_half")
 # what the copy takes of build/: the drawn and extracted OTA that the
 # configurations simulate
 BUILD_KEPT = ("gds", "extracted")
@@ -73,6 +84,13 @@ def on_copy(patch, command):
         shutil.rmtree(parent, ignore_errors=True)
 
 
+def halves(path, fclk):
+    """Q of the ring-down fitted to the first and to the last half of its samples."""
+    v = np.loadtxt(path, ndmin=2)[:, 1]
+    half = len(v) // 2
+    return [fit.fit_ringdown(part, fclk).q for part in (v[:half], v[half:2 * half])]
+
+
 def table(run):
     """The lines of one run's table and the time of its newest log."""
     folder = os.path.join(run, "spec", BENCH)
@@ -81,16 +99,25 @@ def table(run):
     names = sorted((name for name in os.listdir(folder) if os.path.isdir(os.path.join(folder, name))), key=order)
     if not names:
         raise SystemExit(f"model_terms: {folder} holds no run")
-    lines = ["| Run folder | " + " | ".join(COLUMNS) + " |", "|---|" + "---|" * len(COLUMNS)]
+    header = COLUMNS + HALVES
+    lines = ["| Run folder | " + " | ".join(header) + " |", "|---|" + "---|" * len(header)]
     newest = 0.0
     for name in names:
         path = os.path.join(folder, name, "command.log")
         if not os.path.exists(path):
-            lines.append(f"| {name} | " + " | ".join(["no log"] * len(COLUMNS)) + " |")
+            lines.append(f"| {name} | " + " | ".join(["no log"] * len(header)) + " |")
             continue
         newest = max(newest, os.path.getmtime(path))
         values = figures(path)
         cells = [f"{values[column][-1]:.4g}" if column in values else "not printed" for column in COLUMNS]
+        samples = os.path.join(folder, name, RINGDOWN_SAMPLES)
+        json_path = os.path.join(folder, name, "model_q_model.json")
+        if os.path.exists(samples) and os.path.exists(json_path):
+            with open(json_path) as handle:
+                fclk = float(json.load(handle)["fclk"])
+            cells += [f"{q:.4g}" for q in halves(samples, fclk)]
+        else:
+            cells += ["no samples"] * len(HALVES)
         lines.append(f"| {name} | " + " | ".join(cells) + " |")
     return lines, newest
 
@@ -104,7 +131,9 @@ def record(out, runs):
             "Each line is one run of model_q at the mid codes: q_ringdown is the transistor ring-down's Q, "
             "q_model the model's with each OTA's measured gain and settling residues (settle1, settle2: the "
             "fraction of a step left at the sampling instant), q_ideal the ideal capacitor-ratio model's "
-            "(infinite gain, settled OTAs), each error against the ring-down in percent. Row 7 asks for "
+            "(infinite gain, settled OTAs), each error against the ring-down in percent; q_ring_first_half "
+            "and q_ring_last_half are the ring-down's Q fitted to the first and to the last half of its "
+            "samples, the same where the circuit is linear. Row 7 asks for "
             "q_model_err_pct within +-2% at the datasheet's 10 uA into ibias. At 35 uA the OTAs' gain is lower "
             "(the finite-gain term), at 3 uA they settle less (the settling term), and the planted fault "
             "lowers their gain: there the ideal model is off, and the model's terms must carry the "

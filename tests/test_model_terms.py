@@ -1,8 +1,10 @@
 """Tests of the row 7 record's writer and of its patched copy of the project."""
 
+import json
 import os
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
@@ -80,3 +82,18 @@ def test_the_patch_lands_in_the_copy_alone(tmp_path, monkeypatch):
     assert seen.read_text() == "l=0.15\n"
     assert (project / "spice" / "cell.spice").read_text() == "l=1.5\n"
     assert model_terms.on_copy(str(patch), "exit 3") == 3
+
+
+def test_a_linear_ring_down_has_one_q_in_both_halves(tmp_path):
+    fclk, f0, q = 8e6, 5e5, 5.0
+    k = np.arange(48)
+    s = complex(-2 * np.pi * f0 / (2 * q), 2 * np.pi * f0 * np.sqrt(1 - 1 / (4 * q * q)))
+    v = 0.4 * np.exp(s.real * k / fclk) * np.cos(s.imag * k / fclk + 0.3)
+    write_run(tmp_path, "tt", "q_ringdown = 5\n")
+    folder = tmp_path / "spec" / "model_q" / "tt"
+    np.savetxt(folder / model_terms.RINGDOWN_SAMPLES, np.column_stack([k / fclk, v]), header="time_s v1_diff_v")
+    (folder / "model_q_model.json").write_text(json.dumps({"fclk": fclk}))
+    first, last = model_terms.halves(str(folder / model_terms.RINGDOWN_SAMPLES), fclk)
+    assert first == pytest.approx(q, rel=1e-6) and last == pytest.approx(q, rel=1e-6)
+    lines, _ = model_terms.table(str(tmp_path))
+    assert lines[2].endswith("| 5 | 5 |")
