@@ -134,10 +134,10 @@ def record(out, runs):
             "(infinite gain, settled OTAs), each error against the ring-down in percent; q_ring_first_half "
             "and q_ring_last_half are the ring-down's Q fitted to the first and to the last half of its "
             "samples, the same where the circuit is linear. Row 7 asks for "
-            "q_model_err_pct within +-2% at the datasheet's 10 uA into ibias. At 35 uA the OTAs' gain is lower "
-            "(the finite-gain term), at 3 uA they settle less (the settling term), and the planted fault "
-            "lowers their gain: there the ideal model is off, and the model's terms must carry the "
-            "difference."]
+            "q_model_err_pct within +-2% at the datasheet's 10 uA into ibias. At 35 uA into ibias the OTAs' "
+            "gain is lower (the finite-gain term), at 3 uA they settle less (the settling term), and the "
+            "planted fault lowers their gain at 10 uA: where q_ideal_err_pct is large, q_model_err_pct "
+            "shows whether the model's terms account for it."]
     for run, command in runs:
         lines, newest = table(run)
         stamp = datetime.datetime.fromtimestamp(newest, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
