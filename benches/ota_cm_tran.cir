@@ -17,20 +17,22 @@ korq_ota common-mode settling after a common-mode charge on the outputs
 vdd vdd 0 {vdd}
 .param tper = {1/fclk}
 
-* one OTA with the operating point's two aids, both through 1e6 H chokes and
+* one OTA with the operating point's two aids, both through 1 kH chokes and
 * so open over the run: the average obeys the refresh's DC law (avg = vocm +
 * vcmh - vcm, within the rails), so that the run starts close to where the
 * clocked refresh settles, and a servo on the summing nodes holds
-* v(op) - v(on) at voff. 1e12 H is not used because L/dt near 1e24 loses the
-* branch equation to rounding
+* v(op) - v(on) at voff. A 0.1 V disturbance for 20 ns moves a choke's
+* current by 2 pA. 1e6 H stopped three of sixteen ss_hot mismatch samples on
+* their first time step: a step that Newton misses once is cut eightfold, and
+* L/dt (1e18 at 1 ps) then loses the branch equation to rounding
 .subckt dut vcm vcmh vcmi vbp vbpc vbnc vbn vdd sh shb ch chb gp gn op on voff=0
 xota gp gn op on vbp vbpc vbnc vbn vcm vcmh sh shb ch chb vdd 0 korq_ota
 bav dav 0 v = min(max(0.5*(v(op) + v(on)) + v(vcmh) - v(vcm), 0), v(vdd))
-lav dav xota.avg 1e6
+lav dav xota.avg 1e3
 bsp dsp 0 v = v(vcmi) - 0.5*(v(op) - v(on) - {voff})
 bsn dsn 0 v = v(vcmi) + 0.5*(v(op) - v(on) - {voff})
-lsp dsp gp 1e6
-lsn dsn gn 1e6
+lsp dsp gp 1e3
+lsn dsn gn 1e3
 .ends dut
 
 * one bias for each OTA, so that the charge one copy pushes through its loads

@@ -330,3 +330,18 @@ it. Status is kept in ``doc/review.md``.
      - ctrl_bench (every input, rst_n too, changed on the edge, within 1 ns
        of it and anywhere between); ctrl_reset; ctrl_flow;
        tests/test_ctrl_benches.py, tests/test_ctrl_cosim.py
+   * - R27
+     - Row 7 cannot tell whether the model's terms are right: the ideal
+       capacitor-ratio Q alone is within +0.51% (ss_cold), +1.13% (ss_hot)
+       and +0.69% (tt) of the ring-down.
+     - medium
+     - model_q prints the ideal model's errors beside the model's. A record
+       outside CI runs model_q at 10, 35 and 3 uA into ibias at the four
+       corners and with the planted vbnc fault at tt: with the fault the
+       ideal is off by 4.37% and the model by 0.11%; at 35 uA (ideal +5.4
+       to +24.8%) the model carries 55 to 80% of it, the rest being the
+       OTA's gain compressing with swing; at 3 uA the model's settling term,
+       from a 0.5 V step that slews, overstates the error (model +5.7 to
+       +18.2%, ideal within 3%): open.
+     - model_q (q_ideal_err_pct, f0_ideal_err_pct); ``make model-terms``
+       (doc/model_terms.md)

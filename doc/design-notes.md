@@ -1170,3 +1170,60 @@ simulated clocks against 123. filter_trim at ss_cold (signoff sim, 3cc2ea6):
 release_cm_err_mv 21.24 (22.19 in the .ci/run of 488e86b), cm_sample_err_mv
 3.58 (4.09), reset_sum_err_mv 0.14, f0_err_pct +0.061, q_err_pct -0.546,
 every row met.
+
+### Row 7 where the model's terms matter (R27)
+Failure: at 10 uA into ibias the ideal capacitor-ratio model (infinite gain,
+settled OTAs) is within +0.51% (ss_cold), +1.13% (ss_hot) and +0.69% (tt) of
+the ring-down's Q, so row 7 passes whether or not the model's finite-gain
+and settling terms are right. model_q now prints q_ideal_err_pct and
+f0_ideal_err_pct beside q_model_err_pct (printed, no row; no simulation
+added). model_q at tt at 4b2e11a: ring-down Q 5.0767, model 5.0781
+(+0.029%), ideal 5.1105 (+0.67%).
+
+Analysis. The model's first-order terms, its derivatives at tt's mid-code
+capacitors (Q = 5.11, w0T = 2 pi f0 / fclk = 0.3905):
+
+    Q_model / Q_ideal - 1 = -(Q / w0T) (0.768 / A1 + 0.314 / A2) + 1.39 e1 + 1.47 e2
+
+with A each OTA's DC gain and e its settling residue; 0.768 is close to
+(Cin + Ca)/CI1 = 0.772, the loss a clock of a finite-gain integrator, and
+0.314 is Cb/CI2 = 0.275 with the node parasitic. The gain term is 14.2/A,
+0.64% at tt's 66.93 dB; the ideal is off by more than 3% when A < 472
+(53.5 dB) or when e1 + e2 exceeds about 2%. model_q's own block decks
+(model_q_ota.cir, ota_settle.cir) run at tt with the bias line changed:
+gain and residues 63.97 dB, 0.159/0.153 at 2 uA; 64.84, 0.047/0.044 at
+2.5 uA; 65.43, 0.0187/0.0170 at 3 uA; 66.26, 3.4e-3/2.9e-3 at 4 uA; 66.76,
+7.0e-4/5.6e-4 at 5 uA; 66.93, 1.4e-6/8.5e-7 at 10 uA; 54.21 dB at 30 uA,
+47.66 at 40, 43.89 at 50, 41.95 at 60 (residues under 8e-4). A 12 MHz clock
+leaves 2.8e-4 and 1.9e-4 at 10 uA (+0.07% on Q); 1.6 and 1.5 V give 64.52
+and 61.27 dB: neither reaches 3%. Chosen: 35 uA (gain 50.6 dB, ideal
+predicted +4.2%) and 3 uA (residues 1.9% and 1.7%, model over ideal
+predicted +4.5%).
+
+make model-terms at eb99a0f (doc/model_terms.md; 21 minutes on 3 cores), Q
+errors of the ideal and of the model against the ring-down:
+- 10 uA: ideal +0.56 to +1.21%, model +0.007 to +0.33% over the corners.
+- 35 uA: tt +7.40 / +3.09%, ss_cold +5.41 / +1.08%, ss_hot +24.8 / +11.75%,
+  ff_hot +17.3 / +8.00%.
+- 3 uA: tt +1.28 / +5.87%, ss_cold +0.77 / +5.65%, ss_hot +2.97 / +18.2%,
+  ff_hot +1.90 / +6.84%.
+- vbnc fault (tests/faults/vbnc_diode_length.patch on a copy), tt: +4.37 /
+  +0.11%.
+
+The finite-gain term is right where the OTA is linear over the swing: with
+the vbnc fault the gain is 50.44 dB at the operating point and 49.96 dB at
+0.4 V differential output, the ring-down's Q is the same over the first and
+last half of its samples (4.896, 4.897), and the model follows it within
+0.11% where the ideal is off by 4.37%; the fault moves q_model from 5.0781
+to 4.9023 (ring-down 5.0767 to 4.8968), and q_ideal stays 5.1105. At 35 uA
+the gain compresses with swing (tt: 50.60, 48.05 and 38.29 dB at 0, 0.2 and
+0.4 V differential output; 66.93, 66.73, 65.76 dB at 10 uA) and the
+ring-down's Q rises as it decays (4.722 first half, 4.814 last); the model's
+small-signal gain carries 55 to 80% of the ideal's error and, at ss_cold
+only, lands inside row 7. At 3 uA the ring-down's Q moved from 5.077 to
+5.046 and its f0 by -0.33%, while the model, fed the residue of ota_settle's
+0.5 V step, predicts +4.5%: the OTA slews (OTA1's residue at tt is 0.48%,
+0.76% and 1.87% for 0.15, 0.3 and 0.5 V steps), and a slewing error is not
+of the model's form. Open: no run confirms the settling term; a residue
+measured at the ring-down's own steps, or a slewing term in the model, is
+the next step. Row 7 at 10 uA holds because its residues are 1e-6 to 5e-5.
