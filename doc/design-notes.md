@@ -818,6 +818,18 @@ copy, its edges and the refusals.
   895.5 mV where it rested at 911.6 mV. Its figures move as a new draw's
   do: the worst of tt samples 1 and 2 read 22.39 and 20.95 ns against
   21.40 and 20.94 ns (signoff sim, tt with 2 samples).
+- With the new draws, make cm-mismatch (ss_hot, 16 samples) stopped three
+  samples (3, 9 and 13) on the first time step of one level run each
+  ("timestep too small" at 1 ps, on a bias node). The deck's operating-point
+  aids reach the OTA through chokes: a first step that Newton misses once is
+  cut eightfold, and at 1e6 H the chokes' L/dt (1e18 at 1 ps, 1e27 where the
+  runs stopped) loses their branch equations to rounding, so the run cannot
+  recover. Any small change to the solver's path let those three through
+  (noopiter, rshunt, cshunt, gmin steps), so the chokes are now 1 kH, which
+  is still open over the run (a 0.1 V disturbance for 20 ns moves a choke's
+  current by 2 pA): the three runs pass, and at the four corners every
+  settling time is within 0.01 ns of the 1e6 H runs and every peak within
+  0.1 mV (signoff sim, replayed clocks both).
 - What a played-back phase leaves out is the generator's output resistance,
   through which the OTAs' switch charge would kick the phase lines. In the
   deck with korq_clkgen running (tt, +0.3 V a side, 15 clocks), r1, r1b, r2
