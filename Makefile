@@ -161,6 +161,18 @@ cap-mismatch: venv
 	$(PYTHON) scripts/cap_mismatch.py doc/model_mismatch.md --parts 10000 --seed 1 \
 	  --samples-run $(CAP_SAMPLES_OUT) --command "$(CAP_SAMPLES)"
 
+# the typical model that ships with the IP and that the trim pick reads
+# (filter_trim, python -m korq.trim --model): korq_top's capacitors as a run
+# at tt with no mismatch sample lists them, no analysis (a few seconds)
+TYPICAL_OUT ?= build/records/typical_tt
+TYPICAL_RUN = signoff sim records/korq_records.toml cap_samples --corner tt --samples 0 --schematic \
+  --out $(TYPICAL_OUT)
+
+.PHONY: typical-model
+typical-model: venv
+	$(TYPICAL_RUN) || exit 2
+	$(PYTHON) scripts/typical_model.py $(TYPICAL_OUT) model/korq/typical.json --command "$(TYPICAL_RUN)"
+
 # korq_ota layout: build/gds/korq_ota.gds from layout/korq_ota.py (KLayout's Python)
 PYTHON_EXE ?= /opt/eda/bin/python
 

@@ -1,12 +1,15 @@
 """Trim pick from a measured pole and the steps of the codes.
 
-The steps are the model's (korq.resonator, from the capacitors as a run draws
-them) or, without a model, the nominal unit counts.
+The steps are the model's (korq.resonator) with the typical capacitors that
+ship with the IP (typical.json beside this file, read by load_model), or,
+without a model, the nominal unit counts.
 """
 
 import argparse
 import cmath
+import json
 import math
+import os
 import sys
 
 from korq import resonator
@@ -23,8 +26,20 @@ F0_TOLERANCE = 0.01
 Q_TOLERANCE = 0.03
 
 
+# the typical model that ships with the IP (scripts/typical_model.py writes it)
+TYPICAL_MODEL = os.path.join(os.path.dirname(os.path.abspath(__file__)), "typical.json")
+MODEL_FORMAT = "korq typical model 1"
+ARRAY_FIELDS = ("cin", "ca", "cb", "cq_fixed", "cq_bits", "ci1_fixed", "ci1_bits", "ci2_fixed", "ci2_bits")
+PARASITIC_FIELDS = ("cn1", "cn2", "cp1", "cp2")
+AMPLIFIER_FIELDS = ("gain", "settle", "settle_hold")
+
+
 class TrimRangeError(ValueError):
     """The target lies outside what the trim codes can reach."""
+
+
+class ModelFileError(ValueError):
+    """A typical model file that is missing, garbled or incomplete."""
 
 
 def coefficients(pole):
@@ -69,6 +84,77 @@ def model_steps(arrays, amplifiers=()):
         return coefficients(resonator.pole(arrays.at(codes), *amplifiers))
 
     return steps
+
+
+def _femtofarads(path, name, value):
+    """Farads from a field in fF, which must be a positive number."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) \
+            or not (math.isfinite(value) and value > 0):
+        raise ModelFileError(f"{path}: {name} = {value!r} is not a capacitance in fF")
+    return value * 1e-15
+
+
+def load_model(path=TYPICAL_MODEL):
+    """(arrays, amplifiers) of a typical model file, for model_steps.
+
+    The file is JSON: "format" is MODEL_FORMAT, "arrays_ff" holds the fields of
+    korq.resonator.Arrays in fF (the parasitics cn1, cn2, cp1 and cp2 may be
+    left out: zero), and "amplifiers" is empty (ideal OTAs) or two objects
+    with gain, settle and settle_hold (korq.resonator.Amplifier). Anything
+    else there, or a model that does not resonate at every code, is a
+    ModelFileError.
+    """
+    try:
+        with open(path) as handle:
+            data = json.load(handle)
+    except OSError as error:
+        raise ModelFileError(f"typical model {path}: {error.strerror or error}") from None
+    except ValueError as error:
+        raise ModelFileError(f"typical model {path}: not JSON: {error}") from None
+    if not isinstance(data, dict) or data.get("format") != MODEL_FORMAT:
+        raise ModelFileError(f"{path}: format is not {MODEL_FORMAT!r}")
+    given = data.get("arrays_ff")
+    if not isinstance(given, dict):
+        raise ModelFileError(f"{path}: no arrays_ff object")
+    missing = [name for name in ARRAY_FIELDS if name not in given]
+    unknown = [name for name in given if name not in ARRAY_FIELDS + PARASITIC_FIELDS]
+    if missing or unknown:
+        raise ModelFileError(f"{path}: arrays_ff lacks {missing} or has unknown {unknown}")
+    fields = {}
+    for name, value in given.items():
+        if name.endswith("_bits"):
+            if not isinstance(value, list):
+                raise ModelFileError(f"{path}: {name} is not a list")
+            fields[name] = tuple(_femtofarads(path, f"{name}[{bit}]", unit) for bit, unit in enumerate(value))
+        elif name in PARASITIC_FIELDS and value == 0:
+            fields[name] = 0.0
+        else:
+            fields[name] = _femtofarads(path, name, value)
+    try:
+        arrays = resonator.Arrays(**fields)
+    except ValueError as error:
+        raise ModelFileError(f"{path}: {error}") from None
+
+    given = data.get("amplifiers")
+    if not isinstance(given, list) or len(given) not in (0, 2):
+        raise ModelFileError(f"{path}: amplifiers must be an empty list (ideal) or two objects")
+    amplifiers = []
+    for index, amplifier in enumerate(given, start=1):
+        if not isinstance(amplifier, dict) or sorted(amplifier) != sorted(AMPLIFIER_FIELDS):
+            raise ModelFileError(f"{path}: amplifier {index} needs exactly {', '.join(AMPLIFIER_FIELDS)}")
+        try:
+            amplifiers.append(resonator.Amplifier(**{name: float(value) for name, value in amplifier.items()}))
+        except (TypeError, ValueError) as error:
+            raise ModelFileError(f"{path}: amplifier {index}: {error}") from None
+
+    # every code must give a damped resonance, else a pick could fail later
+    steps = model_steps(arrays, amplifiers)
+    try:
+        for codes in ((k, j) for k in Q_CODES for j in F_CODES):
+            steps(codes)
+    except ValueError as error:
+        raise ModelFileError(f"{path}: the model at codes {codes}: {error}") from None
+    return arrays, tuple(amplifiers)
 
 
 def scaled_coefficients(q_meas, ab_meas, codes_meas, codes_new, steps=nominal_steps):
@@ -137,7 +223,10 @@ def pick_codes(fit_or_pole, codes_meas=MID_CODES, fclk=None, f0_target=None, q_t
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m korq.trim",
-                                     description="Pick trim codes from a measured pole.")
+                                     description="Pick trim codes from a measured pole.",
+                                     epilog="Without --model the steps between codes are the nominal unit "
+                                            "counts; with it, the resonator model's with that file's "
+                                            "capacitors (the IP ships model/korq/typical.json).")
     parser.add_argument("--z-re", type=float, required=True, help="real part of the pole")
     parser.add_argument("--z-im", type=float, required=True, help="imaginary part of the pole")
     parser.add_argument("--codes", type=int, nargs=2, default=MID_CODES, metavar=("K", "J"),
@@ -145,13 +234,16 @@ def main(argv=None):
     parser.add_argument("--fclk", type=float, required=True, help="clock frequency in Hz")
     parser.add_argument("--f0-target", type=float, help="target f0 in Hz (default fclk/16)")
     parser.add_argument("--q-target", type=float, default=5.0, help="target Q")
+    parser.add_argument("--model", metavar="FILE",
+                        help="typical model file whose steps the pick uses (default: the nominal unit counts)")
     arguments = parser.parse_args(argv)
     pole = complex(arguments.z_re, arguments.z_im)
     codes_meas = tuple(arguments.codes)
     try:
+        steps = nominal_steps if arguments.model is None else model_steps(*load_model(arguments.model))
         k, j = pick_codes(pole, codes_meas, fclk=arguments.fclk,
-                          f0_target=arguments.f0_target, q_target=arguments.q_target)
-        f0, q = predict(pole, codes_meas, (k, j), arguments.fclk)
+                          f0_target=arguments.f0_target, q_target=arguments.q_target, steps=steps)
+        f0, q = predict(pole, codes_meas, (k, j), arguments.fclk, steps)
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
