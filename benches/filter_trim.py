@@ -17,6 +17,11 @@ def main():
     fclk = float(env["SIGNOFF_FCLK"])
     f0_target = fclk / 16
 
+    # the steps of the codes from the typical model that ships with the IP, read
+    # first so that a missing or garbled file stops the run before it simulates:
+    # the pick has what a test program has, that file and the measured ring-downs
+    steps = trim.model_steps(*trim.load_model(trim.TYPICAL_MODEL))
+
     # the mid codes' shorter record serves the pick and the function rows
     mid = Ringdown(env, *MID_CODES, samples=MID_SAMPLES).run(workdir)
     print(f"f0_untrimmed_hz = {mid.fit.f0_hz:.6g}")
@@ -24,8 +29,6 @@ def main():
     print(f"peak_untrimmed_v = {mid.peak:.4g}")
     print(f"ringdown_cpu_s = {mid.cpu_s:.1f}")
 
-    # the steps of the codes from the model, with the capacitors as drawn here
-    steps = trim.model_steps(capacitors.arrays(mid.capacitors))
     codes = trim.pick_codes(mid.fit.z, MID_CODES, fclk, f0_target=f0_target, q_target=5.0, steps=steps)
     runs = [mid]
     # each trimmed ring-down's step is sized from the peak of the one before
@@ -69,7 +72,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (fit.FitError, trim.TrimRangeError, waves.WaveError, capacitors.CapacitorError,
-            RuntimeError) as error:
+    except (fit.FitError, trim.TrimRangeError, trim.ModelFileError, waves.WaveError,
+            capacitors.CapacitorError, RuntimeError) as error:
         print(f"filter_trim: {error}", file=sys.stderr)
         sys.exit(1)
