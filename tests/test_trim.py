@@ -1,12 +1,15 @@
 """Tests of the trim prediction and pick."""
 
 import cmath
+import dataclasses
+import functools
+import json
 import math
 
 import numpy as np
 import pytest
 
-from korq import fit, resonator, trim
+from korq import capacitors, fit, mismatch, resonator, trim
 from korq.trim import TrimRangeError
 
 MID = (8, 4)
@@ -168,3 +171,152 @@ def test_model_steps_follow_an_unequal_bit():
     # (25 + 7)/(25 + 8) nominal against (25 + 7)/(25 + 9.6) with the big bit
     assert unequal[1] / nominal[1] == pytest.approx((25 + 9.6) / 33, rel=0.01)
     assert unequal[0] == pytest.approx(nominal[0], rel=2e-3)
+
+
+# ---- the typical model file that ships with the IP ------------------------
+
+def write_model(path, **changes):
+    """A copy of the shipped typical model with fields changed (None drops one)."""
+    with open(trim.TYPICAL_MODEL) as handle:
+        data = json.load(handle)
+    for name, value in changes.items():
+        target = data["arrays_ff"] if name in trim.ARRAY_FIELDS + trim.PARASITIC_FIELDS else data
+        if value is None:
+            del target[name]
+        else:
+            target[name] = value
+    path.write_text(json.dumps(data))
+    return str(path)
+
+
+def test_shipped_model_is_the_nominal_capacitors():
+    arrays, amplifiers = trim.load_model()
+    assert amplifiers == ()
+    # the kit's listing at tt is the model's nominal unit draw (korq.mismatch)
+    nominal = mismatch.nominal_side()
+    for name in trim.ARRAY_FIELDS:
+        assert np.allclose(getattr(arrays, name), getattr(nominal, name), rtol=1e-9, atol=0), name
+    with open(trim.TYPICAL_MODEL) as handle:
+        data = json.load(handle)
+    assert data["generated"].startswith("by scripts/typical_model.py")
+    assert "Do not edit by hand" in data["generated"]
+
+
+def test_model_file_with_amplifiers_and_parasitics_loads(tmp_path):
+    amplifier = {"gain": 2000.0, "settle": 1e-6, "settle_hold": 5e-7}
+    path = write_model(tmp_path / "model.json", amplifiers=[amplifier, amplifier], cn1=50.0)
+    arrays, amplifiers = trim.load_model(path)
+    assert arrays.cn1 == pytest.approx(50e-15)
+    assert amplifiers == (resonator.Amplifier(**amplifier),) * 2
+
+
+def test_missing_model_file_fails(tmp_path):
+    with pytest.raises(trim.ModelFileError, match="nothere.json"):
+        trim.load_model(str(tmp_path / "nothere.json"))
+
+
+@pytest.mark.parametrize("text", ["", "{", "[1, 2]", '{"format": "korq typical model 1"}', "not json"])
+def test_garbled_model_file_fails(tmp_path, text):
+    path = tmp_path / "model.json"
+    path.write_text(text)
+    with pytest.raises(trim.ModelFileError):
+        trim.load_model(str(path))
+
+
+@pytest.mark.parametrize("changes", [
+    {"format": "korq typical model 0"},
+    {"format": None},
+    {"cq_bits": None},
+    {"cin": -800.0},
+    {"cin": "800"},
+    {"cin": True},
+    {"cin": float("nan")},
+    {"ci1_bits": [50.0, 100.0]},
+    {"cq_bits": [9.5, 19.0, "38", 76.0]},
+    {"cq_bits": 9.5},
+    {"amplifiers": None},
+    {"amplifiers": [{"gain": 2000.0, "settle": 0.0, "settle_hold": 0.0}]},
+    {"amplifiers": [{"gain": 0.5, "settle": 0.0, "settle_hold": 0.0}] * 2},
+    {"amplifiers": [{"gain": 2000.0, "settle": 0.0}] * 2},
+    {"arrays_ff": None},
+])
+def test_incomplete_or_wrong_model_file_fails(tmp_path, changes):
+    with pytest.raises(trim.ModelFileError):
+        trim.load_model(write_model(tmp_path / "model.json", **changes))
+
+
+def test_unknown_capacitor_in_model_file_fails(tmp_path):
+    path = write_model(tmp_path / "model.json")
+    data = json.loads(open(path).read())
+    data["arrays_ff"]["cx"] = 1.0
+    open(path, "w").write(json.dumps(data))
+    with pytest.raises(trim.ModelFileError, match="cx"):
+        trim.load_model(path)
+
+
+def test_model_that_does_not_resonate_fails(tmp_path):
+    # Cb a thousand times too large: real poles at some codes
+    with pytest.raises(trim.ModelFileError, match="codes"):
+        trim.load_model(write_model(tmp_path / "model.json", cb=650e3))
+
+
+def cached(steps):
+    """The steps, each code computed once."""
+    return functools.lru_cache(maxsize=None)(steps)
+
+
+def scaled(arrays, factor):
+    """Every capacitor times factor, as the kit's MIM corners draw them."""
+    return resonator.Arrays(**{name: tuple(factor * unit for unit in value) if isinstance(value, tuple)
+                               else factor * value for name, value in dataclasses.asdict(arrays).items()})
+
+
+@pytest.mark.parametrize("factor", [1.0, 1.157772, 0.856502])
+def test_typical_model_picks_as_the_run_arrays_at_a_corner(factor):
+    # a corner's listing scales every unit alike (1.157772 at ss, 0.856502 at
+    # ff), so the steps' ratios and the pick are those of the run's own arrays
+    arrays, amplifiers = trim.load_model()
+    typical = cached(trim.model_steps(arrays, amplifiers))
+    own = cached(trim.model_steps(scaled(arrays, factor)))
+    for f0_factor in (0.965, 0.985, 1.0, 1.01, 1.025):
+        for q_factor in (0.9, 0.96, 1.0, 1.05, 1.1):
+            z = pole(f0_factor * 500e3, q_factor * 5.0, 8e6)
+            assert trim.pick_codes(z, MID, 8e6, steps=typical) == trim.pick_codes(z, MID, 8e6, steps=own)
+
+
+def test_typical_model_picks_as_each_part_own_arrays_for_drawn_parts():
+    # 200 parts of the model's mismatch draw (seed 1), each measured at the
+    # mid codes with its own draw; the pick with the typical file against the
+    # pick with the part's own arrays (what filter_trim did before)
+    arrays, amplifiers = trim.load_model()
+    typical = cached(trim.model_steps(arrays, amplifiers))
+    agree = 0
+    for sides in mismatch.parts(200, seed=1):
+        own = cached(trim.model_steps(capacitors.mean_of_sides(*sides)))
+        with_file = mismatch.trim_part(sides, 8e6, steps=typical)
+        with_own = mismatch.trim_part(sides, 8e6, steps=own)
+        agree += with_file.codes == with_own.codes
+        assert abs(with_file.f0 / 500e3 - 1) < 0.01
+        assert abs(with_file.q / 5.0 - 1) < 0.03
+    assert agree >= 195
+
+
+def test_command_line_with_the_model_file(capsys):
+    z = pole(0.98 * 500e3, 1.06 * 5.0, 8e6)
+    argv = ["--z-re", repr(z.real), "--z-im", repr(z.imag), "--fclk", "8e6", "--model", trim.TYPICAL_MODEL]
+    assert trim.main(argv) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    steps = trim.model_steps(*trim.load_model())
+    codes = trim.pick_codes(z, MID, 8e6, steps=steps)
+    assert (int(figures["q_code"]), int(figures["f_code"])) == codes
+    assert float(figures["q_predicted"]) == pytest.approx(trim.predict(z, MID, codes, 8e6, steps)[1], rel=1e-8)
+
+
+def test_command_line_with_a_missing_model_file_fails(capsys, tmp_path):
+    z = pole(500e3, 5.0, 8e6)
+    argv = ["--z-re", repr(z.real), "--z-im", repr(z.imag), "--fclk", "8e6",
+            "--model", str(tmp_path / "nothere.json")]
+    assert trim.main(argv) == 1
+    captured = capsys.readouterr()
+    assert "nothere.json" in captured.err
+    assert "q_code" not in captured.out
