@@ -192,7 +192,12 @@ Also reported, with no limit:
 
 f0 and Q are trimmed once, from one ring-down at the mid codes. Each step is
 given with the command that does it in this project and with what a chip's
-test program does instead.
+test program does instead. The pick needs only the measured ring-downs and
+one file that ships with the IP, model/korq/typical.json (step 4).
+
+Clock edges below are rising edges of clk. korq_ctrl passes cal_start, sen
+and sdi through two-flop synchronisers (rtl/korq_ctrl.sv): it acts on an
+input two edges after the edge that takes it.
 
 1. **Load the mid codes.** korq_ctrl comes out of reset with q = 8 and f = 4.
    To load any code, raise sen, shift the seven bits into sdi (q3 first), and
@@ -200,18 +205,29 @@ test program does instead.
    that takes sen's fall. Here,
    `make ringdown` runs filter_trim, whose first ring-down loads 8 and 4
    through korq_ctrl (co-simulated from its RTL in Icarus).
-2. **Kick and record a 12 us ring-down.** Pulse cal_start (at least two
-   clocks high). Two clocks after the clock edge that takes it, korq_ctrl
-   raises rst for 14 clocks and rcm for the first 2 of them: the forced
-   refresh defines the common-mode state, and the 12 clocks that follow with the
-   common-mode loop closed let the refresh remove what the forced state left
-   (at ss_cold, 42 mV from the final common mode to 7 mV). The input is
-   stepped by about 0.92 V differential just before rst falls, then busy
-   stays high for 96 more clocks. Sample V1 at
-   the end of each phi2 (96 samples). A test program digitises voutp - voutn
-   at those instants. The step gives about 0.4 V peak at V1 at tt; for the
-   check in step 6, scale it by 0.4 V over the peak just measured (as
-   filter_trim does).
+2. **Kick and record the ring-down.** Raise cal_start for at least two
+   clocks; call E0 the edge that takes it high. korq_ctrl raises rst, rcm
+   and busy on E0+2; rcm falls on E0+4, rst on E0+16 and busy on E0+112.
+   So rst holds the integrators for 14 clocks, with the common-mode refresh
+   forced (rcm) for the first 2 of them: the forced refresh defines the
+   common-mode state, and the 12 clocks that follow with the common-mode loop
+   closed let the refresh remove what the forced state left (at ss_cold,
+   42 mV from the final common mode to 7 mV).
+   - **Input step.** Step the input by about 0.92 V differential inside the
+     last clock of rst, before E0+16. filter_trim steps it 5 ns before E0+16,
+     with a 1 ns edge (benches/ringdown.py); no other instant has been
+     simulated.
+   - **Samples.** phi2 is high while clk is low and ends just after each
+     edge (1.65 ns after it in filter_trim's tt run); V1 = voutp - voutn is
+     sampled 1 ns before phi2 ends. The first sample is taken at the end of
+     the phi2 that ends on E0+16, the edge that lowers rst: it holds the reset
+     state (24 nV in filter_trim's tt run). Sample n (n = 0, 1, ...) is taken
+     at the end of the phi2 that ends on E0+16+n. The pick reads samples 0
+     to 47 (E0+16 to E0+63); the 12 us record of rows 4 and 5 is samples 0
+     to 95 (E0+16 to E0+111), all taken while busy is high.
+   A test program digitises voutp - voutn at those instants. The step gives
+   about 0.4 V peak at V1 at tt; for the check in step 6, scale it by 0.4 V
+   over the peak just measured (as filter_trim does).
 3. **Fit it.** `python3 -m korq.fit SAMPLES --fclk 8e6` fits a damped sinusoid
    with a DC term and prints f0, Q and the pole z. A growing or garbled record
    is an error, never a Q. The pick needs only the first 48 samples: over
@@ -220,14 +236,25 @@ test program does instead.
    codes records 48.
 4. **Pick the codes.** The pick scales the measured pole by the model's steps
    between the codes and takes the code nearest fclk/16 and Q = 5; a target
-   out of reach is an error. filter_trim uses the model with the capacitors as
-   its own run draws them. A test program uses the same model with the typical
-   capacitors, or `python3 -m korq.trim --z-re RE --z-im IM --codes 8 4 --fclk 8e6`
-   with the nominal steps.
+   out of reach is an error. The steps come from the typical model file
+   model/korq/typical.json: korq_top's capacitor arrays at tt (the fixed part
+   and each trim bit's units, the mean of the p and n sides, in fF) with ideal
+   OTAs. scripts/typical_model.py generates it (`make typical-model`) from the
+   capacitor listing of a run at tt with no mismatch sample, and the file's
+   first field names that run and the commit. filter_trim and a test program
+   pick the same way, from that file and the measured ring-down alone:
+   `python3 -m korq.trim --z-re RE --z-im IM --codes 8 4 --fclk 8e6 --model model/korq/typical.json`
+   (with model/ on PYTHONPATH). Without `--model` the pick takes the nominal
+   unit counts. A missing or garbled file is an error, never a pick. The
+   kit's capacitor corners scale every unit alike, so at the four corners
+   the file's steps equal those of the corner's own capacitors; what the
+   file does not know is a part's mismatch draw.
 5. **Load them.** As in step 1, with the picked codes.
 6. **Check them.** Ring down again and fit: filter_trim's second ring-down
-   prints f0_err_pct and q_err_pct (rows 4 and 5). A second pick follows only
-   a miss.
+   prints f0_err_pct and q_err_pct (rows 4 and 5). Only after a miss (f0
+   more than 1% or Q more than 3% off) does filter_trim pick again, from
+   that second ring-down's pole at the codes it was taken at, with the same
+   file, and ring down a third time.
 
 ## Curves
 
