@@ -62,7 +62,10 @@ def model_data(arrays, command, listings, commit):
     fields = {}
     for name in trim.ARRAY_FIELDS:
         value = getattr(arrays, name)
-        fields[name] = [femtofarads(unit) for unit in value] if isinstance(value, tuple) else femtofarads(value)
+        if isinstance(value, tuple):
+            fields[name] = [femtofarads(unit) for unit in value]
+        else:
+            fields[name] = femtofarads(value)
     return {
         "generated": f"by scripts/typical_model.py (make typical-model) at commit {commit}, from the run "
                      f"`{command}`, listing {' and '.join(listings)}. Do not edit by hand.",
@@ -81,7 +84,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("run", help="a sign-off run folder at tt holding a capacitor listing")
     parser.add_argument("out", help="the model file to write (model/korq/typical.json)")
-    parser.add_argument("--command", required=True, help="the command that made the run, for the file's header")
+    parser.add_argument("--command", required=True,
+                        help="the command that made the run, for the file's header")
     arguments = parser.parse_args(argv)
     try:
         arrays, listings = arrays_of_run(arguments.run)
@@ -98,7 +102,8 @@ def main(argv=None):
         expected = getattr(arrays, name)
         pairs = zip(value, expected) if isinstance(value, tuple) else [(value, expected)]
         if any(abs(a - b) > 1e-8 * abs(b) for a, b in pairs):
-            print(f"typical_model: {arguments.out}: {name} reads back as {value}, not {expected}", file=sys.stderr)
+            print(f"typical_model: {arguments.out}: {name} reads back as {value}, not {expected}",
+                  file=sys.stderr)
             return 1
     print(f"wrote {arguments.out} from {', '.join(os.path.join(arguments.run, path) for path in listings)}")
     return 0

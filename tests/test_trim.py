@@ -309,7 +309,8 @@ def test_command_line_with_the_model_file(capsys):
     steps = trim.model_steps(*trim.load_model())
     codes = trim.pick_codes(z, MID, 8e6, steps=steps)
     assert (int(figures["q_code"]), int(figures["f_code"])) == codes
-    assert float(figures["q_predicted"]) == pytest.approx(trim.predict(z, MID, codes, 8e6, steps)[1], rel=1e-8)
+    q_predicted = trim.predict(z, MID, codes, 8e6, steps)[1]
+    assert float(figures["q_predicted"]) == pytest.approx(q_predicted, rel=1e-8)
 
 
 def test_command_line_with_a_missing_model_file_fails(capsys, tmp_path):
