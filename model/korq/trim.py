@@ -143,7 +143,8 @@ def load_model(path=TYPICAL_MODEL):
         if not isinstance(amplifier, dict) or sorted(amplifier) != sorted(AMPLIFIER_FIELDS):
             raise ModelFileError(f"{path}: amplifier {index} needs exactly {', '.join(AMPLIFIER_FIELDS)}")
         try:
-            amplifiers.append(resonator.Amplifier(**{name: float(value) for name, value in amplifier.items()}))
+            values = {name: float(value) for name, value in amplifier.items()}
+            amplifiers.append(resonator.Amplifier(**values))
         except (TypeError, ValueError) as error:
             raise ModelFileError(f"{path}: amplifier {index}: {error}") from None
 
@@ -235,7 +236,8 @@ def main(argv=None):
     parser.add_argument("--f0-target", type=float, help="target f0 in Hz (default fclk/16)")
     parser.add_argument("--q-target", type=float, default=5.0, help="target Q")
     parser.add_argument("--model", metavar="FILE",
-                        help="typical model file whose steps the pick uses (default: the nominal unit counts)")
+                        help="typical model file whose steps the pick uses "
+                             "(default: the nominal unit counts)")
     arguments = parser.parse_args(argv)
     pole = complex(arguments.z_re, arguments.z_im)
     codes_meas = tuple(arguments.codes)
