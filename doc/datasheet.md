@@ -213,6 +213,7 @@ input two edges after the edge that takes it.
    common-mode state, and the 12 clocks that follow with the common-mode loop
    closed let the refresh remove what the forced state left (at ss_cold,
    42 mV from the final common mode to 7 mV).
+
    - **Input step.** Step the input by about 0.92 V differential inside the
      last clock of rst, before E0+16. filter_trim steps it 5 ns before E0+16,
      with a 1 ns edge (benches/ringdown.py); no other instant has been
@@ -225,6 +226,7 @@ input two edges after the edge that takes it.
      at the end of the phi2 that ends on E0+16+n. The pick reads samples 0
      to 47 (E0+16 to E0+63); the 12 us record of rows 4 and 5 is samples 0
      to 95 (E0+16 to E0+111), all taken while busy is high.
+
    A test program digitises voutp - voutn at those instants. The step gives
    about 0.4 V peak at V1 at tt; for the check in step 6, scale it by 0.4 V
    over the peak just measured (as filter_trim does).
