@@ -345,3 +345,17 @@ it. Status is kept in ``doc/review.md``.
        +18.2%, ideal within 3%): open.
      - model_q (q_ideal_err_pct, f0_ideal_err_pct); ``make model-terms``
        (doc/model_terms.md)
+   * - R24
+     - The trim pick knows what a test program cannot: filter_trim takes
+       the steps between codes from its own run's capacitors, each
+       mismatch sample's draw included.
+     - medium
+     - The steps come from model/korq/typical.json, which ships with the
+       IP (korq_top's capacitor arrays at tt, ideal OTAs; written by
+       scripts/typical_model.py, make typical-model, from a tt run's
+       capacitor listing); filter_trim and ``python3 -m korq.trim
+       --model`` pick from it and the measured ring-downs alone. A
+       missing or garbled file fails before anything is simulated.
+     - filter_trim (q_code, f_code, f0_err_pct, q_err_pct, ringdowns;
+       rows 4 and 5) at every corner and sample; tests/test_trim.py,
+       tests/test_typical_model.py

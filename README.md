@@ -176,6 +176,7 @@ under "Tools the project needs".
 | `make cm-clocked` | ota_cm's disturbances in the filter's clocked loads at the four corners, each against an undisturbed run, outside CI (records/korq_records.toml), into doc/ota_cm_clocked.md (about 20 minutes on 8 cores) | nothing, as `make crossings` |
 | `make linearity` | the mid-code ring-down at about 0.1 and 0.4 V peak at the four corners, outside CI (records/korq_records.toml), into doc/ringdown_linearity.md (about 10 minutes on 8 cores) | nothing, as `make crossings` |
 | `make cap-mismatch` | every capacitor of korq_top as 200 mismatch samples draw it at tt (records/korq_records.toml, the listing alone), then 10,000 parts drawn by the model from the kit's MIM matching and trimmed, outside CI, into doc/model_mismatch.md (about 7 minutes on 2 cores, 45 s of it the model) | nothing |
+| `make typical-model` | model/korq/typical.json, the typical model that ships with the IP and that the trim pick reads: korq_top's capacitors as a tt run lists them (records/korq_records.toml, a few seconds) | nothing |
 | `make model-terms` | row 7 where the model's terms matter, outside CI: model_q at the four corners at 10, 35 and 3 uA into ibias, and at tt on a patched copy of the project with the planted vbnc fault, the ideal capacitor-ratio model beside the model and the ring-down, into doc/model_terms.md (about 20 minutes on 3 cores) | nothing, as `make crossings` |
 | `make ctrl` | korq_ctrl's self-checking bench and reset test in Icarus | nothing |
 | `make ctrl-flow` | korq_ctrl through the sky130hd flow: slack, DRC markers, antennas (a few minutes) | FLOW_HOME and PDK_ROOT set |
@@ -209,8 +210,8 @@ read.
 
 - doc/datasheet.md: pins, operating conditions, every row with its source,
   the trim procedure and the curves.
-- doc/design_review.rst: the review table, each finding (R1 to R23, R25 to
-  R27, R29 to R36, S1, S2) with its failing case, severity, fix and the
+- doc/design_review.rst: the review table, each finding (R1 to R27, R29 to
+  R36, S1, S2) with its failing case, severity, fix and the
   bench or test that shows it.
 - doc/review.md: the status of each finding in this landing, with figures.
 - doc/design-notes.md: each design failure met, with its cause and fix.

@@ -1239,3 +1239,46 @@ only, lands inside row 7. At 3 uA the ring-down's Q moved from 5.077 to
 of the model's form. Open: no run confirms the settling term; a residue
 measured at the ring-down's own steps, or a slewing term in the model, is
 the next step. Row 7 at 10 uA holds because its residues are 1e-6 to 5e-5.
+
+### The trim pick from a shipped typical model (R24)
+filter_trim took its pick's steps from its own run's capacitors
+(trim.model_steps(capacitors.arrays(mid.capacitors))), each mismatch sample's
+draw included, which a test program does not have. The pick now takes its
+steps from model/korq/typical.json, which ships with the IP: korq_top's
+capacitor arrays at tt (the fixed part and each trim bit's units, the mean of
+the p and n sides, in fF) with ideal OTAs, as the in-run pick had them.
+scripts/typical_model.py writes it (make typical-model) from the `show c`
+listing of `signoff sim records/korq_records.toml cap_samples --corner tt
+--samples 0 --schematic` (the listing alone, a few seconds), at 8dd60b0; the
+mid-code ring-down's listing in filter_trim's tt run gives the same arrays,
+and the generator refuses a run whose listings disagree. korq.trim.load_model
+reads the file and fails on a missing, garbled or incomplete file or on a
+model that does not resonate at every code; filter_trim reads it before it
+simulates, and `python3 -m korq.trim --model FILE` picks the same way
+(without --model the nominal unit counts, as before). A second pick after a
+miss still starts from the second ring-down's pole. filter_trim no longer
+uses its run's capacitor listing (benches/ringdown.py still reads it, for
+model_q).
+
+The codes do not move. The kit's MIM corners scale every unit alike (ss
+1.157772 and ff 0.856502 times tt), so the step ratios between codes, all
+that the pick uses, equal each corner's own to 1e-13. Only a part's mismatch
+draw is unknown to the file. The file is the model's part with every unit at
+C0 (korq.mismatch.nominal_side, within 1e-9), so doc/model_mismatch.md's
+"model with nominal units" row is this pick on the model: all 10,000 parts
+inside rows 4 and 5. Over 200 of the model's parts (seed 1) the file's pick
+equals the pick with each part's own arrays in 197 (tests/test_trim.py).
+
+Runs on 2026-12-25 at 0a068c1 (tt, ss_cold, ss_hot) and f5a71ea (ff_hot,
+samples; bench, model and file unchanged): `signoff sim signoff/korq.toml
+filter_trim --corner C --samples 0` for the four corners (each with the 12
+MHz point) and `--corner tt --samples 6`. Every run took two ring-downs (no
+second pick). Codes and errors after trim (f0 %, Q %): tt 9,3 +0.5836
+-1.345; ss_cold 7,3 +0.06097 -0.5461; ss_hot 7,3 -0.003886 -1.17; ff_hot
+10,4 -0.08461 +1.05; tt samples 1 to 6: 9,3 +0.5752 -1.36; 9,3 +0.5976
+-1.351; 9,3 +0.5558 -1.306; 9,3 +0.5752 -1.329; 8,4 -0.5818 +1.492; 9,3
++0.5772 -1.372. At 12 MHz: Q -1.355 (tt), -0.4367 (ss_cold), -1.278
+(ss_hot), +1.076 (ff_hot). The pick with each run's own listing, from the
+same fitted mid-code pole, gives the same codes in all 16 runs. The file's
+OTAs are ideal, as the in-run pick's were; the format takes gain and
+settling terms, which move the Q step ratios by at most 0.19% at tt.

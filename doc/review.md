@@ -50,3 +50,4 @@ to later landings. "tt run" means
 | R25 the fit takes a clipped ring | tests/test_fit.py | clips of 5% and 10% of 0.4 V refused at 48 and 96 samples; 1% white noise taken in 20 of 20 seeds at both lengths; a clip under 1% noise mostly taken (four listed misses); the tt ring-downs leave 1/70 to 1/100 of the rms allowance (filter_trim at tt, f58742b) |
 | R30 korq_ctrl inputs synchronised and benched at every offset | ctrl_bench, ctrl_reset, ctrl_flow; tests/test_ctrl_benches.py, tests/test_ctrl_cosim.py | cal_start, sen and sdi through two-flop synchronisers, the logic two clocks behind; ctrl_bench 0 failures in 43,324 checks with inputs changed on the edge, within 1 ns of it and anywhere; ctrl_flow setup 4.72/4.81 ns, hold 0.362/0.147 ns, no DRC or antenna violation, 110 cells (make ctrl-flow at 8dc8d08) |
 | R27 row 7 can tell | model_q (q_ideal_err_pct); make model-terms (doc/model_terms.md) | gain term shown on the vbnc fault (ideal +4.37%, model +0.11%, tt); at 35 uA the OTA's gain compresses with swing (model +1.08 to +11.75%); at 3 uA the settling term overstates (model +5.7 to +18.2%, ideal within 3%): open (make model-terms at eb99a0f) |
+| R24 the trim pick from what ships | filter_trim at every corner and sample; tests/test_trim.py, tests/test_typical_model.py | the pick reads model/korq/typical.json and the measured ring-downs alone; rows 4 and 5 met at the four corners, 12 MHz and six samples with two ring-downs each, f0 -0.58 to +0.60%, Q -1.37 to +1.49% (signoff sim filter_trim at 0a068c1 and f5a71ea); the same codes as the in-run pick in all 16 runs |
