@@ -18,8 +18,11 @@ LEAST_PEAK = 0.1
 # ota_cm_tran.cir's disturbance trains, in clocks: first pulse, spacing and
 # count. The spacing puts consecutive pulses T/8 apart in the clock, so that
 # eight pulses visit every eighth of it; the signs alternate, and the second
-# eight take the opposite sign at each position
-FIRST, SPACING, PULSES = 12, 2.125, 16
+# eight take the opposite sign at each position. The refresh's start-up drift
+# falls about 15% a clock; in the worst tt mismatch sample it was still
+# 0.128 mV a clock at clock 12, over what TAIL_SHARE allows, and is about
+# 0.09 mV at clock 14
+FIRST, SPACING, PULSES = 14, 2.125, 16
 POSITIONS = 8
 EDGE, WIDTH = 0.1e-9, 0.8e-9
 # pulse amplitude (mA) for OTA1 and OTA2, each sized for its load
@@ -75,7 +78,7 @@ def loop_gain(env, workdir):
 def settling(env, workdir):
     period = 1.0 / float(env["SIGNOFF_FCLK"])
     saved = " ".join(f"v({phase})" for phase in PHASES)
-    capture = {".param tstop = 46": f".param tstop = {CAPTURE}",
+    capture = {".param tstop = 48": f".param tstop = {CAPTURE}",
                "save v(op1) v(on1) v(op2) v(on2)": f"save v(op1) v(on1) v(op2) v(on2) {saved}",
                "wrdata cm.txt cm1 cm2 dm1 dm2": f"wrdata clocks.txt {saved}"}
     replayed = {line: "*" for line in CLOCK_GENERATOR}

@@ -85,7 +85,7 @@ g1n 0 on1 wq1 0 1m
 g2p 0 op2 wq2 0 1m
 g2n 0 on2 wq2 0 1m
 
-.param tstop = 46
+.param tstop = 48
 .tran 0.1n {tstop*tper} 0 0.5n
 
 .control
