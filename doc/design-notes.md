@@ -845,6 +845,11 @@ copy, its edges and the refusals.
   iterations at tt against 130 s and 74518 with korq_clkgen running (the
   mid codes, 75 clocks): twelve copies' breakpoints cost more than the
   generator's edges. The ring-down keeps the clock generator running.
+- Not adopted yet: a 2 ns largest step in the ring-down. Side by side at tt
+  (the mid-code deck of the .ci/run of 92464fa, run directly in ngspice) it
+  moved f0 by 0.00004% and Q by 0.005% with 17% fewer iterations (62010
+  against 74518); the method gear took 51% more. It was not run at the
+  other corners, which a change of the ring-down's step needs.
 
 ### The whole run on this state (open)
 The .ci/run of 488e86b on a clean clone with ../shared beside it (this
