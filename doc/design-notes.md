@@ -830,6 +830,16 @@ copy, its edges and the refusals.
   current by 2 pA): the three runs pass, and at the four corners every
   settling time is within 0.01 ns of the 1e6 H runs and every peak within
   0.1 mV (signoff sim, replayed clocks both).
+- tt sample 12 of the new draws then stopped the bench at its first
+  disturbance: the refresh's start-up drift was 0.128 mV a clock at clock
+  12, over the 0.125 mV that the tail allowance takes (the drift falls by
+  about 15% a clock: 0.385, 0.329, ... 0.149, 0.128 mV from clock 4 to 12).
+  The first disturbance now comes at clock 14, in runs of 48 clocks (was 12
+  and 46): over the four corners and the 16 tt samples (signoff sim, these
+  replayed clocks, 1 kH chokes) the largest drift into a window reads
+  0.093 mV a clock, row 3 21.19 ns at tt, 31.68 at ss_hot, 23.40 at ss_cold,
+  23.26 at ff_hot and 17.32 to 22.98 ns over the samples, cm_pm at least
+  65.73 deg.
 - What a played-back phase leaves out is the generator's output resistance,
   through which the OTAs' switch charge would kick the phase lines. In the
   deck with korq_clkgen running (tt, +0.3 V a side, 15 clocks), r1, r1b, r2
