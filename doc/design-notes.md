@@ -840,6 +840,10 @@ copy, its edges and the refusals.
   0.093 mV a clock, row 3 21.19 ns at tt, 31.68 at ss_hot, 23.40 at ss_cold,
   23.26 at ff_hot and 17.32 to 22.98 ns over the samples, cm_pm at least
   65.73 deg.
+- make cm-mismatch on this bench (doc/ota_cm_mismatch_ss_hot.md, at
+  e80c420): all 17 runs whole, row 3 30.32 to 32.62 ns at ss_hot over the
+  16 samples (aim 32, floor 36, limit 40), 31.68 ns at the corner, cm_pm
+  65.85 to 68.79 deg, every disturbance 111.5 mV or more.
 - What a played-back phase leaves out is the generator's output resistance,
   through which the OTAs' switch charge would kick the phase lines. In the
   deck with korq_clkgen running (tt, +0.3 V a side, 15 clocks), r1, r1b, r2
