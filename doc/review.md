@@ -38,7 +38,7 @@ to later landings. "tt run" means
 | R21 comparison pair and refresh nets unmatched | the layout; ota_ac vocm over 16 samples | common centroid with dummies; vocm over 16 samples 0.890 to 0.938 V, sigma 10.9 mV, against 0.906 to 0.960 V, sigma 14.7 mV on the OTA drawn before (tt runs with 16 samples before and after the redraw) |
 | R29 the main job from a fresh clone | fresh clones with an empty HOME | `make ringdown` draws and extracts the OTA and ends in 269 s (a fresh clone of the previous commit with this landing's Makefile); layout, ctrl and ctrl-flow pass; plots and records stop with what to run first |
 | R32 OTA decks at fast devices, 1.9 V, -40 C | ota_settle at the four corners; make crossings | not reproduced here; ota_settle starts as the filter resets and meets row 2 at every corner and sample; the crossing is in crossings/korq_crossings.toml (not yet run on the redrawn OTA) |
-| R33 row 3 with the outputs carrying signal | ota_cm at rest and held 0.3 V a side in both polarities, both signs at every eighth of a clock; make cm-mismatch | the OTA as landed read 41.3 ns at ss_hot with the swing (37.5 ns at rest); with the common-mode share at 140 uA, a diode of its size and a 60 um pair, 31.75 ns at ss_hot with the swing, 27.1 ns at rest, 21.2 to 24.1 ns at the other corners, cm_pm 67.7 to 69.1 deg (was 66.4 to 67.9), gain 63.65 dB at ss_hot (runs of the design notes); ss_hot with 16 samples (doc/ota_cm_mismatch_ss_hot.md, make cm-mismatch at 2d8520a): 30.7 to 32.48 ns over the nominal run and 15 samples (aim 32 ns, floor 36 ns), cm_pm 65.85 to 68.79 deg; in sample 4 the +0.3 V run stopped on a pulse edge (timestep too small), its other runs read 27.41 ns (signoff/pending) |
+| R33 row 3 with the outputs carrying signal | ota_cm at rest and held 0.3 V a side in both polarities, both signs at every eighth of a clock; make cm-mismatch | the OTA as landed read 41.3 ns at ss_hot with the swing (37.5 ns at rest); with the common-mode share at 140 uA, a diode of its size and a 60 um pair, 31.75 ns at ss_hot with the swing, 27.1 ns at rest, 21.2 to 24.1 ns at the other corners, cm_pm 67.7 to 69.1 deg (was 66.4 to 67.9), gain 63.65 dB at ss_hot (runs of the design notes); ss_hot with 16 samples (doc/ota_cm_mismatch_ss_hot.md, make cm-mismatch at e80c420, clocks played back, new draws): all 17 runs whole, 30.32 to 32.62 ns over the samples and 31.68 ns at the corner (aim 32 ns, floor 36 ns), cm_pm 65.85 to 68.79 deg; two samples over the 32 ns aim (32.02, 32.62) |
 | R34 loads switched as in the filter | make cm-clocked (doc/ota_cm_clocked.md); the holding case's ringing (design notes) | recorded outside CI, not met: disturbances at a sampling instant or in the holding phase leave errors at later phase starts, from charge on the floating summing nodes and the sampling capacitors; with OTA2 holding a disturbance rings back about 30%, traced to its summing nodes following the output into the input pair's tail (1.3% with them held by 20 pF), where the two-pole loop of the measured cm_pm implies 2%; open in signoff/pending |
 | R35 crossings on the redrawn OTA | make crossings (doc/crossings_table.md) | met: make crossings at 625a603 ran whole and ended SIGNOFF PASS; row 3 reads 16.58 to 27.05 ns over the five crossings (46.43 ns at slow devices with low passives on the schematic OTA of 333050c), cm_pm 67.57 deg, gain 63.03 dB, differential settling 38.53 ns, vocm 0.866 to 0.970 V, after trim f0 -0.06 to +0.59% and Q -1.26 to +1.18% |
 | R36 the bench's judgement | ota_cm; tests/test_disturbance.py | every disturbance at least 100 mV or the bench stops (111.9 mV smallest, ss_hot); alternating signs; each window against the copy's own clock ahead with its drift extrapolated, which gave every settling time within 0.2 ns of an undisturbed run at tt |
