@@ -882,6 +882,21 @@ corner and sample. What is left to try: the three levels in one run with
 one start (the differential moved by a charge step between levels), and a
 lighter start for its refresh.
 
+The .ci/run of fb270fa on a clean clone with ../shared beside it, with the
+OTA benches' clocks played back (above), the reset synchronised (R30), the
+trim from the shipped model (R24) and the fit's new gate (R25), ended green
+in 2404 s with 302.5 core-minutes, both configurations SIGNOFF PASS. Its
+run folders sum to filter_trim 93.5 core-minutes (14 runs), ota_cm 86.9
+(20), model_q 38.5 (10), ota_ac 31.0 (20, and the faults' 8 more), ota_settle
+18.4 (20), startup 18.1 (4), the rest under 4. ota_cm fell by 52% and ota_ac
+by 32%. What is left is mostly whole-resonator ring-downs: 14 filter_trim
+runs of two ring-downs (75 and 125 clocks) and 10 model_q runs of one (75),
+about 130 core-minutes, with the OTA benches' 20 runs each at every corner
+and sample. 150 core-minutes cannot hold those at the locked corners and
+samples with the clock generator running in every ring-down; the next
+levers are the ring-down's 2 ns step (tried at tt only, above) and a
+shorter start before release.
+
 ## Fifth landing: the ring-down's amplitude and bottom-plate sampling
 
 ### The ring-down below its planned amplitude (R26)
