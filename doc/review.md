@@ -44,7 +44,7 @@ to later landings. "tt run" means
 | R36 the bench's judgement | ota_cm; tests/test_disturbance.py | every disturbance at least 100 mV or the bench stops (111.9 mV smallest, ss_hot); alternating signs; each window against the copy's own clock ahead with its drift extrapolated, which gave every settling time within 0.2 ns of an undisturbed run at tt |
 | R22 the reset opens the common-mode loop | filter_trim (release_cm_err_mv, cm_sample_err_mv) at every corner and sample; ctrl_bench; startup | rcm forces the refresh for the first 2 of rst's 14 clocks, so the loop is closed for 12 clocks before release; at ss_cold release_cm_err_mv 72 mV before, 22.2 mV after (tt 18.7, ss_hot 13.1, ff_hot 18.5), cm_sample_err_mv 4.1 mV at ss_cold (1.3 to 1.7 elsewhere), 12 MHz 1.2 to 4.7 mV (runs of the design notes); the rest of the release figure is the final common mode's offset from vcm (14.9 mV at ss_cold); over the mismatch samples see the .ci/run (README) |
 | R26 the ring-down below its planned amplitude | filter_trim (ringdown_step_v, ringdown_peak_v, r26_peak); model_q (peak_ringdown_v, r26_peak_model) | the ss_cold shortfall (0.310 V) was the reset's state, 35 to 55 mV of V1 at release; with R22's reset, a 0.92 V step at the mid codes and each trimmed step sized, ss_cold rings to 0.405 V (12 MHz: 0.405 and 0.402 V), tt 0.406 and 0.398 V (runs of filter_trim after the merge); every peak over the corners and samples in the .ci/run (README) |
-| R28 CI within 30 minutes and 150 core-minutes | .ci/run (its last line prints the wall time and core-minutes); design notes, Fifth landing: CI time | not met: the default reltol and larger largest steps in ota_ac_tran, ota_settle and startup, KLU and a 1 ns step in the ring-down and a 48-sample mid-code ring-down, each shown at the four corners within the bounds of the design notes, cut ota_ac, ota_settle, model_q and filter_trim by 58 to 76%; the .ci/run of 488e86b took 3366 s and 428.7 core-minutes on this machine's 8 cores, ota_cm (unchanged) 43% of it (signoff/pending, ci_time) |
+| R28 CI within 30 minutes and 150 core-minutes | .ci/run (its last line prints the wall time and core-minutes); design notes, Fifth landing: CI time | not met: the default reltol and larger largest steps in ota_ac_tran, ota_settle and startup, KLU and a 1 ns step in the ring-down and a 48-sample mid-code ring-down, each shown at the four corners within the bounds of the design notes, cut ota_ac, ota_settle, model_q and filter_trim by 58 to 76%; the .ci/run of 488e86b took 3366 s and 428.7 core-minutes on this machine's 8 cores, ota_cm 43% of it; ota_cm and ota_ac_tran then played korq_clkgen's phases back from a short capture (ota_cm -52%, ota_ac -32%), and the .ci/run of fb270fa took 2404 s and 302.5 core-minutes, the whole-resonator ring-downs about 130 of them (signoff/pending, ci_time) |
 | R31 bottom-plate sampling shown by a figure | clkgen (r31_lag1, r31_lag2); make linearity (doc/ringdown_linearity.md) | phiXd lags phiX by 0.91 to 1.34 ns over the corners (plan about 1 ns); from about 0.1 to 0.4 V peak f0 moves by 0.048% and Q by 0.32% at most (make linearity at 2392af4, before R22's reset; at ss_cold the small ring-down then peaked at 0.054 V for R26's reason) |
 | R23 capacitor mismatch in the model | tests/test_mismatch.py; make cap-mismatch (doc/model_mismatch.md) | untrimmed sigma 0.0124% in f0 and 0.0287% in Q at (8, 4); 10,000 of 10,000 parts inside rows 4 and 5 after trim, none out of range; 200 ngspice mismatch samples at tt: f0 and Q sigma 1.013 and 1.010 times the model's, units 0.987 to 1.005 (make cap-mismatch at 0ba520b) |
 | R25 the fit takes a clipped ring | tests/test_fit.py | clips of 5% and 10% of 0.4 V refused at 48 and 96 samples; 1% white noise taken in 20 of 20 seeds at both lengths; a clip under 1% noise mostly taken (four listed misses); the tt ring-downs leave 1/70 to 1/100 of the rms allowance (filter_trim at tt, f58742b) |
