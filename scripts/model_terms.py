@@ -32,7 +32,7 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from korq import fit  # noqa: E402
-from record_runs import figures, order  # noqa: E402
+from record_runs import figures, run_folders  # noqa: E402
 
 BENCH = "model_q"
 # the columns of each table, as model_q prints them
@@ -93,12 +93,7 @@ def halves(path, fclk):
 
 def table(run):
     """The lines of one run's table and the time of its newest log."""
-    folder = os.path.join(run, "spec", BENCH)
-    if not os.path.isdir(folder):
-        raise SystemExit(f"model_terms: {folder} is missing: run the bench first")
-    names = sorted((name for name in os.listdir(folder) if os.path.isdir(os.path.join(folder, name))), key=order)
-    if not names:
-        raise SystemExit(f"model_terms: {folder} holds no run")
+    folder, names = run_folders(run, BENCH, "model_terms")
     header = COLUMNS + HALVES
     lines = ["| Run folder | " + " | ".join(header) + " |", "|---|" + "---|" * len(header)]
     newest = 0.0

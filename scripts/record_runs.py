@@ -40,15 +40,21 @@ def order(name):
     return (1, int(match.group(1)), name) if match else (0, 0, name)
 
 
+def run_folders(run, bench, tool="record_runs"):
+    """The bench's folder in a run and its run folders' names, corner first."""
+    folder = os.path.join(run, "spec", bench)
+    if not os.path.isdir(folder):
+        raise SystemExit(f"{tool}: {folder} is missing: run the bench first")
+    names = sorted((name for name in os.listdir(folder) if os.path.isdir(os.path.join(folder, name))), key=order)
+    if not names:
+        raise SystemExit(f"{tool}: {folder} holds no run")
+    return folder, names
+
+
 def record(run, bench, columns):
     """The table's lines, one a run folder with the worst of each column, and
     the time of the newest log."""
-    folder = os.path.join(run, "spec", bench)
-    if not os.path.isdir(folder):
-        raise SystemExit(f"record_runs: {folder} is missing: run the bench first")
-    names = sorted((name for name in os.listdir(folder) if os.path.isdir(os.path.join(folder, name))), key=order)
-    if not names:
-        raise SystemExit(f"record_runs: {folder} holds no run")
+    folder, names = run_folders(run, bench)
     newest = 0.0
     lines = ["| Run | " + " | ".join(name for name, _ in columns) + " |",
              "|---|" + "---|" * len(columns)]
