@@ -5,6 +5,8 @@ korq_ota open-loop gain, differential loop margin and operating point
 * itself comes from signoff's netlist (extracted where it is drawn)
 .include $ROOT/spice/korq_bias.spice
 .include $ROOT/spice/korq_tg.spice
+.include $ROOT/spice/korq_capi.spice
+.include $ROOT/spice/korq_units.spice
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -49,6 +51,7 @@ xl3n on3 sp3 vcm vcmi vdd 0 vcm load_int2
 xd4 vcmr vcmh vcmi vbp vbpc vbnc vbn vdd hi lo lo hi gp4 gn4 sp4 sn4 op4 on4 dut
 xl4p op4 sn4 vcm vcmi vdd 0 load_hold2
 xl4n on4 sp4 vcm vcmi vdd 0 load_hold2
+xt4 op4 on4 vcmr vdd 0 load_hold2_ties
 
 * start the operating point near the intended state, as in ota_cm_ac.cir
 .nodeset v(xd1.xota.avg)=1.0 v(op1)=0.9 v(on1)=0.9 v(xd2.xota.avg)=1.0 v(op2)=0.9 v(on2)=0.9 v(xd3.xota.avg)=1.0 v(op3)=0.9 v(on3)=0.9 v(xd4.xota.avg)=1.0 v(op4)=0.9 v(on4)=0.9

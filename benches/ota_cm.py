@@ -1,6 +1,7 @@
 """korq_ota common-mode loop gain and settling."""
 
 import os
+import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -10,7 +11,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import numpy as np  # noqa: E402
 
 import deckrun  # noqa: E402
-from korq import waves  # noqa: E402
+from korq import loop, waves  # noqa: E402
 
 TOLERANCE = 1e-3
 # every disturbance must reach this, or the stimulus is wrong
@@ -71,8 +72,69 @@ def train(ota, period, amplitude):
     return f"vq{ota} wq{ota} 0 pwl({text})"
 
 
+# ota_cm_ac.cir's load cases, in its order
+CASES = ("OTA1 integrating", "OTA1 holding", "OTA2 integrating", "OTA2 holding",
+         "OTA1 integrating, 0.5 V differential")
+# the loop's two breaks: the net cut, then its far side, the channel nets of
+# the devices whose gate moves across, and how many such devices there are
+BREAKS = {"g": ("gb", {"fp", "fn"}, 2), "x": ("xb", {"ct"}, 1)}
+MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8$")
+
+
+def broken_loop(netlist, path):
+    """Write korq_ota_loop, signoff's korq_ota with its common-mode loop cut
+    at g (the gates of the common-mode sinks MGP and MGN across the break,
+    the diode MD left on g) and at x (the comparison pair's x-side gate
+    across, the follower left on x); both sides of each cut are ports."""
+    with open(netlist) as handle:
+        text = handle.read().replace("\n+", " ")
+    match = re.search(r"^\.subckt\s+korq_ota\s.*?^\.ends\b.*?$", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise RuntimeError(f"{netlist}: no korq_ota subcircuit")
+    lines = match.group(0).split("\n")
+    lines[0] = re.sub(r"korq_ota", "korq_ota_loop", lines[0], count=1) + " g gb x xb"
+    moved = {net: 0 for net in BREAKS}
+    for number, line in enumerate(lines[1:], start=1):
+        words = line.split()
+        if len(words) < 6 or words[0][0] not in "Xx" or not MOS.match(words[5]):
+            continue
+        for net, (far, channel, _) in BREAKS.items():
+            if words[2] == net and {words[1], words[3]} & channel:
+                words[2] = far
+                moved[net] += 1
+                lines[number] = " ".join(words)
+    for net, (_, channel, count) in BREAKS.items():
+        if moved[net] != count:
+            raise RuntimeError(f"{netlist}: {moved[net]} devices with gate {net} on {'/'.join(sorted(channel))}, "
+                               f"{count} expected")
+    with open(path, "w") as handle:
+        handle.write("* korq_ota with its common-mode loop cut at g and at x, written by benches/ota_cm.py\n")
+        handle.write("\n".join(lines) + "\n")
+
+
 def loop_gain(env, workdir):
-    deckrun.report("ota_cm_ac.cir", {"cm_pm_deg": 5, "cm_ugf_hz": 5}, workdir, env)
+    """The common-mode loop gain of each load case as a return ratio at g and
+    at x; prints the phase margin and crossover of each."""
+    broken_loop(env["SIGNOFF_NETLIST"], os.path.join(workdir, "korq_ota_loop.spice"))
+    deckrun.run("ota_cm_ac.cir", "ota_cm_ac", workdir, env)
+    data = waves.read_wrdata(os.path.join(workdir, "cm_loop.txt"), scale="frequency")
+    frequency = data["frequency"]
+    for case, words in enumerate(CASES, start=1):
+        for net in BREAKS:
+            name = f"{net}{case}"
+            try:
+                response = {part: data[f"{name}_{part}_re"] + 1j * data[f"{name}_{part}_im"] for part in ("v", "vb", "i")}
+            except KeyError as error:
+                raise RuntimeError(f"cm_loop.txt has no column {error}") from None
+            gain = loop.return_ratio(*loop.injection_ratios(response["v"], response["vb"], response["i"]))
+            try:
+                crossover, margin = loop.worst_margin(frequency, gain)
+            except loop.LoopError as error:
+                raise RuntimeError(f"{words}, break at {net}: {error}") from None
+            print(f"{words}, break at {net}: {20 * np.log10(abs(gain[0])):.4g} dB at {frequency[0]:.3g} Hz, "
+                  f"crossover {crossover / 1e6:.4g} MHz, margin {margin:.4g} deg", file=sys.stderr, flush=True)
+            print(f"cm_pm_deg = {margin:.6g}")
+            print(f"cm_ugf_hz = {crossover:.6g}")
 
 
 def settling(env, workdir):

@@ -1,7 +1,8 @@
 * Korq OTA bench loads: the filter's feedback factor and load for each OTA
 * in each phase, with real korq_tg switches and MIM capacitors at the mid trim
 * codes (CI1 4.0 pF, CI2 2.4 pF, Cin 0.8 pF, Ca 2.25 pF, Cq 0.31 pF,
-* Cb 0.65 pF). Ports: out (the OTA output), sum (its summing node), vcm, vcmi,
+* Cb 0.65 pF); OTA2's holding load takes korq_capi, korq_ca and korq_cb as
+* korq_top does. Ports: out (the OTA output), sum (its summing node), vcm, vcmi,
 * vdd, vss; the integrating loads add drv, the node to which the integrating
 * phase returns the bottom plates of the input branches (vcm in the filter;
 * ota_settle steps it). Included by ota_ac, ota_cm and ota_settle.
@@ -73,19 +74,33 @@ XT1R t1 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 
 XT1S t1 vss vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends load_int2
 
-* OTA2 holding (phi2): CI2 only, junctions only on the output
+* OTA2 holding (phi2), each branch that korq_top ties to its pins: CI2 at the
+* mid trim code (f = 4) into the floating summing node, Cb's open top-plate
+* switch, the open Ca gate on the output, the open reset clamp, korq_top's
+* wire estimates. The off trim bits' units hang from the output to vcmi.
+* The open output short and vcmr tie join both sides: load_hold2_ties
 .subckt load_hold2 out sum vcm vcmi vdd vss
-XCI sum out sky130_fd_pr__cap_mim_m3_1 w=34.49 l=34.49
-XTOP sum vss t2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRST t2 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCB t2 bb sky130_fd_pr__cap_mim_m3_1 w=17.88 l=17.88
-XTB1 bb vcm vss vdd vdd vss korq_tg wn=99 wp=99
-XTB2 bb vcm vdd vss vdd vss korq_tg wn=99 wp=99
+xci sum out vss vss vdd vcmi vdd vss korq_capi wu=3.72
+XTOP t2 vss sum vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRST t2 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcb t2 bb korq_cb
+XTB1 bb vcm vdd vss vdd vss korq_tg wn=99 wp=99
+XTB2 bb vcm vss vdd vdd vss korq_tg wn=99 wp=99
 XTA1 out ba vss vdd vdd vss korq_tg wn=343 wp=343
 XTA2 ba vcm vdd vss vdd vss korq_tg wn=343 wp=343
-XCA t1 ba sky130_fd_pr__cap_mim_m3_1 w=33.39 l=33.39
+xca t1 ba korq_ca
 XT1S t1 vdd vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCLAMP sum vss vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw_sum sum vss 5f
+cw_out out vss 30f
+cw_ba ba vss 50f
 .ends load_hold2
+
+* OTA2's open output short (rst) and vcmr tie on outn (rcm), as in korq_top
+.subckt load_hold2_ties outp outn vcmr vdd vss
+XSHORT outp outn vss vdd vdd vss korq_tg wn=20 wp=20
+XTIE outn vcmr vss vdd vdd vss korq_tg wn=40 wp=40
+.ends load_hold2_ties
 
 * OTA1 clocked as in the filter: integrates on phi2 (CI1 + Cq feedback, Cin
 * and Ca dumping, Cb sampling the output), holds on phi1 (Cin, Ca and Cq

@@ -20,11 +20,12 @@ UNIT_W = 4.85
 
 
 def mos(name, d, g, s, b, kind, w, l=0.15):
-    # junction areas and perimeters for one finger with 0.29 um diffusion
+    # one finger with 0.29 um diffusion, an X instance of the kit's subcircuit so
+    # that a deck can include the array directly
     area = round(0.29 * w, 4)
     perim = round(2 * (w + 0.29), 4)
     model = "sky130_fd_pr__nfet_01v8" if kind == "n" else "sky130_fd_pr__pfet_01v8"
-    return (f"M{name} {d} {g} {s} {b} {model} w={w} l={l} "
+    return (f"XM{name} {d} {g} {s} {b} {model} w={w} l={l} "
             f"ad={area} as={area} pd={perim} ps={perim}")
 
 

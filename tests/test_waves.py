@@ -36,6 +36,14 @@ def test_read_wrdata_rejects_garbled(name):
         waves.read_wrdata(os.path.join(CASES, name))
 
 
+def test_read_wrdata_of_an_ac_run(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" frequency  t_re  t_im\n 1e3 2 -1\n 1e4 1 -2\n")
+    assert waves.read_wrdata(str(path), scale="frequency")["t_im"][1] == -2
+    with pytest.raises(waves.WaveError, match="'time'"):
+        waves.read_wrdata(str(path))
+
+
 def test_read_wrdata_rejects_missing(tmp_path):
     with pytest.raises(waves.WaveError, match="no such"):
         waves.read_wrdata(str(tmp_path / "absent.txt"))

@@ -10,11 +10,12 @@ class WaveError(ValueError):
     """A waveform file that is missing, garbled or too short."""
 
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     """Read a file from ngspice's wrdata with wr_singlescale and wr_vecnames set.
 
     Returns a dict from vector name (as in the header, e.g. 'time', 'v(voutp)')
-    to a numpy array.
+    to a numpy array. The first column must be the scale named (an AC
+    analysis writes 'frequency'), and it must not run backwards.
     """
     if not os.path.isfile(path):
         raise WaveError(f"{path}: no such waveform file")
@@ -24,8 +25,8 @@ def read_wrdata(path):
         raise WaveError(f"{path}: fewer than two data lines")
 
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise WaveError(f"{path}: line 1 is not a header starting with 'time'")
+    if not names or names[0] != scale:
+        raise WaveError(f"{path}: line 1 is not a header starting with '{scale}'")
 
     rows = []
     for number, line in enumerate(lines[1:], start=2):
@@ -42,7 +43,7 @@ def read_wrdata(path):
 
     data = np.array(rows)
     if np.any(np.diff(data[:, 0]) < 0):
-        raise WaveError(f"{path}: time runs backwards")
+        raise WaveError(f"{path}: {scale} runs backwards")
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
