@@ -16,17 +16,17 @@ DEV = {
     "MSP": ("p", 75, 1, 15), "MSN": ("p", 75, 1, 15),
     "MCP": ("p", 75, 0.5, 15), "MCN": ("p", 75, 0.5, 15),
     "MKP": ("n", 60, 0.5, 15), "MKN": ("n", 60, 0.5, 15),
-    "MBP": ("n", 96, 1.5, 16), "MBN": ("n", 96, 1.5, 16),
-    "MGP": ("n", 28, 0.5, 7), "MGN": ("n", 28, 0.5, 7),
+    "MBP": ("n", 84, 1.5, 14), "MBN": ("n", 84, 1.5, 14),
+    "MGP": ("n", 25.55, 0.4, 7), "MGN": ("n", 25.55, 0.4, 7),
     "MSPN": ("n", 2, 0.15, 1), "MAPN": ("n", 1, 0.15, 2), "MSNN": ("n", 2, 0.15, 1), "MANN": ("n", 1, 0.15, 2),
     "MCPN": ("n", 2, 0.15, 1), "MHPN": ("n", 1, 0.15, 2), "MCNN": ("n", 2, 0.15, 1), "MHNN": ("n", 1, 0.15, 2),
     "MSPP": ("p", 2, 0.15, 2), "MAPP": ("p", 1, 0.15, 2), "MSNP": ("p", 2, 0.15, 2), "MANP": ("p", 1, 0.15, 2),
     "MCPP": ("p", 2, 0.15, 2), "MHPP": ("p", 1, 0.15, 2), "MCNP": ("p", 2, 0.15, 2), "MHNP": ("p", 1, 0.15, 2),
-    "MF": ("n", 10, 0.5, 1), "MR": ("n", 10, 0.5, 1),
-    "MFS": ("n", 6, 1.5, 1), "MRS": ("n", 6, 1.5, 1),
-    "MCT": ("p", 140, 1, 28),
-    "MC1": ("p", 60, 0.3, 8), "MC2": ("p", 60, 0.3, 8),
-    "MD": ("n", 28, 0.5, 7), "MDX": ("n", 28, 0.5, 7),
+    "MF": ("n", 60, 0.5, 6), "MR": ("n", 60, 0.5, 6),
+    "MFS": ("n", 36, 1.5, 6), "MRS": ("n", 36, 1.5, 6),
+    "MCT": ("p", 160, 1, 32),
+    "MC1": ("p", 68, 0.3, 8), "MC2": ("p", 68, 0.3, 8),
+    "MD": ("n", 25.55, 0.4, 7), "MDX": ("n", 25.55, 0.4, 7),
 }
 # Set the MIM units here: name: (w, l, top plate net, bottom plate net)
 BAL = 5.3
@@ -110,6 +110,14 @@ def interleave(order, devs, source, drains, gates):
 def dummies(tokens, net):
     # Add a dummy finger tied to net at both island ends
     return [net, finger(None, net, "t", "l")] + tokens + [finger(None, net, "t", "r"), net]
+
+
+def alternating(dev, gate, outer, inner, side="t"):
+    # Fingers of one device with outer on both island ends and inner between
+    tokens = [outer]
+    for i in range(DEV[dev][3]):
+        tokens += [finger(dev, gate, side), inner if i % 2 == 0 else outer]
+    return tokens
 
 
 def island(name, kind, tokens, body):
@@ -223,14 +231,16 @@ mp = island("MP", "p", dummies(interleave("AABBBBAABBAAAABB", S, "tail", {"A": "
 # Draw the comparison pair as a common centroid, its dummies tied to the x side's drain
 mc = island("MC", "p", dummies(interleave("ABBAABBAABBAABBA", {"A": "MC1", "B": "MC2"}, "ct", {"A": "gx", "B": "g"},
                                           {"A": ("x", "t"), "B": ("xr", "b")}), "gx"), "ct")
-mf = island("MF", "n", ["x", finger("MF", "avg", "t"), "vdd"], "x")
-mr = island("MR", "n", ["vdd", finger("MR", "vcmh", "b"), "xr"], "xr")
+# the followers' sources on the inner strips, so that x and xr carry less junction
+mf = island("MF", "n", alternating("MF", "avg", "vdd", "x"), "x")
+mr = island("MR", "n", alternating("MR", "vcmh", "vdd", "xr", "b"), "xr")
 VBN = {"A": ("vbn", "t"), "B": ("vbn", "t")}
-mba = island("MBa", "n", interleave("ABBAABBAABBAABBA", {"A": "MBP", "B": "MBN"}, "vss",
+mba = island("MBa", "n", interleave("ABBAABBAABBAAB", {"A": "MBP", "B": "MBN"}, "vss",
                                     {"A": "fp", "B": "fn"}, VBN), "vss")
-mbb = island("MBb", "n", interleave("BAABBAABBAABBAAB", {"A": "MBP", "B": "MBN"}, "vss",
+mbb = island("MBb", "n", interleave("BAABBAABBAABBA", {"A": "MBP", "B": "MBN"}, "vss",
                                     {"A": "fp", "B": "fn"}, VBN), "vss")
-mfs = island("MFS", "n", ["x", finger("MFS", "vbn"), "vss", finger("MRS", "vbn"), "xr"], "vss")
+# the follower sinks share their middle vss strip
+mfs = island("MFS", "n", alternating("MFS", "vbn", "vss", "x")[:-1] + alternating("MRS", "vbn", "vss", "xr"), "vss")
 # Place the diode and the dummy diode side by side, sharing the middle vss strip
 md_toks = []
 for i, node in enumerate(["g", "vss"] * 4 + ["gx", "vss"] * 3):
@@ -242,7 +252,7 @@ for i, letter in enumerate("ABBAABBAAB"):
     mk.append(island(f"MK{i}", "n", [s, finger(dev, "vbnc"), d, finger(dev, "vbnc"), s, finger(dev, "vbnc"), d], "vss"))
 mg = island("MG", "n", interleave("ABBAABBAABBAAB", {"A": "MGP", "B": "MGN"}, "vss", {"A": "fp", "B": "fn"},
                                   {"A": ("g", "t"), "B": ("g", "t")}), "vss")
-mct = island("MCT", "p", interleave("T" * 28, {"T": "MCT"}, "vdd", {"T": "ct"}, {"T": ("vbp", "t")}), "vdd")
+mct = island("MCT", "p", interleave("T" * 32, {"T": "MCT"}, "vdd", {"T": "ct"}, {"T": ("vbp", "t")}), "vdd")
 mcc = []
 for i, letter in enumerate("ABBAABBAAB"):
     dev, s, d = ("MCP", "cp", "outp") if letter == "A" else ("MCN", "cn", "outn")
@@ -308,13 +318,14 @@ TX.update({net: 1.25 + 1.5 * i for net, i in TOP_SLOTS.items()})
 TX.update({net: 1.25 + 1.5 * i for net, i in EDGE_SLOTS.items()})
 TX["avg"] = 24.5
 M4TRUNK = {"avg"}    # trunks drawn on met4: avg, for a low wiring capacitance
-XA, XB = 0.0, 48.5     # inner edges of the row rings
+# inner edges of the row rings: row E, with the followers' deep n-well at its right, sets XB
+XA, XB = 0.0, 57.7
 
 # List the rows bottom to top: islands with their left x, the ring, the S/D tracks from the top down
 ROWS = [
     {"name": "E", "ring": ("p", "vss"), "iso": True,
      "tracks": "tail fn fp ct gx g vdd x xr vss".split()},
-    {"name": "A", "ring": ("p", "vss"), "islands": [(mba, 0.6), (mfs, 36.4)], "tracks": "fp fn vss x xr".split()},
+    {"name": "A", "ring": ("p", "vss"), "islands": [(mba, 0.6), (mfs, 28.6)], "tracks": "fp fn vss x xr".split()},
     {"name": "B", "ring": ("p", "vss"), "islands": [(mbb, 0.6), (md, 33.0)], "tracks": "g gx vss fp fn".split()},
     # rows C and G: each output track between the other output's and its own half's
     {"name": "C", "ring": ("p", "vss"), "islands": [(m, 5.1 + 3.98 * i) for i, m in enumerate(mk)],

@@ -23,18 +23,18 @@ MKP outp vbnc fp vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=15 ad=9.28 as=9.28 pd
 * NMOS cascodes, matched to MKP
 MKN outn vbnc fn vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=15 ad=9.28 as=9.28 pd=8.64 ps=8.64
 
-* fixed sink share, 16 bias units, 160 uA, long for output resistance
-MBP fp vbn vss vss sky130_fd_pr__nfet_01v8 w=96 l=1.5 nf=16 ad=13.92 as=15.66 pd=4.64 ps=17.22
+* fixed sink share, 14 bias units, 140 uA, long for output resistance
+MBP fp vbn vss vss sky130_fd_pr__nfet_01v8 w=84 l=1.5 nf=14 ad=12.18 as=13.92 pd=4.06 ps=16.64
 * fixed sink share, matched to MBP
-MBN fn vbn vss vss sky130_fd_pr__nfet_01v8 w=96 l=1.5 nf=16 ad=13.92 as=15.66 pd=4.64 ps=17.22
-* common-mode sink share, the diode MD's size, 140 uA at balance: with the
+MBN fn vbn vss vss sky130_fd_pr__nfet_01v8 w=84 l=1.5 nf=14 ad=12.18 as=13.92 pd=4.06 ps=16.64
+* common-mode sink share, the diode MD's size, 160 uA at balance: with the
 * comparison pair near weak inversion the loop's transconductance is about
-* this current over n Ut, so the share sets the loop's speed (120 uA was
-* too slow at ss_hot with the outputs held 0.3 V a side); L 0.5 keeps its
-* gate pole far out
-MGP fp g vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=7 ad=4.64 as=4.64 pd=6.32 ps=6.32
+* this current over n Ut, so the share sets the loop's speed; L 0.4 puts
+* the pole at g, which these gates load, further out than 0.5 would, for
+* 0.6 dB of the OTA's gain
+MGP fp g vss vss sky130_fd_pr__nfet_01v8 w=25.55 l=0.4 nf=7 ad=4.234 as=4.234 pd=5.97 ps=5.97
 * common-mode sink share, matched to MGP
-MGN fn g vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=7 ad=4.64 as=4.64 pd=6.32 ps=6.32
+MGN fn g vss vss sky130_fd_pr__nfet_01v8 w=25.55 l=0.4 nf=7 ad=4.234 as=4.234 pd=5.97 ps=5.97
 
 * linear output average, top plates on avg; 524 fF a side keeps the switch
 * junctions, the follower's gate and the wiring to a few % of the capacitance
@@ -87,33 +87,36 @@ MCNP vcm chb sn vcmh sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=
 MHNN vcmh ch an vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
 MHNP vcmh chb an vcmh sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=2 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
-* sense follower in an isolated p-well tied to x, 10 uA at 1 uA/um for headroom
-MF vdd avg x x sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* sense follower sink, one bias unit
-MFS x vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* sense follower in an isolated p-well tied to x, 1 uA/um for headroom: its
+* gm over x's capacitance (mostly the comparison pair's gate) is a pole of
+* the loop, and with OTA2 holding the loop crosses over above 100 MHz, so it
+* runs at 60 uA. Six fingers, x on the inner strips
+MF vdd avg x x sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=11.6 as=8.7 pd=22.32 ps=1.74
+* sense follower sink, six bias units
+MFS x vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=1.5 nf=6 ad=5.22 as=6.96 pd=1.74 ps=14.32
 * replica follower at vcmh, matched to MF: avg sits vcmh - vcm above the
 * output common mode at balance, which lifts x for the follower sink's headroom
-MR vdd vcmh xr xr sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+MR vdd vcmh xr xr sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=11.6 as=8.7 pd=22.32 ps=1.74
 * replica follower sink, matched to MFS
-MRS xr vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+MRS xr vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=1.5 nf=6 ad=5.22 as=6.96 pd=1.74 ps=14.32
 
-* comparison pair tail, 28 bias units, 280 uA: each side carries the common-mode
+* comparison pair tail, 32 bias units, 320 uA: each side carries the common-mode
 * share's current, so the diode can be as large as the share (below)
-MCT ct vbp vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=1 nf=28 ad=20.3 as=21.75 pd=8.12 ps=18.7
+MCT ct vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=32 ad=23.2 as=24.65 pd=9.28 ps=19.86
 * comparison pair in its own n-well, x side into a dummy diode, drawn as a
-* common centroid; 60 um puts it near weak inversion at 140 uA, where its gm
-* per unit current is highest; 80 um settled faster but its gate and drain
-* capacitance left 63 deg with OTA2 holding (extracted)
-MC1 gx x ct ct sky130_fd_pr__pfet_01v8 w=60 l=0.3 nf=8 ad=10.875 as=8.7 pd=77.9 ps=62.32
+* common centroid; 68 um puts it near weak inversion at 160 uA, where its gm
+* per unit current is highest; a wider pair settles faster, but its gate
+* and drain capacitance, on x and on g, cost margin with OTA2 holding
+MC1 gx x ct ct sky130_fd_pr__pfet_01v8 w=68 l=0.3 nf=8 ad=12.325 as=9.86 pd=87.9 ps=70.32
 * comparison pair, x_ref side feeds the diode
-MC2 g xr ct ct sky130_fd_pr__pfet_01v8 w=60 l=0.3 nf=8 ad=8.7 as=8.7 pd=62.32 ps=62.32
-* diode setting g, 140 uA at balance, the share's own size: the pole at g
+MC2 g xr ct ct sky130_fd_pr__pfet_01v8 w=68 l=0.3 nf=8 ad=9.86 as=9.86 pd=70.32 ps=70.32
+* diode setting g, 160 uA at balance, the share's own size: the pole at g
 * is gm(MD) over the gates of MD, MGP and MGN, about 1.7 times higher than
 * with a diode of half the share's size at a third of the current, which buys
-* the margin with OTA2 holding; L 0.5 for a low-impedance gate node
-MD g g vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=7 ad=4.64 as=4.64 pd=6.32 ps=6.32
+* the margin with OTA2 holding; L 0.4 as the share's
+MD g g vss vss sky130_fd_pr__nfet_01v8 w=25.55 l=0.4 nf=7 ad=4.234 as=4.234 pd=5.97 ps=5.97
 
 * dummy diode, matches the drain voltages of the comparison pair
-MDX gx gx vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=7 ad=4.64 as=4.64 pd=6.32 ps=6.32
+MDX gx gx vss vss sky130_fd_pr__nfet_01v8 w=25.55 l=0.4 nf=7 ad=4.234 as=4.234 pd=5.97 ps=5.97
 
 .ends korq_ota
