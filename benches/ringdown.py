@@ -96,7 +96,7 @@ class Ringdown:
             header=self.env["SIGNOFF_HEADER"], netlist=self.env["SIGNOFF_NETLIST"], root=ROOT,
             vdd=self.vdd, logic=logic, control=ctrl_cosim.CONTROL,
             t_step=t_step, t_step_end=t_step + 1e-9, step_half=self.step / 2, step_half_neg=-self.step / 2,
-            t_stop=self.t_release + (self.count + 1.5) * self.period,
+            t_stop=self.t_release + (self.count + 2.5) * self.period,
             waves=self.name + ".txt", caps=self.name + "_caps.txt",
         )
 
@@ -127,9 +127,13 @@ class Ringdown:
         data = waves.read_wrdata(path)
         t = data["time"]
         v1 = data["v(voutp)"] - data["v(voutn)"]
-        ends = waves.phase_ends(t, data["v(xtop.phi2)"], self.vdd, self.t_release, self.count)
+        release_end, *ends = waves.phase_ends(t, data["v(xtop.phi2)"], self.vdd, self.t_release, self.count + 1)
+        ends = np.array(ends)
 
-        # V1 just before the top-plate switch opens at the end of phi2
+        # V1 just before the top-plate switch opens at the end of phi2, from
+        # the phi2 that ends one clock after the release edge: the one that
+        # ends on it holds the reset state, which each OTA's offset moves as
+        # rst falls, off the ring's trajectory
         instants = ends - 1e-9
         self.samples = waves.sample(t, v1, instants)
         self.sample_times = instants
@@ -139,7 +143,7 @@ class Ringdown:
         # outputs taken 1 ns before every phase end (phi1 and phi2 falling),
         # where the next branch samples them
         ends1 = waves.phase_ends(t, data["v(xtop.phi1)"], self.vdd, self.t_release, self.count)
-        settled = np.sort(np.concatenate([ends, ends1])) - 1e-9
+        settled = np.sort(np.concatenate([[release_end], ends[:-1], ends1])) - 1e-9
         vcm_settled = waves.sample(t, data["v(xtop.vcm)"], settled)
         self.swing1, self.swing2 = [
             max(abs(waves.sample(t, data[f"v({node})"], settled) - vcm_settled).max() for node in pair)
@@ -159,7 +163,7 @@ class Ringdown:
         vcmi = waves.sample(t, data["v(xtop.vcmi)"], [before])[0]
         sums = [waves.sample(t, data[f"v(xtop.x1{side})"], [before])[0] for side in "pn"]
         self.reset_sum_error = max(abs(value - vcmi) for value in sums)
-        after_one = ends[0] - 1e-9
+        after_one = release_end - 1e-9
         pairs = (("voutp", "voutn"), ("xtop.v2p", "xtop.v2n"))
         cms = [(data[f"v({p})"] + data[f"v({n})"]) / 2 for p, n in pairs]
         vcm_wave = data["v(xtop.vcm)"]

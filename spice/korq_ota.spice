@@ -90,7 +90,8 @@ MHNP vcmh chb an vcmh sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=2 ad=0.21 as=0.21 pd
 * sense follower in an isolated p-well tied to x, 1 uA/um for headroom: its
 * gm over x's capacitance (mostly the comparison pair's gate) is a pole of
 * the loop, and with OTA2 holding the loop crosses over above 100 MHz, so it
-* runs at 60 uA. Six fingers, x on the inner strips
+* runs at 60 uA, which puts that pole near 1 GHz at tt. Six fingers, x on the
+* inner strips
 MF vdd avg x x sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=11.6 as=8.7 pd=22.32 ps=1.74
 * sense follower sink, six bias units
 MFS x vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=1.5 nf=6 ad=5.22 as=6.96 pd=1.74 ps=14.32

@@ -222,12 +222,13 @@ input two edges after the edge that takes it.
      simulated.
    - **Samples.** phi2 is high while clk is low and ends just after each
      edge (1.65 ns after it in filter_trim's tt run); V1 = voutp - voutn is
-     sampled 1 ns before phi2 ends. The first sample is taken at the end of
-     the phi2 that ends on E0+16, the edge that lowers rst: it holds the reset
-     state (24 nV in filter_trim's tt run). Sample n (n = 0, 1, ...) is taken
-     at the end of the phi2 that ends on E0+16+n. The pick reads samples 0
-     to 47 (E0+16 to E0+63); the 12 us record of rows 4 and 5 is samples 0
-     to 95 (E0+16 to E0+111), all taken while busy is high.
+     sampled 1 ns before phi2 ends. Sample n (n = 0, 1, ...) is taken at
+     the end of the phi2 that ends on E0+17+n. Take none on E0+16, the edge
+     that lowers rst: V1 there still holds its reset value, and each OTA's
+     input offset moves it as rst falls, so that sample lies off the ring
+     by up to several mV and the fit can refuse the record. The pick reads
+     samples 0 to 47 (E0+17 to E0+64); the 12 us record of rows 4 and 5 is
+     samples 0 to 95 (E0+17 to E0+112), the last as busy falls.
 
    A test program digitises voutp - voutn at those instants. The step gives
    about 0.4 V peak at V1 at tt; for the check in step 6, scale it by 0.4 V
