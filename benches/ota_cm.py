@@ -88,7 +88,8 @@ def broken_loop(netlist, path):
     across, the follower left on x); both sides of each cut are ports."""
     with open(netlist) as handle:
         text = handle.read().replace("\n+", " ")
-    match = re.search(r"^\.subckt\s+korq_ota\s.*?^\.ends\b.*?$", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    match = re.search(r"^\.subckt\s+korq_ota\s.*?^\.ends\b.*?$", text,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not match:
         raise RuntimeError(f"{netlist}: no korq_ota subcircuit")
     lines = match.group(0).split("\n")
@@ -105,8 +106,8 @@ def broken_loop(netlist, path):
                 lines[number] = " ".join(words)
     for net, (_, channel, count) in BREAKS.items():
         if moved[net] != count:
-            raise RuntimeError(f"{netlist}: {moved[net]} devices with gate {net} on {'/'.join(sorted(channel))}, "
-                               f"{count} expected")
+            raise RuntimeError(f"{netlist}: {moved[net]} devices with gate {net} on "
+                               f"{'/'.join(sorted(channel))}, {count} expected")
     with open(path, "w") as handle:
         handle.write("* korq_ota with its common-mode loop cut at g and at x, written by benches/ota_cm.py\n")
         handle.write("\n".join(lines) + "\n")
@@ -123,7 +124,8 @@ def loop_gain(env, workdir):
         for net in BREAKS:
             name = f"{net}{case}"
             try:
-                response = {part: data[f"{name}_{part}_re"] + 1j * data[f"{name}_{part}_im"] for part in ("v", "vb", "i")}
+                response = {part: data[f"{name}_{part}_re"] + 1j * data[f"{name}_{part}_im"]
+                            for part in ("v", "vb", "i")}
             except KeyError as error:
                 raise RuntimeError(f"cm_loop.txt has no column {error}") from None
             gain = loop.return_ratio(*loop.injection_ratios(response["v"], response["vb"], response["i"]))
@@ -132,7 +134,8 @@ def loop_gain(env, workdir):
             except loop.LoopError as error:
                 raise RuntimeError(f"{words}, break at {net}: {error}") from None
             print(f"{words}, break at {net}: {20 * np.log10(abs(gain[0])):.4g} dB at {frequency[0]:.3g} Hz, "
-                  f"crossover {crossover / 1e6:.4g} MHz, margin {margin:.4g} deg", file=sys.stderr, flush=True)
+                  f"crossover {crossover / 1e6:.4g} MHz, margin {margin:.4g} deg",
+                  file=sys.stderr, flush=True)
             print(f"cm_pm_deg = {margin:.6g}")
             print(f"cm_ugf_hz = {crossover:.6g}")
 

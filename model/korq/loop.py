@@ -52,7 +52,8 @@ def crossings(frequency, loop):
         raise LoopError("the loop gain is zero at some frequency")
     phase = np.degrees(np.unwrap(np.angle(loop)))
     if abs(phase[0]) > 90:
-        raise LoopError(f"the loop gain's phase is {phase[0]:.1f} deg at the lowest frequency: not a negative-feedback loop")
+        raise LoopError(f"the loop gain's phase is {phase[0]:.1f} deg at the lowest frequency: "
+                        "not a negative-feedback loop")
     level = 20 * np.log10(np.abs(loop))
     above = level >= 0
     where = np.nonzero(above[:-1] != above[1:])[0]
