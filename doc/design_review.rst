@@ -359,3 +359,10 @@ it. Status is kept in ``doc/review.md``.
      - filter_trim (q_code, f_code, f0_err_pct, q_err_pct, ringdowns;
        rows 4 and 5) at every corner and sample; tests/test_trim.py,
        tests/test_typical_model.py
+   * - R37
+     - OTA2 holding: the common-mode return ratio leaves 52 deg (cut at g),
+       50 (at x) at tt; x/(xr - x) read 68.
+     - high
+     - Return ratio at both cuts; followers 60 uA, L 0.4 at g, share
+       160 uA.
+     - ota_cm

@@ -667,7 +667,9 @@ common-mode margin implies: 32 to 35% in the clocked loads
 (doc/ota_cm_clocked.md), against under 1% while it integrates. A tt run of
 OTA2 in its static holding load on the drawn OTA (1 ns, 0.1 mA pulses a
 side): 150 mV peak, swinging back 54 mV (36%) 4 ns later. A two-pole loop with the measured crossover and margin
-(146 MHz, 68.1 deg) rings back 2.0% for the same pulse.
+(146 MHz, 68.1 deg) rings back 2.0% for the same pulse. That margin was
+ota_cm_ac.cir's reading before it cut the loop; the return ratio read 52
+deg in this load (R37, Seventh landing).
 Cause: in the holding load the summing nodes float, tied only to CI2, so
 the input common mode follows the output's: 148 mV of the 150 mV in the
 same run. That step drives the input pair's tail node, whose n-well is tied
@@ -1316,3 +1318,153 @@ second pick). Codes and errors after trim (f0 %, Q %): tt 9,3 +0.5836
 same fitted mid-code pole, gives the same codes in all 16 runs. The file's
 OTAs are ideal, as the in-run pick's were; the format takes gain and
 settling terms, which move the Q step ratios by at most 0.19% at tt.
+
+## Seventh landing: the common-mode loop's margin with OTA2 holding
+
+"Run" below means `signoff sim signoff/korq.toml ota_cm --corner CORNER
+--samples 0` on 2026-12-26 on the drawn and extracted OTA of the commit
+named. "Trial" means a copy of ota_cm_ac.cir run by hand with signoff's
+header and .spiceinit, with one load case and the response at each node of
+the loop saved; trials are not benches of the project.
+
+### The common-mode margin read without a break (R37)
+Failure: ota_cm_ac.cir took the loop gain as x/(xr - x) with the stimulus on
+the replica follower's gate. That ratio is the loop gain only if the
+comparison pair answers xr - x alone; near the crossover xr - x is a small
+part of the stimulus, so whatever else the stimulus moves at x (the pair's
+common-mode answer through ct among it) is read as loop gain. The run at
+ae91c56 (tt) read 68.12 deg for OTA2 holding at 145.8 MHz. ota_cm now cuts
+the loop in a copy of signoff's korq_ota (korq_ota_loop): at g, the gates
+of MGP and MGN across the cut and MD left on g, and at x, MC1's gate across
+and the follower left on x. Each cut takes a voltage and a current
+injection, T = (Tv Ti - 1)/(Tv + Ti + 2) (korq.loop, tests/test_loop.py on
+a two-pole loop with a resistive source and load), every load case on its
+own korq_bias. OTA2's holding load gained each branch that korq_top ties to
+its pins in phi2: CI2 as korq_capi at the mid code (its three off units
+hang from the output to vcmi), Cb's 4 um top-plate switches, the open Ca
+gate, reset clamp, output short and vcmr tie, and the wire estimates. The
+run at fed24f0 (tt, the OTA as landed): OTA2 holding 52.24 deg at 107.2 MHz
+cut at g and 49.66 deg cut at x; the other cases 68.6 to 81.7 deg. Row 3's
+margin was missed in the one case with the lightest load.
+
+Cause: the loop's excess phase at the crossover. With OTA2 holding, V2
+carries junctions and CI2 into a floating summing node, so the loop
+crosses over near 107 MHz (36 to 59 MHz while OTA1 holds). The trial at
+tt on the OTA as landed, voltage injected at g, gives each stage's phase at
+109.8 MHz: output common mode per volt at g 89.3 deg (an integrator, -0.7
+deg beyond it), the average -0.6, the follower avg to x -18.1, x to g
+-17.6 deg; 180 - 90.7 - 0.6 - 18.1 - 17.6 = 53.0 deg, against the return
+ratio's 52.3. The follower's phase is atan(fc/ff) with ff = gm(MF)/(2 pi
+Cx): 18.1 deg at 109.8 MHz puts ff near 0.34 GHz, MF at 10 uA into the
+comparison pair's gate (Cx, with 39 fF of extracted wiring and junction).
+x to g holds the pole at g, gm(MD) over the gates of MD, MGP and MGN.
+
+Trials (schematic OTA at tt, OTA2 holding, cut at g; 53.2 deg as landed):
+followers at 30 uA 66.3 deg; a 10 x 10 um MIM from avg to x across the
+follower 62.5 deg (14 x 14 um, 66.6); MD, MGP and MGN at L 0.35 57.7 deg;
+the input pair's n-well on vdd instead of its tail 55.0 deg. The follower
+is the largest term, and its current costs nothing elsewhere; a capacitor
+on avg would move the share opening's balance (XCB).
+
+Attempts:
+1. Followers at 40 uA (MF, MR 40/0.5 um in four fingers, their sinks four bias
+   units; the cell's rings 5.5 um wider for the followers' deep n-well): runs
+   at tt and ss_hot on the redrawn cell read cm_pm 64.10 and 65.53 deg, and row
+   3 25.98 and 36.14 ns (21.19 and 31.68 before). The same crossover with less
+   excess phase settles more slowly: a loop T = wc/(s (1 + s/p2)) has its
+   slower closed-loop pole at (p2/2)(1 - sqrt(1 - 4 wc/p2)), with p2 = wc
+   tan(PM): 1.22 wc at 81.7 deg and 1.05 wc at 87.5 deg, OTA2 integrating's
+   margins (cut at g, tt) before and after. That is 1.16 times slower; the runs
+   read 1.23 (tt) and 1.14 (ss_hot).
+2. Kept: followers at 60 uA (MF, MR 60/0.5 um in six fingers, sinks six units),
+   MD, MDX, MGP and MGN at L 0.4 (25.55 um), and the common-mode share raised
+   to 160 uA (the comparison tail 320 uA with a 68 um pair, the fixed sinks 140
+   uA), so that every crossover is about 15% higher. The trial at tt on the
+   redrawn cell: at 130.6 MHz the follower takes -7.1 deg (ff near 1.05 GHz)
+   and x to g -8.6 deg; the return ratio reads 67.8 deg at 134 MHz cut at g.
+   Runs of 0be9c88's design: cm_pm 65.20 deg at tt and 66.50 at ss_hot (OTA2
+   holding, cut at x), row 3 23.42 and 32.04 ns; `signoff run
+   signoff/korq_ota.toml`: DRC, LVS and the layout fault pass, gain 63.02 dB at
+   ss_hot (63.66 before), 59.91 x 121.73 um; ota_settle 43.25 ns at ss_hot
+   (43.09 before), filter_idd 2.79 mA (2.51), startup 3.813 us at ff_hot
+   (unchanged), ota_ac at ss_cold x 0.231 V (single runs of each bench at that
+   corner). The OTA draws 140 uA more.
+
+The .ci/run of c5320ca on a clean clone with ../shared beside it (after the
+fix below) ends SIGNOFF PASS for both configurations: cm_pm 64.52 deg at
+worst (ff_hot, OTA2 holding cut at x) and 64.38 deg over the 16 samples;
+row 3 32.04 ns (ss_hot) and 19.86 to 25.12 ns over the samples; row 1
+63.02 dB; row 2 43.25 ns (ss_hot); vocm 0.864 to 0.968 V; after trim f0
+-0.09 to +0.61% and Q -1.41 to +1.01% over the corners and samples; row 6
+2.79 mA; row 7 within 0.35%; start-up 3.813 us. Three stretch figures moved
+the other way: the output common mode one clock after release reads
+28.46 mV at ss_cold (21.24 before) and 33.47 and 37.27 mV in tt samples 2
+and 4 (34.64 and 33.12), the common-mode error at the sampling instants
+5.26 mV at ss_cold (3.58), and R12's sense error -3.77 mV (-3.23). MF's
+gate is six times wider: its overlap to vdd and 2.2 fF more of extracted
+wiring to vdd and vss add to avg's capacitance to fixed nets, against which
+the balance unit XCB was sized; their share in these figures was not
+separated.
+
+Records outside CI at c5320ca: make cm-mismatch (doc/ota_cm_mismatch_ss_hot.md)
+reads row 3 31.09 to 32.85 ns over the 16 ss_hot samples (30.32 to 32.62 as
+landed) and cm_pm 66.02 to 67.12 deg; make crossings (doc/crossings_table.md)
+ends SIGNOFF PASS with row 3 19.12 to 28.79 ns, cm_pm 64.11 deg at worst (slow
+devices with low passives), gain 62.40 dB at fast devices, 1.7 V, 125 C (63.03
+before) and after trim f0 -0.08 to +0.58%, Q -1.31 to +1.14%.
+
+A trial of OTA2 in the static holding load (0.8 ns pulses of 0.1 mA a side,
+extracted OTA): the swing back after a 100 to 128 mV disturbance was 20.5
+to 23.8% of its peak over the four corners as landed, and 4.8 to 6.5% on
+the redrawn cell.
+
+### The ring-down's first sample was the reset state
+Failure: the .ci/run of 0be9c88 on a clean clone ended SIGNOFF FAIL. In tt
+sample 3 the fit refused the mid-code ring-down of filter_trim and model_q
+("not a damped sinusoid: rms residual 0.21% of the amplitude exceeds
+0.20%"), so rows 4, 5 and 7 over the mismatch samples were not measured.
+Cause: the first of the samples was taken 1 ns before the end of the phi2
+that ends on the release edge, 0.7 ns after that edge, where V1 still holds
+its reset value: -2.52 mV in that sample. As rst falls, OTA1's input
+offset (x1p - x1n = -7.16 mV there) takes V1 to -10.43 mV before the
+step's first charge arrives, so the ring passes 7.9 mV from the first
+sample: 7.9 mV / sqrt(48) is 0.29% of the 0.4 V ring, which the fit's
+other parameters take down to 0.21%. Fitted from its second sample on, the
+same record leaves 0.0015%. The same seed on the OTA as landed read
+-2.65 mV of offset and 0.074% (filter_trim at tt with three samples at
+ae91c56). A trial of ota_ac_ac.cir's operating
+point over 16 seeds (four OTAs each) gives an input offset sigma of 2.21 mV
+as landed and 2.47 mV redrawn, the largest 6.82 and 7.26 mV: either design
+has parts whose reset sample fails the fit, and this draw is one.
+Fix: the ring-down's samples start at the end of the phi2 one clock after
+the release edge (E0+17 in the datasheet's trim procedure), and the record
+runs one clock longer; the release figures keep their instant
+(benches/ringdown.py, tests/test_ringdown_samples.py).
+
+### Row 3 in the clocked loads, against the OTA as landed (R34)
+make cm-clocked at ae91c56 (the OTA as landed) and at c5320ca
+(doc/ota_cm_clocked.md), worst of each figure, as landed / redrawn:
+
+| Run | late error (mV) | overshoot holding (%) | overshoot integrating (%) |
+|---|---|---|---|
+| tt | 29.49 / 27.31 | 34.93 / 20.47 | 0.769 / 0.453 |
+| ss_cold | 40.71 / 50.21 | 35.43 / 22.02 | 1.108 / 1.362 |
+| ss_hot | 28.05 / 25.47 | 32.11 / 18.11 | 0.645 / 0.525 |
+| ff_hot | 32.36 / 29.92 | 34.02 / 19.97 | 0.934 / 0.755 |
+
+The settling times read the whole 250 ns window in both, and every disturbance
+reached 104 mV or more. The two ss_cold figures that rose are not the loop's.
+Each is the difference between the disturbed run and its undisturbed copy,
+whose korq_clkgen runs on its own time steps. The 50.21 mV (OTA1 at rest, - at
+0.500 of a clock) is read 6 ps from a phase edge that the copies cross 61 ps
+apart. The next largest, 49.2 mV (OTA1, +0.3 V run, - at 0.000), is read at the
+phi2 rising edge one clock after its disturbance, which the copies cross 59 ps
+apart while the common-mode glitch of that edge falls at up to 0.90 V/ns: 0.90
+V/ns x 59 ps = 53 mV; 1.8 ns before that edge the copies agree within 0.2 mV,
+and 2 ns after it within 1.1 mV. The 1.362% overshoot (OTA2, -0.3 V run, + at
+0.625) is -1.60 mV read at the next edge's own instant; 0.25 ns earlier the
+error is +0.19 mV, no overshoot. With 1 ns about every phase edge of either
+copy left out, the late error reads 22.99 / 20.25 mV (tt), 26.54 / 24.27
+(ss_cold), 20.98 / 18.48 (ss_hot) and 24.17 / 21.56 (ff_hot), lower on the
+redrawn OTA at every corner (the same runs' waveforms, measured again by hand;
+the bench prints the figure with the edges in).

@@ -18,12 +18,12 @@ to later landings. "tt run" means
 | R3 input-pair tail headroom | ota_ac tail_vsd_v | 0.375 V at ss_cold |
 | R4 reset without switches across CI | filter_trim reset_sum_err_mv, release_cm_err_mv | summing nodes within 0.87 mV of vcmi; the output common mode one clock after release is 12.7 to 17.6 mV from vcm at tt, ss_hot and ff_hot but 72 mV at ss_cold (stretch row missed; see R11) |
 | R5 swings of V1 and V2 | filter_trim swing1_v, swing2_v | 0.241 and 0.319 V at worst (ss_cold), inside 0.35 V |
-| R6 margins in both phases | ota_ac dm_pm_deg, ota_cm cm_pm_deg, four load cases | dm_pm at least 85.6 deg; cm_pm at least 66.4 deg (ff_hot), 65.4 deg over 16 samples (67.0 and 68.7 deg on the OTA drawn before; the wider comparison pair costs the margin with OTA2 holding) |
+| R6 margins in both phases | ota_ac dm_pm_deg, ota_cm cm_pm_deg, every load case | dm_pm at least 88.4 deg; cm_pm, the return ratio at two cuts (R37), at least 64.52 deg (ff_hot), 64.38 deg over 16 samples (.ci/run of c5320ca) |
 | R7 settling at ss_hot; clock gaps | ota_settle; clkgen | t_settle 43.1 ns at ss_hot, 34.9 ns over samples; gap 3.05 ns and window 59.4 ns at ss_hot |
 | R8 fit and trim pick | tests/test_fit.py, tests/test_trim.py | pass (pytest) |
 | R9 CI time | .ci/run prints its total time | open: the .ci/run of commit 4dab6c5 took the time given in the README, over the 30-minute aim; the co-simulated korq_ctrl makes one ring-down about 140 s of CPU at tt, and model_q adds a ring-down and block runs at every corner and sample (design notes, CI time) |
 | S1 joined followers are a maximum detector | ota_ac vocm_v at zero and full swing | 0.928 and 0.930 V at tt |
-| S2 OTA2 holding is the lightest load | fourth load case in ota_ac and ota_cm | cm_pm 69.5 deg at tt for OTA2 holding, the worst case |
+| S2 OTA2 holding is the lightest load | fourth load case in ota_ac and ota_cm, with each branch that korq_top ties to OTA2 in phi2 | still the worst case: cm_pm 64.52 deg at ff_hot, cut at the follower's output (.ci/run of c5320ca) |
 | R10 no DC state of the average | startup at every corner; ota_ac vocm_v with the refresh clocked | fixed by the clocked refresh; power-up 2.8 to 4.8 us (ff_hot worst, limit 5 us) |
 | R11 reset state against the refresh's steady state | filter_trim cm1_op_v, cm2_op_v, cm1_release_v, cm2_release_v | open: rst ties the shorted outputs to vcmr, which holds them near vcm at tt (release error 15.6 mV), but at ss_cold the tie's gate conducts poorly and the release error is 72 mV (100 mV before korq_ctrl drove rst), decaying at the refresh's 9% a clock. The ring-down's f0 and Q rows are met at every corner |
 | R12 small-signal aid | ota_ac and ota_cm use the DC-law aid only; ota_ac prints cm_sense_err_mv from the clocked transient; the planted refresh-reference slip | aid clamped to the rails (design notes); cm_sense_err -2 to -26 mV, under the stretch row's 10 mV in half the samples: part of it is the reset state's remainder; the planted slip moves vocm_v to 1.16 V at ff_hot (tt run of ota_ac on a patched copy); a second planted slip (the vbnc diode 0.15 um long) drops the OTA gain that the model takes, and the gain row of ota_ac catches it (faults check, 3 of 3 caught) |
@@ -38,9 +38,9 @@ to later landings. "tt run" means
 | R21 comparison pair and refresh nets unmatched | the layout; ota_ac vocm over 16 samples | common centroid with dummies; vocm over 16 samples 0.890 to 0.938 V, sigma 10.9 mV, against 0.906 to 0.960 V, sigma 14.7 mV on the OTA drawn before (tt runs with 16 samples before and after the redraw) |
 | R29 the main job from a fresh clone | fresh clones with an empty HOME | `make ringdown` draws and extracts the OTA and ends in 269 s (a fresh clone of the previous commit with this landing's Makefile); layout, ctrl and ctrl-flow pass; plots and records stop with what to run first |
 | R32 OTA decks at fast devices, 1.9 V, -40 C | ota_settle at the four corners; make crossings | not reproduced here; ota_settle starts as the filter resets and meets row 2 at every corner and sample; the crossing is in crossings/korq_crossings.toml (not yet run on the redrawn OTA) |
-| R33 row 3 with the outputs carrying signal | ota_cm at rest and held 0.3 V a side in both polarities, both signs at every eighth of a clock; make cm-mismatch | the OTA as landed read 41.3 ns at ss_hot with the swing (37.5 ns at rest); with the common-mode share at 140 uA, a diode of its size and a 60 um pair, 31.75 ns at ss_hot with the swing, 27.1 ns at rest, 21.2 to 24.1 ns at the other corners, cm_pm 67.7 to 69.1 deg (was 66.4 to 67.9), gain 63.65 dB at ss_hot (runs of the design notes); ss_hot with 16 samples (doc/ota_cm_mismatch_ss_hot.md, make cm-mismatch at e80c420, clocks played back, new draws): all 17 runs whole, 30.32 to 32.62 ns over the samples and 31.68 ns at the corner (aim 32 ns, floor 36 ns), cm_pm 65.85 to 68.79 deg; two samples over the 32 ns aim (32.02, 32.62) |
-| R34 loads switched as in the filter | make cm-clocked (doc/ota_cm_clocked.md); the holding case's ringing (design notes) | recorded outside CI, not met: disturbances at a sampling instant or in the holding phase leave errors at later phase starts, from charge on the floating summing nodes and the sampling capacitors; with OTA2 holding a disturbance rings back about 30%, traced to its summing nodes following the output into the input pair's tail (1.3% with them held by 20 pF), where the two-pole loop of the measured cm_pm implies 2%; open in signoff/pending |
-| R35 crossings on the redrawn OTA | make crossings (doc/crossings_table.md) | met: make crossings at 625a603 ran whole and ended SIGNOFF PASS; row 3 reads 16.58 to 27.05 ns over the five crossings (46.43 ns at slow devices with low passives on the schematic OTA of 333050c), cm_pm 67.57 deg, gain 63.03 dB, differential settling 38.53 ns, vocm 0.866 to 0.970 V, after trim f0 -0.06 to +0.59% and Q -1.26 to +1.18% |
+| R33 row 3 with the outputs carrying signal | ota_cm at rest and held 0.3 V a side in both polarities, both signs at every eighth of a clock; make cm-mismatch | the OTA as landed read 41.3 ns at ss_hot with the swing (37.5 ns at rest); with the common-mode share at 140 uA, a diode of its size and a 60 um pair, 31.75 ns at ss_hot with the swing, 27.1 ns at rest, 21.2 to 24.1 ns at the other corners, cm_pm 67.7 to 69.1 deg (was 66.4 to 67.9), gain 63.65 dB at ss_hot (runs of the design notes); ss_hot with 16 samples (doc/ota_cm_mismatch_ss_hot.md, make cm-mismatch at e80c420, clocks played back, new draws): all 17 runs whole, 30.32 to 32.62 ns over the samples and 31.68 ns at the corner (aim 32 ns, floor 36 ns), cm_pm 65.85 to 68.79 deg; two samples over the 32 ns aim (32.02, 32.62); on the OTA redrawn for R37: 32.04 ns at ss_hot, 19.86 to 25.12 ns over the tt samples (.ci/run of c5320ca), 31.09 to 32.85 ns over the ss_hot samples with cm_pm 66.02 to 67.12 deg (make cm-mismatch at c5320ca) |
+| R34 loads switched as in the filter | make cm-clocked (doc/ota_cm_clocked.md); the holding case's ringing (design notes) | recorded outside CI, not met: disturbances at a sampling instant or in the holding phase leave errors at later phase starts, from charge on the floating summing nodes and the sampling capacitors; a disturbance of the OTA holding rings back 18 to 22% (make cm-clocked at c5320ca; 32 to 35% on the OTA as landed, whose common-mode margin with OTA2 holding was 52 deg, not the 68 deg then read, R37), the rest traced to the summing nodes following the output into the input pair's tail (1.3% with them held by 20 pF); the late errors that remain are phase-start steps and, at ss_cold, the two copies' edge timing (design notes, Seventh landing); open in signoff/pending |
+| R35 crossings on the redrawn OTA | make crossings (doc/crossings_table.md) | met: make crossings at c5320ca (the OTA redrawn for R37) ran whole and ended SIGNOFF PASS; row 3 reads 19.12 to 28.79 ns over the five crossings (16.58 to 27.05 ns at 625a603), cm_pm 64.11 deg at worst (slow devices with low passives), gain 62.40 dB (fast devices, 1.7 V, 125 C; 63.03 dB before), differential settling 38.69 ns, vocm 0.868 to 0.973 V, after trim f0 -0.08 to +0.58% and Q -1.31 to +1.14% |
 | R36 the bench's judgement | ota_cm; tests/test_disturbance.py | every disturbance at least 100 mV or the bench stops (111.9 mV smallest, ss_hot); alternating signs; each window against the copy's own clock ahead with its drift extrapolated, which gave every settling time within 0.2 ns of an undisturbed run at tt |
 | R22 the reset opens the common-mode loop | filter_trim (release_cm_err_mv, cm_sample_err_mv) at every corner and sample; ctrl_bench; startup | rcm forces the refresh for the first 2 of rst's 14 clocks, so the loop is closed for 12 clocks before release; at ss_cold release_cm_err_mv 72 mV before, 22.2 mV after (tt 18.7, ss_hot 13.1, ff_hot 18.5), cm_sample_err_mv 4.1 mV at ss_cold (1.3 to 1.7 elsewhere), 12 MHz 1.2 to 4.7 mV (runs of the design notes); the rest of the release figure is the final common mode's offset from vcm (14.9 mV at ss_cold); over the mismatch samples see the .ci/run (README) |
 | R26 the ring-down below its planned amplitude | filter_trim (ringdown_step_v, ringdown_peak_v, r26_peak); model_q (peak_ringdown_v, r26_peak_model) | the ss_cold shortfall (0.310 V) was the reset's state, 35 to 55 mV of V1 at release; with R22's reset, a 0.92 V step at the mid codes and each trimmed step sized, ss_cold rings to 0.405 V (12 MHz: 0.405 and 0.402 V), tt 0.406 and 0.398 V (runs of filter_trim after the merge); every peak over the corners and samples in the .ci/run (README) |
@@ -51,3 +51,4 @@ to later landings. "tt run" means
 | R30 korq_ctrl inputs synchronised and benched at every offset | ctrl_bench, ctrl_reset, ctrl_flow; tests/test_ctrl_benches.py, tests/test_ctrl_cosim.py | cal_start, sen and sdi through two-flop synchronisers, the logic two clocks behind; ctrl_bench 0 failures in 43,324 checks with inputs changed on the edge, within 1 ns of it and anywhere; ctrl_flow setup 4.72/4.81 ns, hold 0.362/0.147 ns, no DRC or antenna violation, 110 cells (make ctrl-flow at 8dc8d08) |
 | R27 row 7 can tell | model_q (q_ideal_err_pct); make model-terms (doc/model_terms.md) | gain term shown on the vbnc fault (ideal +4.37%, model +0.11%, tt); at 35 uA the OTA's gain compresses with swing (model +1.08 to +11.75%); at 3 uA the settling term overstates (model +5.7 to +18.2%, ideal within 3%): open (make model-terms at eb99a0f) |
 | R24 the trim pick from what ships | filter_trim at every corner and sample; tests/test_trim.py, tests/test_typical_model.py | the pick reads model/korq/typical.json and the measured ring-downs alone; rows 4 and 5 met at the four corners, 12 MHz and six samples with two ring-downs each, f0 -0.58 to +0.60%, Q -1.37 to +1.49% (signoff sim filter_trim at 0a068c1 and f5a71ea); the same codes as the in-run pick in all 16 runs |
+| R37 the common-mode margin as a return ratio | ota_cm (cm_pm_deg, cut at g and at x, every load case); tests/test_loop.py, tests/test_ota_cm_loop.py | the bench's former x/(xr - x) read 68.1 deg for OTA2 holding at tt where the return ratio reads 52.2 (cut at g) and 49.7 deg (at x); with the followers at 60 uA, MD, MDX, MGP and MGN at L 0.4 and the share at 160 uA, 64.52 deg at worst over the corners and 64.38 over 16 samples, row 3 32.04 ns at ss_hot (31.68 before), gain 63.02 dB (63.66) (.ci/run of c5320ca; design notes, Seventh landing) |
