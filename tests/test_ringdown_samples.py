@@ -23,6 +23,9 @@ RELEASE = 20.5 * PERIOD
 PHI2_END = 1.65e-9
 # V1 held by the reset, and where each OTA's offset takes it once rst falls
 HELD, RELEASED = -2.5e-3, -10.4e-3
+# the output common mode above vcm at the release edge and from 30 ns on
+CM_HELD, CM_RUNNING = 5e-3, 1e-3
+VCM = 0.9
 F0, Q = 500e3, 5.0
 
 
@@ -32,8 +35,9 @@ def pole():
 
 
 def ring(n):
-    """The ring at the nth phi2 end after the release edge's own (n = 0, 1, ...)."""
-    return RELEASED + 0.4 * (pole() ** n * cmath.exp(-0.5j * math.pi)).real - 0.4 * math.cos(-0.5 * math.pi)
+    """The ring at the nth phi2 end after the release edge's own (n = 0, 1, ...):
+    a 0.4 V sine from RELEASED, decaying."""
+    return RELEASED + 0.4 * (pole() ** n).imag
 
 
 def waveform(path, count):
@@ -52,10 +56,12 @@ def waveform(path, count):
     for n in range(count + 2):
         # the value the nth later phi2 end samples settles 20 ns before it
         v1[time > release_end + (n + 1) * PERIOD - 20e-9] = ring(n)
-    vcm = np.full(time.shape, 0.9)
-    columns = {"time": time, "v(voutp)": vcm + v1 / 2, "v(voutn)": vcm - v1 / 2, "v(xtop.v2p)": vcm,
-               "v(xtop.v2n)": vcm, "v(xtop.phi1)": phi1, "v(xtop.phi2)": phi2, "v(xtop.vcm)": vcm,
-               "v(xtop.vcmi)": vcm * 0 + 0.25, "v(xtop.x1p)": vcm * 0 + 0.25, "v(xtop.x1n)": vcm * 0 + 0.25}
+    vcm = np.full(time.shape, VCM)
+    cm = vcm + np.where(time > release_end + 30e-9, CM_RUNNING, CM_HELD)
+    vcmi = np.full(time.shape, 0.25)
+    columns = {"time": time, "v(voutp)": cm + v1 / 2, "v(voutn)": cm - v1 / 2, "v(xtop.v2p)": cm,
+               "v(xtop.v2n)": cm, "v(xtop.phi1)": phi1, "v(xtop.phi2)": phi2, "v(xtop.vcm)": vcm,
+               "v(xtop.vcmi)": vcmi, "v(xtop.x1p)": vcmi, "v(xtop.x1n)": vcmi}
     with open(path, "w") as handle:
         handle.write(" ".join(columns) + "\n")
         for row in zip(*columns.values()):
@@ -90,6 +96,7 @@ def test_the_held_sample_is_off_the_ring():
 
 
 def test_the_release_figures_stay_at_the_release_edge(measured):
-    # one clock after release is ring(0)'s instant; the common-mode figures
-    # read the release edge's own phi2 end, where V1 is still held
-    assert measured.release_cm_error == pytest.approx(0.0, abs=1e-9)
+    # the common-mode figures read the release edge's own phi2 end, where
+    # the common mode is still CM_HELD; one clock later it is CM_RUNNING
+    assert measured.release_cm_error == pytest.approx(CM_HELD, abs=1e-9)
+    assert measured.release_cm == pytest.approx([VCM + CM_HELD] * 2, abs=1e-9)
