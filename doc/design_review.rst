@@ -366,3 +366,9 @@ it. Status is kept in ``doc/review.md``.
      - Return ratio at both cuts; followers 60 uA, L 0.4 at g, share
        160 uA.
      - ota_cm
+   * - R38
+     - The trim procedure did not say which f0 it fits; the ring's zero
+       crossings read 0.5% low at Q 5.
+     - medium
+     - Fit it: f0 is the fitted pole's natural frequency, |s|/2pi.
+     - tests/test_fit.py (test_known_f0_and_q)
