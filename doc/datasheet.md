@@ -240,13 +240,13 @@ input two edges after the edge that takes it.
    about 0.4 V peak at V1 at tt; for the check in step 6, scale it by 0.4 V
    over the peak just measured (as filter_trim does).
 3. **Fit it.** `python3 -m korq.fit SAMPLES --fclk 8e6` fits a damped sinusoid
-   with a DC term and prints f0, Q and the pole z. f0 is the natural
-   frequency of the fitted pole, |s|/2pi with s = fclk ln z: the bandpass
-   centre, which row 4 and the pick use. The ring frequency of the record is
-   lower. A growing or garbled record is an error, never a Q. The pick needs only the first 48 samples: over
-   the 36 records of a sign-off run, 48 gave f0 within 0.016% and Q within
-   0.10% of the whole record's fit, and filter_trim's ring-down at the mid
-   codes records 48.
+   with a DC term and prints f0, Q and the pole z. f0 is the natural frequency
+   of the fitted pole, |s|/2pi with s = fclk ln z: the bandpass centre, which
+   row 4 and the pick use. The ring frequency of the record is lower. A
+   growing or garbled record is an error, never a Q. The pick needs only the
+   first 48 samples: over the 36 records of a sign-off run, 48 gave f0 within
+   0.016% and Q within 0.10% of the whole record's fit, and filter_trim's
+   ring-down at the mid codes records 48.
 4. **Pick the codes.** The pick scales the measured pole by the model's steps
    between the codes and takes the code nearest fclk/16 and Q = 5; a target
    out of reach is an error. The steps come from the typical model file
